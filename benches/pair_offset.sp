@@ -1,0 +1,47 @@
+Matched pair offset
+.param vcm=0.9 itail=10u
+
+* Place the pair with its ring at ground
+Xpair d1 d2 g1 g2 s 0 pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp
+
+* Hold both drains at the supply
+Vrail rail 0 {vdd}
+Vd1 rail d1 0
+Vd2 rail d2 0
+
+* Split the input about the common mode
+Vcm cm 0 {vcm}
+Vin in 0 0
+E1 g1 cm in 0 0.5
+E2 g2 cm in 0 -0.5
+
+* Sink the tail current
+Itail s 0 {itail}
+
+* Sweep the differential input
+* The span is far wider than the mismatch spread, which keeps the crossing inside it for every sample.
+* Steps of 0.1 mV keep the interpolation error well under 1 uV.
+.dc Vin -50m 50m 0.1m
+
+.control
+run
+
+* Find the zero crossing
+let idiff = i(vd1) - i(vd2)
+meas dc offset_v when idiff=0
+
+* Read the slope at the crossing
+* The tail is a current source, so this slope is the gm of one device and is not halved.
+let slope = deriv(idiff)
+meas dc gm_s find slope when idiff=0
+
+* Report in mV, uV and uS
+let offset_mv = offset_v * 1e3
+let offset_uv = offset_v * 1e6
+let gm_us = gm_s * 1e6
+print offset_mv
+print offset_uv
+print gm_us
+.endc
+
+.end

@@ -1,0 +1,257 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding came with a failing case worked on the
+kit's models, and each was fixed in the plan.
+
+Findings
+--------
+
+Rows R2.1 to R2.3 come from a second review of the plan, which found its
+cases by reading only. Their results are from the runs described below. Where
+a covering test belongs to later work, the table names the step of the
+architecture's order of work that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 26 7 24 21
+
+   * - Row
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - The per-sample gain contained the sample's own offset, so the offset
+       row measured the wrong quantity.
+     - At a gain of 2.5, an input lag of 25 degrees and a true offset of
+       -2.0 mV, sqrt(I^2 + Q^2) of the raw DC readings gives 0.96 V/V and
+       reports -5.2 mV. A true +2.0 mV reads +1.15 mV.
+     - high
+     - The gain is taken from offset-free differences,
+       I = (D0 - D180)/2 and Q = (D90 - D270)/2. A sample's offset and gain
+       come from one run with the input phase reversed halfway.
+     - Step 4, the lock-in schematic benches. A unit test of the
+       post-processing with a true gain of 2.5 and offsets of +2.0 and
+       -2.0 mV, in both orders, must return them. One seed a
+       corner is compared with a settled run.
+   * - DR2
+     - The offset budget was about five times too small.
+     - The kit's pfet_01v8_lvt coefficient is 10.89 mV um a device, so a 10/1
+       filter pair alone is 4.87 mV sigma. With the simulated gain of 2.0 to
+       2.2 the total is 3.5 mV sigma (10.5 mV at 3 sigma). Even the plan's
+       own 0.64 mV sigma fails a 40-sample draw 33 to 47% of the time.
+     - high
+     - The budget is built from the kit's coefficients to 0.5 mV sigma or
+       less, mean included. The loads are bled for a gain of 5 or more ahead
+       of the filters, the filter pairs are about 250 um2 a device with light
+       degeneration, and the division mirrors are sized to the budget.
+     - Step 4. A hand offset budget in code that sums the kit's Pelgrom terms
+       is held against the schematic offset bench in ``signoff sim`` with
+       40 samples at ss, -40 C and at ff, 85 C. A 300-sample run resampled in
+       sets of 40 is a study outside CI.
+   * - DR3
+     - The cutoff spread did not close.
+     - A MOS degeneration resistor moves by +27% and -17% over the corners and
+       does not track R. MiM moves by +12.8% and -12.1%, so R C alone spans
+       1.736 against the 2.0 that the row allows. A PTAT bias spans 2.28,
+       because gm Vt/I of the filter pair moves from 0.43 to 0.57.
+     - high
+     - A constant-gm bias built from the filter's own device at its current
+       density sets Gm through res_xhigh_po, whose temperature coefficient is
+       cancelled by n-diffusion. Any MOS degeneration is servoed from a
+       replica. The cutoff is centred at 975 Hz, with a trim searched at
+       27 C as the fallback.
+     - The ``ac`` bench at all six corner and temperature points, on the
+       schematic in step 4 and after extraction in step 5. The highest over
+       the lowest cutoff must stay clearly under 2.0.
+   * - DR4
+     - CI could not finish the lock-in rows.
+     - 720 offset transients, 720 more under the quad fault and 3,840 for the
+       iq row take about 220 minutes on two cores against 60 minutes for all
+       of CI. A settled reading costs 1,600 to 2,300 LO periods.
+     - high
+     - Every DC reading is taken from the cycle-averaged mixer outputs plus
+       the followers' offsets from an operating point. Offset and gain need
+       one run a sample. The iq row runs 8 samples a corner with differenced
+       readings, and its 8-phase sweep is moved outside CI. The caparray is
+       signed off once, in capdac.
+     - Each bench is timed on the first schematic with ``signoff sim`` in
+       step 4. CI prints the wall time of each configuration, and lockin must
+       finish within 25 minutes on two cores from step 5 on.
+   * - DR5
+     - Extrapolating the filter output from its slope depended on the time
+       constant, and a mid-rail LO starved the quad.
+     - With the LO held at 0.9 V the quad has at most 0.24 V of the 0.6 V it
+       needs at ss and -40 C. A 10% error in tau with 5 mV left to settle
+       gives 0.5 mV.
+     - medium
+     - The cycle-average method of DR4 is used, started from an operating
+       point with the LO held in one state.
+     - Step 4. On the seed with the largest quad mismatch at ss and -40 C,
+       the fast reading must match a 5-tau transient within 0.05 mV referred
+       to the input.
+   * - DR6
+     - The chopped input offset drove the bled loads into large-signal
+       operation.
+     - 5.4 mV sigma at the mixer input (a 20/0.5 lvt pair and the bench's
+       front-end diodes) at a gain of 2.5 gives a relative load swing of 0.95
+       at 3 sigma, and about 10 times the nominal gain for that sample.
+     - high
+     - The mixer input pair is about 40/2 lvt, and the swing must stay under
+       0.5 at 3 sigma. R2.1 shows that this size alone is not enough.
+     - Step 4. 40 samples at tt and -40 C print the held-LO output difference
+       and the differenced gain. No sample within 2 sigma may sit more than
+       15% above the nominal gain.
+   * - DR7
+     - Bit tracks that pass every caparray tile add a constant to every
+       weight.
+     - Weights of 2^k u + Ct give a DNL of -6 Ct/u at code 128. The row fails
+       above Ct = 2.4 fF at the low cap corner, which is about 7.5 aF for
+       each tile and track.
+     - high
+     - Each bit's track runs only through that bit's tiles, and the top-plate
+       track is shielded on every side that faces a bit track.
+     - Step 3, the capdac. The ``dnl`` bench at the low cap corner prints each
+       weight minus 2^k u, and the excess must scale with 2^k or stay under
+       2.4 fF.
+   * - DR8
+     - Locked wildcard pending rows could hide a regression.
+     - The claim that a configuration without a locked limits file fails the
+       lock check was tested and is false, because it passes with a note. A
+       locked ``prims:*`` row would let a met item be listed again.
+     - medium
+     - The locked pending list is narrowed at every review to what is still
+       open.
+     - ``signoff run signoff/prims.toml --only lock``, whose lock check must
+       pass at the first landing (step 1). CI runs the same check at every
+       landing.
+   * - R2.1
+     - The chopped input offset still turns the bled load diodes off (the
+       architecture, sections Offset budget and Stimulus and benches).
+     - Held. Over 100 seeds the Vgs difference of two 40/2 pfet_01v8_lvt is
+       1.58 mV sigma (1.7 mV claimed, about 1 mV in the plan). Two 2/2
+       nfet_01v8 front-end diodes at 99 nA differ by 2.58 mV sigma
+       (2.4 mV claimed). Together they give 3.03 mV sigma, 9.08 mV at
+       3 sigma, and a relative load swing of 1.27 at -40 C and a gain of 5
+       (1.2 claimed), against the limit of 0.5.
+     - high
+     - Not built yet. Rule for the mixer: the swing budget counts the input
+       pair and the front-end diodes together, and a MiM capacitor across the
+       mixer outputs must hold the 2 MHz relative load swing under 0.5 at
+       3 sigma at -40 C. At a gain of 5 this needs an attenuation of at least
+       2.6 at 2 MHz.
+     - Step 4, the lock-in schematic. DR6's 40-sample run at tt and -40 C,
+       with mismatch drawn in the front-end diodes as well.
+   * - R2.2
+     - The filter's input device couples the 200 kHz beat past the pole
+       (the architecture, section Budgets, rows 2.2 MHz tone and filter
+       capacitor).
+     - Did not hold. A 125/2 pfet_01v8_lvt at 0.5 uA (gm Vt/I of 0.55) has
+       a Cgs of 49 fF and a Cgg of 0.39 pF, against 0.5 pF of Cgs claimed.
+       With the case's source gain of 0.38 and 8.5 pF at the output the path
+       is 53.2 dB down, against 33 dB claimed. If the device's well is tied
+       to its source, the gate-to-well capacitance rides on the source too
+       (0.51 pF together, 32.8 dB down), which would fail the tone row.
+     - low
+     - Not built yet. Rule for the filter: the input devices' wells go to
+       VDD, not to their sources. The gate capacitance that moves with the
+       source node is counted in the tone budget and must stay under about
+       0.15 pF at 8.5 pF, or C and Gm are raised together.
+     - Step 4, the ``tone`` bench on the schematic at all six points, and
+       after extraction in step 5.
+   * - R2.3
+     - The offset and tone benches ignore the front end's phase shift (the
+       architecture, section Stimulus and benches, rows offset and tone).
+     - Held, and worse than claimed. At tt and 27 C the 2/2 diode at 99 nA is
+       439 kohm (350 kohm claimed), and with 0.25 pF at INP the voltage lags
+       the photocurrent by 55.5 degrees (48 degrees claimed). Referred
+       through (D0 - D180)/2 alone, the offset reads 1.76 times high, so a
+       true 0.46 mV sigma reads 0.81 mV (2.43 mV at 3 sigma), and the tone
+       bench reads 4.9 dB low.
+     - high
+     - Not built yet. Rule for the benches: the offset bench refers the
+       offset through the gain magnitude sqrt(I^2 + Q^2) from offset-free
+       differences, and the tone bench takes the magnitude of the 2 MHz
+       output in the same way. Otherwise the LO is turned to the phase that
+       the gain bench measures at each corner and temperature.
+     - Step 4, the gain, offset and tone benches. DR1's post-processing test
+       is run again with an input lag of 60 degrees, and must return the true
+       gain and offset.
+
+The first review also found that a half-width quad device
+moves the output by only about 0.1 mV against a hard-switched quad. The plan
+keeps the hard switching and measures that fault in step 5. If the fault is
+not caught, it is listed as a miss with its measured effect, and the design is
+not weakened to catch it.
+
+Second review runs
+------------------
+
+The three R2 cases were found by reading only. Each was then checked with the
+shortest ngspice run that shows whether it holds, in batch with one thread, on
+the kit's combined models. The runs are at tt and 27 C unless a corner is
+named. Mismatch was drawn with ``tt_mm`` for seeds 1 to 100, redrawn with
+``setseed`` and ``reset``. You can make every number again with
+``ngspice -b`` on the deck below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Deck
+     - Row
+     - Run
+   * - ``benches/review/r2_1_chop_swing.sp``
+     - R2.1
+     - Vgs difference of both pairs over 100 seeds, and the swing
+   * - ``benches/review/r2_2_filter_cgs.sp``
+     - R2.2
+     - Cgs and Cgg by ``.ac`` at 200 kHz, well at VDD and well on the source
+   * - ``benches/review/r2_3_diode_phase.sp``
+     - R2.3
+     - Diode resistance and lag at 2 MHz, tt and 27 C
+   * - ``benches/review/r2_3_diode_phase_ss_cold.sp``
+     - R2.3
+     - The same at ss and -40 C
+   * - ``benches/review/r2_3_diode_phase_ff_hot.sp``
+     - R2.3
+     - The same at ff and 85 C
+
+The front end's lag depends on corner and temperature, which is why R2.3
+needs the phase at every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Diode resistance
+     - Lag, 0.25 pF
+     - Lag, 0.67 pF
+   * - tt, 27 C
+     - 439 kohm
+     - 55.5 degrees
+     - 75.2 degrees
+   * - ss, -40 C
+     - 364 kohm
+     - 50.4 degrees
+     - 72.3 degrees
+   * - ff, 85 C
+     - 512 kohm
+     - 59.4 degrees
+     - 77.2 degrees
+
+Some inputs of these cases were not simulated, because the mixer and the
+filter are not built. R2.1 takes the load's n Vt of 28 mV at -40 C and the
+gain of 5 from the case. Its swing stays above 0.5 for any n Vt under 71 mV,
+so the verdict does not rest on that value. R2.2 takes the source gain of 0.38
+from the case. R2.3 takes the INP capacitance from the case. The 0.67 pF
+column is the bare oxide of the 40/2 gate, and the mixer's real input
+capacitance is known only once the mixer is built.
+
+A sigma from 100 samples is uncertain by about 7%. The kit's coefficients give
+1.72 mV for the lvt pair and 2.68 mV for the diode pair, because the model
+scales the nfet_01v8 mismatch up by 1.13 at 2/2.

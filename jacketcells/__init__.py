@@ -1,0 +1,8 @@
+"""jacketcells"""
+
+from .cell import Cell, Pin
+from .kit import KitError
+from .magic import MagicError
+from .primitives.pair import pair
+
+__all__ = ["Cell", "KitError", "MagicError", "Pin", "pair"]

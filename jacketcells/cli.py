@@ -1,0 +1,78 @@
+"""The jc command"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import kit
+from .kit import KitError
+from .magic import MagicError
+from .primitives.pair import pair
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"jc: {message}\n")
+
+
+def _whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a whole number") from None
+
+
+def _length(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a length in um") from None
+
+
+def _outputs(parser):
+    parser.add_argument("--kit", default=kit.KIT, help="process kit (only sky130A)")
+    parser.add_argument("--name", help="cell name (default: from the arguments)")
+    parser.add_argument("--out", type=Path, default=Path("cells"), help="folder for the netlist, script and pins")
+    parser.add_argument("--layout", type=Path, help="also run Magic and leave NAME.mag and NAME.gds in this folder")
+
+
+def build_parser():
+    parser = Parser(prog="jc", description="Matched analog cells on SKY130")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    matched = commands.add_parser("pair", help="a matched differential pair in a guard ring")
+    matched.add_argument("--dev", default="nfet_01v8", help="device, for example nfet_01v8 or pfet_01v8_lvt")
+    matched.add_argument("--w", type=_length, default=4.0, help="width of one finger in um")
+    matched.add_argument("--l", type=_length, default=0.5, help="gate length in um")
+    matched.add_argument("--fingers", type=_whole, default=8, help="fingers of each device")
+    matched.add_argument("--pattern", default="ABBA", help="unit order, for example ABBA or ABAB")
+    matched.add_argument("--dummies", type=_whole, default=2, help="dummy fingers at each row end")
+    matched.add_argument("--ring", default="p", help="p: p+ taps in the substrate, n: n+ taps in an n-well")
+    matched.add_argument("--pitch", type=_length, help="ring contact pitch in um (default: the kit's minimum)")
+    _outputs(matched)
+    return parser
+
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
+    start = time.monotonic()
+    try:
+        cell = pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
+                    pattern=arguments.pattern, dummies=arguments.dummies, ring=arguments.ring,
+                    name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch)
+        for path in cell.write(arguments.out):
+            print(f"jc: wrote {path}")
+        if arguments.layout:
+            print(f"jc: running Magic on {cell.name}")
+            for path in cell.layout(arguments.layout):
+                print(f"jc: wrote {path}")
+    except (KitError, MagicError) as error:
+        print(f"jc: {error}", file=sys.stderr)
+        return 2
+    print(f"jc: {cell.name} done in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,38 @@
+import pytest
+
+from jacketcells import cli
+
+COMMAND = "pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 --ring p".split()
+
+
+def run(arguments):
+    try:
+        return cli.main(arguments)
+    except SystemExit as stop:
+        return stop.code
+
+
+def test_command_as_typed_writes_the_views(tmp_path, capsys):
+    assert run(COMMAND + ["--out", str(tmp_path)]) == 0
+    assert len(list(tmp_path.iterdir())) == 3
+    assert "done in" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change, argument", [
+    (["--dev", "nfet_99v9"], "--dev"),
+    (["--kit", "nokit"], "--kit"),
+    (["--fingers", "3"], "--pattern"),
+    (["--fingers", "0"], "--fingers"),
+    (["--w", "0.3"], "--w"),
+    (["--l", "0.1"], "--l"),
+    (["--dummies", "-2"], "--dummies"),
+    (["--ring", "q"], "--ring"),
+    (["--fingers", "two"], "--fingers"),
+    (["--w", "wide"], "--w"),
+])
+def test_bad_input_gets_one_line_and_writes_nothing(tmp_path, capsys, change, argument):
+    out = tmp_path / "views"
+    assert run(COMMAND + change + ["--out", str(out)]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and argument in error[0]
+    assert not out.exists()

@@ -1,0 +1,36 @@
+import pytest
+
+import klayout.db as db
+from jacketcells import kit, magic
+from jacketcells.magic import Footprint, Rect
+
+SIZES = [("nfet_01v8", 4000, 500), ("nfet_01v8", 420, 150), ("nfet_01v8_lvt", 1000, 150),
+         ("pfet_01v8", 4000, 500), ("pfet_01v8_lvt", 1000, 350), ("pfet_01v8_hvt", 5000, 2000)]
+LAYERS = {"diff": (65, 20), "metal1": (68, 20)}
+
+
+def _probe(folder, footprint):
+    """Draw one generator device at the origin and read back its shapes from GDS."""
+    script = folder / "probe.tcl"
+    script.write_text("\n".join([
+        "units internal", "snap internal", "drc off", "load probe -silent",
+        f"set unit [{footprint.generator_call()}]", "load probe", "box values 0 0 1 1", "getcell $unit",
+        "select top cell", "writeall force", "gds write probe.gds", ""]))
+    magic.run(script, folder, "probe")
+    layout = db.Layout()
+    layout.read(str(folder / "probe.gds"))
+    top = layout.top_cell()
+    shapes = {}
+    for name, (number, datatype) in LAYERS.items():
+        region = db.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
+        shapes[name] = sorted(Rect(box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in region.each()))
+    return shapes
+
+
+@pytest.mark.parametrize("device, w, l", SIZES)
+def test_footprint_matches_the_generator(tmp_path, magic_tool, device, w, l):
+    footprint = Footprint(kit.device(device), w, l)
+    shapes = _probe(tmp_path, footprint)
+    assert shapes["diff"] == [footprint.diff()]
+    left, right = footprint.strips()
+    assert sorted([left, right, footprint.pad()]) == shapes["metal1"]
