@@ -6,7 +6,7 @@ JC := $(VENV)/bin/jc
 
 # Example cells, each built as typed
 PAIR := --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 --ring p
-MIXER_PAIR := --dev pfet_01v8_lvt --w 5 --l 2 --fingers 8 --pattern ABBA --dummies 2 --ring n
+MIXER_PAIR := --dev pfet_01v8_lvt --w 5 --l 2 --fingers 8 --pattern ABBA --dummies 2 --ring n --rows 2
 
 .PHONY: install pytest build views signoff pending test clean
 

@@ -11,7 +11,7 @@ load pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp -silent
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 1 guard 0 topc 1 botc 0]
 load pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp
 
-# place units in pattern order DDABBAABBAABBAABBADD
+# place row 1 in the order DDABBAABBAABBAABBADD
 box values 248 263 249 264
 getcell $unit
 identify XD1
@@ -98,13 +98,13 @@ box values 864 1121 928 1173
 paint metal1
 box values 870 1121 922 1173
 paint via1
-box values 1061 657 1113 721
+box values 1219 657 1271 721
 paint metal1
-box values 1061 663 1113 715
+box values 1219 663 1271 715
 paint via1
-box values 1219 557 1271 621
+box values 1061 557 1113 621
 paint metal1
-box values 1219 563 1271 615
+box values 1061 563 1113 615
 paint via1
 box values 1134 205 1198 257
 paint metal1
@@ -122,13 +122,13 @@ box values 1404 205 1468 257
 paint metal1
 box values 1410 205 1462 257
 paint via1
-box values 1601 657 1653 721
+box values 1759 657 1811 721
 paint metal1
-box values 1601 663 1653 715
+box values 1759 663 1811 715
 paint via1
-box values 1759 757 1811 821
+box values 1601 757 1653 821
 paint metal1
-box values 1759 763 1811 815
+box values 1601 763 1653 815
 paint via1
 box values 1674 1121 1738 1173
 paint metal1
@@ -146,13 +146,13 @@ box values 1944 1121 2008 1173
 paint metal1
 box values 1950 1121 2002 1173
 paint via1
-box values 2141 657 2193 721
+box values 2299 657 2351 721
 paint metal1
-box values 2141 663 2193 715
+box values 2299 663 2351 715
 paint via1
-box values 2299 557 2351 621
+box values 2141 557 2193 621
 paint metal1
-box values 2299 563 2351 615
+box values 2141 563 2193 615
 paint via1
 box values 2214 205 2278 257
 paint metal1
@@ -170,13 +170,13 @@ box values 2484 205 2548 257
 paint metal1
 box values 2490 205 2542 257
 paint via1
-box values 2681 657 2733 721
+box values 2839 657 2891 721
 paint metal1
-box values 2681 663 2733 715
+box values 2839 663 2891 715
 paint via1
-box values 2839 757 2891 821
+box values 2681 757 2733 821
 paint metal1
-box values 2839 763 2891 815
+box values 2681 763 2733 815
 paint via1
 box values 2754 1121 2818 1173
 paint metal1
@@ -194,13 +194,13 @@ box values 3024 1121 3088 1173
 paint metal1
 box values 3030 1121 3082 1173
 paint via1
-box values 3221 657 3273 721
+box values 3379 657 3431 721
 paint metal1
-box values 3221 663 3273 715
+box values 3379 663 3431 715
 paint via1
-box values 3379 557 3431 621
+box values 3221 557 3273 621
 paint metal1
-box values 3379 563 3431 615
+box values 3221 563 3273 615
 paint via1
 box values 3294 205 3358 257
 paint metal1
@@ -218,13 +218,13 @@ box values 3564 205 3628 257
 paint metal1
 box values 3570 205 3622 257
 paint via1
-box values 3761 657 3813 721
+box values 3919 657 3971 721
 paint metal1
-box values 3761 663 3813 715
+box values 3919 663 3971 715
 paint via1
-box values 3919 757 3971 821
+box values 3761 757 3813 821
 paint metal1
-box values 3919 763 3971 815
+box values 3761 763 3813 815
 paint via1
 box values 3834 1121 3898 1173
 paint metal1
@@ -242,13 +242,13 @@ box values 4104 1121 4168 1173
 paint metal1
 box values 4110 1121 4162 1173
 paint via1
-box values 4301 657 4353 721
+box values 4459 657 4511 721
 paint metal1
-box values 4301 663 4353 715
+box values 4459 663 4511 715
 paint via1
-box values 4459 557 4511 621
+box values 4301 557 4353 621
 paint metal1
-box values 4459 563 4511 615
+box values 4301 563 4353 615
 paint via1
 box values 4374 205 4438 257
 paint metal1
@@ -266,13 +266,13 @@ box values 4644 205 4708 257
 paint metal1
 box values 4650 205 4702 257
 paint via1
-box values 4841 657 4893 721
+box values 4999 657 5051 721
 paint metal1
-box values 4841 663 4893 715
+box values 4999 663 5051 715
 paint via1
-box values 4999 757 5051 821
+box values 4841 757 4893 821
 paint metal1
-box values 4999 763 5051 815
+box values 4841 763 4893 815
 paint via1
 box values 4914 1121 4978 1173
 paint metal1
@@ -280,25 +280,25 @@ box values 4920 1121 4972 1173
 paint via1
 
 # tie the dummies to the ring
-box values 310 1121 402 1306
+box values 254 1069 458 1167
 paint metal1
 box values 254 72 300 1089
 paint metal1
 box values 412 72 458 1089
 paint metal1
-box values 580 1121 672 1306
+box values 524 1069 728 1167
 paint metal1
 box values 524 72 570 1089
 paint metal1
 box values 682 72 728 1089
 paint metal1
-box values 5170 1121 5262 1306
+box values 5114 1069 5318 1167
 paint metal1
 box values 5114 72 5160 1089
 paint metal1
 box values 5272 72 5318 1089
 paint metal1
-box values 5440 1121 5532 1306
+box values 5384 1069 5588 1167
 paint metal1
 box values 5384 72 5430 1089
 paint metal1

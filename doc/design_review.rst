@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
+Before any design work, the plan went to reviewers who had only the
 requirements and the plan. Each finding came with a failing case worked on the
 kit's models, and each was fixed in the plan.
 

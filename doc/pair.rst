@@ -5,12 +5,25 @@ The pair places the fingers of devices A and B as separate one-finger devices fr
 generator, in one row, at a pitch of the diffusion width plus 0.27 um. Every finger has its own
 diffusion, so each one sees the same surroundings, and the end dummies give the outer fingers the
 same neighbours as the inner ones. A's units have their gate contact on top and B's are the same
-cell flipped, so that B's wiring is A's mirrored about the source rail.
+cell flipped, so that B's wiring is A's mirrored about the source rail. Every unit is symmetric
+left to right, and the units take their source and drain in turn, so that neighbouring fingers
+face drain to drain or source to source and both row ends show a source. Without this, each drain
+would face the next unit's source, and the last unit's drain would face the dummy, which gives the
+device at the row end 0.5 fF more to the ring and less to the source. With ABBA each device
+conducts in both directions equally. With ABAB in one row, A's fingers all conduct one way and
+B's the other, so prefer ABBA, or two rows, where that matters.
 
 Three metal2 rails run over the diffusion: D1 above the middle, S in the middle and D2 below.
 G1 runs above the row on A's gate contacts and G2 below it on B's. Each rail is 0.3 um wide and
-spans the whole row, dummies included, so that every finger sees the same metal above it. The
-dummies' gates, sources and drains are tied to the ring on metal1.
+spans the whole row, dummies included, so that every finger sees the same metal above it. Each
+dummy's gate, source and drain are shorted by metal1 over its top and run to the ring side nearest
+its row.
+
+With ``--rows 2`` the second row repeats the first with A and B swapped (ABBA becomes BAAB), so
+that both devices have their centroid at the middle of the array in both directions. Each row
+has its own five rails, and metal3 straps join each net's rails at both row ends. The straps for
+D1 and D2 (and for G1 and G2) are placed in the opposite order at the two ends, so that each net's
+straps are equally far from the row in total.
 
 Guard ring
 ----------
@@ -40,39 +53,62 @@ rules:
 A requested pitch under 0.36 um is refused, and so is one that leaves a side with no contact
 between its corners.
 
-Example pair
-------------
+Example pairs
+-------------
 
-The example is ``jc pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2
---ring p``. Its ``pair`` bench (``benches/pair_offset.sp``) holds both drains at VDD, sinks a
-10 uA tail and sweeps the differential gate voltage to find where the drain currents are equal.
-The figures below are from ``signoff run signoff/prims.toml`` on the RC-extracted netlist, at tt,
-ss and ff at -40 and 85 C.
+Two pairs are signed off in ``signoff/prims.toml``. The first is the example of the
+specification, ``jc pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2
+--ring p``. The second is the mixer's input pair in two rows, ``jc pair --dev pfet_01v8_lvt --w 5
+--l 2 --fingers 8 --pattern ABBA --dummies 2 --ring n --rows 2``. Each bench (``benches/pair_offset.sp``
+and ``benches/pair_offset_pfet.sp``) holds both drains at a fixed voltage, feeds a tail current
+(10 uA for the nfet pair, 8 uA for the pfet pair) and sweeps the differential gate voltage to find
+where the drain currents are equal. The figures below are from ``signoff run signoff/prims.toml``
+on the RC-extracted netlists, at tt, ss and ff at -40 and 85 C. The whole run took 3 minutes
+12 seconds on 8 cores, or 24 minutes of one core.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Result
+     - nfet pair, one row
+     - lvt pfet pair, two rows
    * - Offset, mismatch off
      - within 50 uV
-     - -0.43 uV worst, at ss and -40 C
+     - -0.67 uV, ss and -40 C
+     - 0.001 uV, ss and -40 C
    * - Offset, mean and 3 sigma of 40 seeds
-     - within 5 mV
-     - 4.22 mV worst, at ss and -40 C
-   * - Area (ring included)
-     - none
+     - within 5 mV (nfet), 6.5 mV (pfet)
+     - 4.22 mV, ss and -40 C
+     - 4.38 mV, ss and 85 C
+   * - Hand estimate of 3 sigma
+     -
+     - 4.2 mV
+     - 5.2 mV
+   * - Area (signoff)
+     -
      - 210 um2
+     - 651 um2
 
-The random offset is compared with a hand calculation. The kit gives nfet_01v8 a Vth coefficient
+The random offset of the nfet pair is compared with a hand calculation. The kit gives nfet_01v8 a Vth coefficient
 of 3.356 mV um, so one 4/0.5 finger has 2.37 mV sigma, eight fingers in parallel 0.84 mV, and the
 pair sqrt(2) times that, 1.19 mV. The kit's model scales each draw by a size factor of 1.18 at
-4/0.5, which gives 1.40 mV sigma and 4.2 mV at 3 sigma. The schematic gave 1.31 mV sigma over
-seeds 1 to 40 and 1.44 mV over 300 seeds (``signoff sim signoff/prims.toml pair --schematic``), so
-the hand figure and the simulation agree within the 11% spread of a 40-sample sigma. The seeds
-are the same at every corner, so the corners do not give independent draws.
+4/0.5, which gives 1.40 mV sigma and 4.2 mV at 3 sigma. On the schematic at tt and 27 C,
+``signoff sim signoff/prims.toml pair --schematic --corner tt --at temp=27`` gave 1.39 mV sigma
+over 300 seeds and 1.52 mV over the 40 seeds of the row (4.59 mV at 3 sigma about the mean).
 
-The systematic offset after extraction shows how far the layout is from symmetric. The wiring
-capacitance of D1 and D2 agrees to 0.01 fF (15.06 fF each) and that of G1 and G2 to 0.01 fF.
-Their split between the source and the ring differs by 0.5 fF, which has no effect at DC.
+For the lvt pfet pair the kit's coefficient is 10.89 mV um and its model applies no size factor
+to that term, so eight 5/2 fingers a side give sqrt(2) x 10.89 / sqrt(80) = 1.72 mV sigma. The 40
+seeds of the row gave 4.38 mV at 3 sigma, 15% under the hand figure of 5.2 mV, which is within
+about 1.4 standard errors of a 40-sample sigma.
+
+Note that the kit draws its mismatch in the order of the devices in the netlist, so the same seed
+gives a different draw on the schematic and on the extracted netlist, whose devices Magic numbers
+in its own order. Every corner uses the same seeds 1 to 40, so the corners do not give independent
+draws.
+
+The systematic offset after extraction shows how far the layout is from symmetric. The one-row
+pair keeps 0.67 uV, because its sources reach the S port through different lengths of source rail.
+The two-row pair is strapped at both ends and keeps 0.001 uV. In the
+extracted netlists of both pairs, each capacitance from D1 to another net equals the matching one
+from D2 within 0.01 fF, and so does each from G1 and G2 within 0.04 fF.

@@ -27,7 +27,6 @@ class Cell:
     netlist: str
     script: str
     pins: list
-    area_um2: float = 0.0
 
     def pins_json(self):
         record = {"generator": self.generator, "cell": self.name, "units": "um",

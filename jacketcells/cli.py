@@ -48,6 +48,7 @@ def build_parser():
     matched.add_argument("--fingers", type=_whole, default=8, help="fingers of each device")
     matched.add_argument("--pattern", default="ABBA", help="unit order, for example ABBA or ABAB")
     matched.add_argument("--dummies", type=_whole, default=2, help="dummy fingers at each row end")
+    matched.add_argument("--rows", type=_whole, default=1, help="1, or 2 for a two-row common centroid")
     matched.add_argument("--ring", default="p", help="p: p+ taps in the substrate, n: n+ taps in an n-well")
     matched.add_argument("--pitch", type=_length, help="ring contact pitch in um (default: the kit's minimum)")
     _outputs(matched)
@@ -60,7 +61,7 @@ def main(argv=None):
     try:
         cell = pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                     pattern=arguments.pattern, dummies=arguments.dummies, ring=arguments.ring,
-                    name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch)
+                    name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch, rows=arguments.rows)
         for path in cell.write(arguments.out):
             print(f"jc: wrote {path}")
         if arguments.layout:

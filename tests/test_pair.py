@@ -4,7 +4,10 @@ import re
 import pytest
 
 import jacketcells
+from jacketcells import kit
 from jacketcells.kit import KitError
+from jacketcells.magic import Footprint
+from jacketcells.primitives import pair as pair_module
 
 EXAMPLE = dict(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2, ring="p")
 NAME = "pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp"
@@ -61,28 +64,82 @@ def _placements_and_vias(script):
             box = tuple(int(value) * 5 for value in found.groups())
         elif line.startswith("getcell $unit"):
             instance = lines[index + 1].split()[1]
-            units.append((instance[1], box[0], line.endswith(" v")))
+            units.append((instance[1], box[0], box[1], line.endswith(" v")))
         elif line == "paint via1":
             vias.append(((box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
     return units, vias
 
 
-@pytest.mark.parametrize("pattern", ["ABBA", "ABAB"])
-def test_b_wiring_mirrors_a_wiring(pattern):
-    cell = jacketcells.pair(**{**EXAMPLE, "pattern": pattern})
+@pytest.mark.parametrize("pattern, rows", [("ABBA", 1), ("ABAB", 1), ("ABBA", 2), ("ABAB", 2)])
+def test_b_wiring_mirrors_a_wiring(pattern, rows):
+    arguments = {**EXAMPLE, "pattern": pattern, "rows": rows}
+    cell = jacketcells.pair(**arguments)
+    footprint = Footprint(kit.device(arguments["dev"]), 4000, 500)
     units, vias = _placements_and_vias(cell.script)
-    source = next(pin.rect for pin in cell.pins if pin.name == "S")
-    middle = (source.y1 + source.y2) // 2
-    step = sorted(x for _, x, _ in units)[1] - sorted(x for _, x, _ in units)[0]
-    offsets = {"A": set(), "B": set()}
-    for letter, x, flip in units:
-        assert flip == (letter == "B")
-        for via_x, via_y in vias:
-            if x <= via_x < x + step:
-                relative_y = via_y - middle
-                offsets.setdefault(letter, set()).add((via_x - x, relative_y if letter == "A" else -relative_y))
-    assert offsets["A"] and offsets["A"] == offsets["B"]
-    assert not offsets.get("D")
+    offsets = {"A": set(), "B": set(), "D": set()}
+    for letter, x, y, flip in units:
+        if letter != "D":
+            assert flip == (letter == "B")
+        inside = [(via_x - x, via_y - y) for via_x, via_y in vias
+                  if x <= via_x < x + footprint.width and y <= via_y < y + footprint.height]
+        if not inside:
+            offsets[letter].add(None)
+            continue
+
+        # Mirror each unit into the frame of an A unit with its source on the left
+        if flip:
+            inside = [(dx, footprint.height - dy) for dx, dy in inside]
+        middle = footprint.height - footprint.diff_y - footprint.w // 2 if flip else footprint.diff_y + footprint.w // 2
+        source = [dx for dx, dy in inside if abs(dy - (footprint.height - middle if flip else middle)) < 10]
+        if source and source[0] > footprint.width // 2:
+            inside = [(footprint.width - dx, dy) for dx, dy in inside]
+        offsets[letter].add(tuple(sorted(inside)))
+    assert len(offsets["A"]) == 1 and offsets["A"] == offsets["B"]
+    assert offsets["D"] == {None}
+
+
+@pytest.mark.parametrize("pattern, rows", [("ABBA", 1), ("ABAB", 1), ("AABB", 1), ("ABBA", 2)])
+def test_neighbours_never_face_drain_to_source(pattern, rows):
+    layout = pair_module.plan(**{**EXAMPLE, "pattern": pattern, "rows": rows})
+    nets = {"A": "D1", "B": "D2"}
+    for row in range(rows):
+        units = [unit for unit in layout.placed if unit.row == row and unit.letter != "D"]
+        sides = []
+        for unit in units:
+            drain = nets[unit.letter]
+            sides += [("S", drain) if unit.source_left else (drain, "S")]
+        assert sides[0][0] == "S" and sides[-1][1] == "S"
+        for (_, right), (left, _) in zip(sides, sides[1:]):
+            assert (right == "S") == (left == "S")
+
+
+def test_second_row_swaps_a_and_b():
+    layout = pair_module.plan(**{**EXAMPLE, "rows": 2})
+    assert layout.units == ["DDABBAABBADD", "DDBAABBAABDD"]
+
+
+@pytest.mark.parametrize("pattern", ["ABBA", "ABAB"])
+def test_two_rows_share_one_centroid(pattern):
+    layout = pair_module.plan(**{**EXAMPLE, "pattern": pattern, "rows": 2})
+    centres = {}
+    for letter in "AB":
+        units = [unit for unit in layout.placed if unit.letter == letter]
+        centres[letter] = (sum(unit.x for unit in units) / len(units), sum(unit.y for unit in units) / len(units))
+    assert centres["A"] == centres["B"]
+
+
+def test_straps_run_equally_far_for_each_side():
+    layout = pair_module.plan(**{**EXAMPLE, "rows": 2})
+    reach = {}
+    for net, strap, points in layout.strap_runs():
+        middle = (strap.x1 + strap.x2) / 2
+        reach[net] = reach.get(net, 0) + min(abs(middle), abs(middle - layout.row_width))
+    assert reach["D1"] == reach["D2"] and reach["G1"] == reach["G2"]
+    assert len(layout.strap_runs()) == 10
+
+
+def test_one_row_has_no_straps():
+    assert pair_module.plan(**EXAMPLE).strap_runs() == []
 
 
 @pytest.mark.parametrize("change, message", [
@@ -97,6 +154,11 @@ def test_b_wiring_mirrors_a_wiring(pattern):
     (dict(ring="n"), "^--ring: a nfet_01v8 pair needs ring p"),
     (dict(w=1.0), "^--w: 1 um is too narrow for the pair's rails"),
     (dict(pitch=0.355), "^--pitch: 0.355 um is under"),
+    (dict(w=4.005), "^--w: 4.005 um is not a multiple of 0.01 um"),
+    (dict(l=0.155), "^--l: 0.155 um is not a multiple of 0.01 um"),
+    (dict(rows=3), "^--rows: 3 rows are not supported"),
+    (dict(rows=2, fingers=7, pattern="AB"), "^--rows: 7 fingers do not split over 2 rows"),
+    (dict(rows=2, fingers=2), "^--pattern: ABBA needs a finger count that is a multiple of 2, not 1"),
 ])
 def test_bad_arguments_are_refused(change, message):
     with pytest.raises(KitError, match=message):

@@ -42,9 +42,11 @@ prints its wall time and the pending list, and fails when the verdict is `SIGNOF
 
 `jc pair` places two devices A and B as one-finger units in one row, in the order that the
 pattern repeats (ABBA or ABAB, or any balanced string of A and B). `--w` is the width of one
-finger and `--fingers` the number of fingers of each device. The end dummies are tied to the ring
-and sit inside it. B's units are A's flipped top to bottom, and the drain, source and gate rails
-are mirror images about the source rail, so extraction sees the same wiring on both sides.
+finger and `--fingers` the number of fingers of each device. With `--rows 2` the fingers are
+split over two rows, and the second row holds the pattern with A and B swapped, which is a
+two-row common centroid. The end dummies are tied to the ring and sit inside it. B's units are
+A's flipped top to bottom, and the drain, source and gate rails are mirror images about the
+source rail, so extraction sees the same wiring on both sides.
 
 | Port | Direction | Layer | Use |
 |---|---|---|---|
