@@ -112,3 +112,27 @@ pair keeps 0.67 uV, because its sources reach the S port through different lengt
 The two-row pair is strapped at both ends and keeps 0.001 uV. In the
 extracted netlists of both pairs, each capacitance from D1 to another net equals the matching one
 from D2 within 0.01 fF, and so does each from G1 and G2 within 0.04 fF.
+
+Corner crossings
+----------------
+
+Outside CI, both benches were run once on the extracted netlists at the crossings that the
+specification's ranges allow, with ``signoff sim signoff/prims.toml pair pair_pfet --corner ss,ff
+--at vdd=1.62 --at temp=-40,85 --samples 0``. That is slow and fast transistors, cold and hot, at
+a supply 10% low. Every run held its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Offset, mismatch off
+     - gm of one device
+   * - nfet, one row
+     - -0.67 uV at every point
+     - 100 to 134 uS
+   * - lvt pfet, two rows
+     - 0.0008 to 0.0011 uV
+     - 53 to 70 uS
+
+The pairs contain no passive device, so the crossing of passives against transistors does not
+apply to them.
