@@ -18,6 +18,11 @@ def test_command_as_typed_writes_the_views(tmp_path, capsys):
     assert "done in" in capsys.readouterr().out
 
 
+def test_two_rows_from_the_command_line(tmp_path):
+    assert run(COMMAND + ["--rows", "2", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "pair_nfet_01v8_w4_l0p5_f8_abba_rows2_d2_rp.spice").is_file()
+
+
 @pytest.mark.parametrize("change, argument", [
     (["--dev", "nfet_99v9"], "--dev"),
     (["--kit", "nokit"], "--kit"),
@@ -27,6 +32,8 @@ def test_command_as_typed_writes_the_views(tmp_path, capsys):
     (["--l", "0.1"], "--l"),
     (["--dummies", "-2"], "--dummies"),
     (["--ring", "q"], "--ring"),
+    (["--rows", "3"], "--rows"),
+    (["--rows", "2", "--fingers", "7", "--pattern", "AB"], "--rows"),
     (["--fingers", "two"], "--fingers"),
     (["--w", "wide"], "--w"),
 ])

@@ -89,9 +89,8 @@ def test_b_wiring_mirrors_a_wiring(pattern, rows):
         # Mirror each unit into the frame of an A unit with its source on the left
         if flip:
             inside = [(dx, footprint.height - dy) for dx, dy in inside]
-        middle = footprint.height - footprint.diff_y - footprint.w // 2 if flip else footprint.diff_y + footprint.w // 2
-        source = [dx for dx, dy in inside if abs(dy - (footprint.height - middle if flip else middle)) < 10]
-        if source and source[0] > footprint.width // 2:
+        source = [dx for dx, dy in inside if dy == footprint.diff_y + footprint.w // 2]
+        if source[0] > footprint.width // 2:
             inside = [(footprint.width - dx, dy) for dx, dy in inside]
         offsets[letter].add(tuple(sorted(inside)))
     assert len(offsets["A"]) == 1 and offsets["A"] == offsets["B"]

@@ -16,6 +16,9 @@ VIA = kit.RULES["via1_magic"]
 VIA2 = 280
 STRAP = 400
 STRAP_SPACE = 300
+
+# Straps run this far past their end rails, which gives via2 its metal3 enclosure
+STRAP_END = 100
 ROW_GAP = 500
 RING_CLEARANCE = 500
 
@@ -170,7 +173,7 @@ class Layout:
             for index, net in enumerate(order):
                 centre = start + sign * (RAIL + STRAP_SPACE + index * (STRAP + STRAP_SPACE) + STRAP // 2)
                 low, high = bottom[net], top[net]
-                found.append((net, Rect(centre - STRAP // 2, low.y1 - 100, centre + STRAP // 2, high.y2 + 100),
+                found.append((net, Rect(centre - STRAP // 2, low.y1 - STRAP_END, centre + STRAP // 2, high.y2 + STRAP_END),
                               [(centre, (low.y1 + low.y2) // 2), (centre, (high.y1 + high.y2) // 2)]))
         return found
 
