@@ -2,20 +2,27 @@
 
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
-JC := $(VENV)/bin/jc
+
+# Run the package from the working tree, so that a patched copy of the project runs its own code
+JC := $(VENV)/bin/python -m jacketcells.cli
 
 # Example cells, each built as typed
 PAIR := --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 --ring p
 MIXER_PAIR := --dev pfet_01v8_lvt --w 5 --l 2 --fingers 8 --pattern ABBA --dummies 2 --ring n --rows 2
+MIRROR := --dev pfet_01v8 --ratio 1:16 --l 4 --ring n
 
-.PHONY: install pytest build views signoff pending test clean
+# Cells in a guard ring, as signed off in prims
+RING_CELLS := pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp pair_pfet_01v8_lvt_w5_l2_f8_abba_rows2_d2_rn \
+	mirror_pfet_01v8_r1x16_w3_l4_d2_rn
+
+.PHONY: install pytest build views check-rings signoff pending test clean
 
 install: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	touch $@
 
 pytest: install
@@ -25,10 +32,18 @@ build: install
 	rm -rf build/cells build/layout
 	$(JC) pair $(PAIR) --out build/cells --layout build/layout
 	$(JC) pair $(MIXER_PAIR) --out build/cells --layout build/layout
+	$(JC) mirror $(MIRROR) --out build/cells --layout build/layout
 
 # Refresh the committed views after a generator change
 views: build
 	cp build/cells/*.spice build/cells/*.tcl build/cells/*.pins.json cells/
+
+# Check that every guard ring is one closed loop in tap and metal1
+check-rings: install
+	@start=$$(date +%s%N); status=0; \
+	$(VENV)/bin/python -m jacketcells.checks.rings $(RING_CELLS:%=build/layout/%.gds) || status=$$?; \
+	echo "check-rings: took $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; \
+	exit $$status
 
 signoff: build
 	@start=$$(date +%s); status=0; \
@@ -43,6 +58,7 @@ test:
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

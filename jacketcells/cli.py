@@ -8,6 +8,7 @@ from pathlib import Path
 from . import kit
 from .kit import KitError
 from .magic import MagicError
+from .primitives.mirror import DEFAULT_W, mirror
 from .primitives.pair import pair
 
 
@@ -52,16 +53,33 @@ def build_parser():
     matched.add_argument("--ring", default="p", help="p: p+ taps in the substrate, n: n+ taps in an n-well")
     matched.add_argument("--pitch", type=_length, help="ring contact pitch in um (default: the kit's minimum)")
     _outputs(matched)
+
+    ratioed = commands.add_parser("mirror", help="a ratioed current mirror in a guard ring")
+    ratioed.add_argument("--dev", default="pfet_01v8", help="device, for example pfet_01v8 or nfet_01v8")
+    ratioed.add_argument("--ratio", default="1:16", help="reference to output units, M:N with N a multiple of M")
+    ratioed.add_argument("--w", type=_length, default=float(DEFAULT_W), help="width of one unit in um")
+    ratioed.add_argument("--l", type=_length, default=4.0, help="gate length in um")
+    ratioed.add_argument("--dummies", type=_whole, default=2, help="dummy units at each row end")
+    ratioed.add_argument("--ring", default="n", help="p: p+ taps in the substrate, n: n+ taps in an n-well")
+    ratioed.add_argument("--pitch", type=_length, help="ring contact pitch in um (default: the kit's minimum)")
+    _outputs(ratioed)
     return parser
+
+
+def _make(arguments):
+    if arguments.command == "mirror":
+        return mirror(dev=arguments.dev, ratio=arguments.ratio, l=arguments.l, ring=arguments.ring, w=arguments.w,
+                      dummies=arguments.dummies, name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch)
+    return pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
+                pattern=arguments.pattern, dummies=arguments.dummies, ring=arguments.ring,
+                name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch, rows=arguments.rows)
 
 
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
     start = time.monotonic()
     try:
-        cell = pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
-                    pattern=arguments.pattern, dummies=arguments.dummies, ring=arguments.ring,
-                    name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch, rows=arguments.rows)
+        cell = _make(arguments)
         for path in cell.write(arguments.out):
             print(f"jc: wrote {path}")
         if arguments.layout:

@@ -59,6 +59,9 @@ RULES = {
     "nwell_diff_enclosure": 180,
 }
 
+# GDS layer and datatype numbers
+GDS_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "met1": (68, 20)}
+
 
 def check_kit(kit):
     if kit != KIT:

@@ -16,3 +16,18 @@ def row(pattern, fingers):
     if fingers % share:
         raise KitError(f"--pattern: {pattern} needs a finger count that is a multiple of {share}, not {fingers}")
     return text * (fingers // share)
+
+
+def centroid(reference, output):
+    """A row of R and O units, mirror-symmetric about its middle, with the references spread evenly."""
+    if reference < 1 or output < 1:
+        raise KitError(f"--ratio: {reference}:{output} needs at least one unit on each side")
+    if reference % 2 and output % 2:
+        raise KitError(f"--ratio: {reference} and {output} units cannot share a centroid in one row")
+
+    # Put the odd group's spare unit in the middle, then mirror one half
+    middle = "R" if reference % 2 else "O" if output % 2 else ""
+    half, share = (reference + output) // 2, reference // 2
+    spots = {int((index + 0.5) * half / share) for index in range(share)}
+    side = "".join("R" if index in spots else "O" for index in range(half))
+    return side[::-1] + middle + side

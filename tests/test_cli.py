@@ -23,7 +23,17 @@ def test_two_rows_from_the_command_line(tmp_path):
     assert (tmp_path / "pair_nfet_01v8_w4_l0p5_f8_abba_rows2_d2_rp.spice").is_file()
 
 
-@pytest.mark.parametrize("change, argument", [
+MIRROR = "mirror --dev pfet_01v8 --ratio 1:16 --l 4 --ring n".split()
+
+
+def test_mirror_as_typed_writes_the_views(tmp_path, capsys):
+    assert run(MIRROR + ["--out", str(tmp_path)]) == 0
+    assert (tmp_path / "mirror_pfet_01v8_r1x16_w3_l4_d2_rn.spice").is_file()
+    assert len(list(tmp_path.iterdir())) == 3
+    assert "done in" in capsys.readouterr().out
+
+
+BAD_PAIR = [
     (["--dev", "nfet_99v9"], "--dev"),
     (["--kit", "nokit"], "--kit"),
     (["--fingers", "3"], "--pattern"),
@@ -36,10 +46,26 @@ def test_two_rows_from_the_command_line(tmp_path):
     (["--rows", "2", "--fingers", "7", "--pattern", "AB"], "--rows"),
     (["--fingers", "two"], "--fingers"),
     (["--w", "wide"], "--w"),
-])
-def test_bad_input_gets_one_line_and_writes_nothing(tmp_path, capsys, change, argument):
+]
+BAD_MIRROR = [
+    (["--ratio", "1:0"], "--ratio"),
+    (["--ratio", "0:1"], "--ratio"),
+    (["--ratio", "one:two"], "--ratio"),
+    (["--ratio", "2:5"], "--ratio"),
+    (["--ratio", "1:64"], "--ratio"),
+    (["--dev", "pfet_99v9"], "--dev"),
+    (["--kit", "nokit"], "--kit"),
+    (["--ring", "p"], "--ring"),
+    (["--w", "1.2"], "--w"),
+    (["--l", "0.1"], "--l"),
+]
+
+
+@pytest.mark.parametrize("command, change, argument", [(COMMAND, *case) for case in BAD_PAIR]
+                         + [(MIRROR, *case) for case in BAD_MIRROR])
+def test_bad_input_gets_one_line_and_writes_nothing(tmp_path, capsys, command, change, argument):
     out = tmp_path / "views"
-    assert run(COMMAND + change + ["--out", str(out)]) == 2
+    assert run(command + change + ["--out", str(out)]) == 2
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and argument in error[0]
     assert not out.exists()

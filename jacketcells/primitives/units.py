@@ -1,0 +1,250 @@
+"""Rows of unit devices"""
+
+import dataclasses
+
+from .. import kit, netlist
+from ..cell import Cell, Pin
+from ..magic import Rect, Script
+from . import ring as rings
+
+RAIL = 300
+RAIL_GAP = 200
+VIA = kit.RULES["via1_magic"]
+VIA2 = 280
+STRAP = 400
+STRAP_SPACE = 300
+
+# Straps run this far past their end rails, which gives via2 its metal3 enclosure
+STRAP_END = 100
+ROW_GAP = 500
+RING_CLEARANCE = 500
+SLOTS = ("upper", "middle", "lower", "above", "below")
+
+
+@dataclasses.dataclass(frozen=True)
+class Wiring:
+    """How the units of one cell meet its rails and ports."""
+
+    rails: dict
+    drains: dict
+    gates: dict
+    flipped: frozenset
+    ports: tuple
+    directions: dict
+    nets: dict
+    ties: tuple = ()
+    straps_left: tuple = ()
+    straps_right: tuple = ()
+
+
+def least_width(footprint):
+    """The narrowest finger that holds the three source and drain rails and clears the gate rails."""
+    offset = RAIL + RAIL_GAP
+    inside = 2 * (offset + VIA // 2 + 30)
+    clear = 2 * (offset + RAIL // 2 + kit.RULES["m2_space"] - footprint.pad_gap + (RAIL - VIA) // 2)
+    return max(inside, clear)
+
+
+@dataclasses.dataclass
+class _Unit:
+    letter: str
+    instance: str
+    x: int
+    y: int
+    flip: bool
+    row: int
+    source_left: bool
+
+
+class Layout:
+    """One or two rows of units with their rails, straps, dummy ties and ring, in nm."""
+
+    def __init__(self, name, header, command, device, footprint, units, ring_kind, contact_pitch, wiring):
+        self.name, self.header, self.command = name, header, command
+        self.device, self.footprint = device, footprint
+        self.units, self.ring_kind, self.contact_pitch = units, ring_kind, contact_pitch
+        self.wiring = wiring
+        self.step = footprint.diff_width + kit.RULES["diff_space"]
+        self.row_width = (len(units[0]) - 1) * self.step + footprint.diff_width
+        self.straps = len(units) > 1
+        reach = RAIL + (len(wiring.straps_left) * (STRAP + STRAP_SPACE) if self.straps else 0)
+        self.rail_x = (-reach, self.row_width + reach)
+
+        # Stack the rows with their diffusion bands a row pitch apart
+        first = self._slots(0)
+        self.row_pitch = first["above"].y2 - first["below"].y1 + ROW_GAP
+        self.placed = []
+        counts = {}
+        for row, text in enumerate(units):
+            start = len(text) - len(text.lstrip("D"))
+            for index, letter in enumerate(text):
+                counts[letter] = counts.get(letter, 0) + 1
+                top_dummy = letter == "D" and row > 0
+
+                # Alternate source and drain strips, so neighbours face drain to drain or source to source
+                # and both row ends show a source
+                self.placed.append(_Unit(letter, f"X{letter}{counts[letter]}", index * self.step,
+                                         row * self.row_pitch, letter in wiring.flipped or top_dummy, row,
+                                         (index - start) % 2 == 0))
+
+    def _slots(self, base):
+        """Rail positions of the row whose diffusion starts at base: three over it, one above and one below."""
+        width = self.footprint.w
+        middle = base + width // 2
+        offset = RAIL + RAIL_GAP
+        gate = self.footprint.pad().y1 - self.footprint.diff_y + VIA // 2
+        x1, x2 = self.rail_x
+        return {
+            "upper": Rect(x1, middle + offset - RAIL // 2, x2, middle + offset + RAIL // 2),
+            "middle": Rect(x1, middle - RAIL // 2, x2, middle + RAIL // 2),
+            "lower": Rect(x1, middle - offset - RAIL // 2, x2, middle - offset + RAIL // 2),
+            "above": Rect(x1, base + gate - RAIL // 2, x2, base + gate + RAIL // 2),
+            "below": Rect(x1, base + width - gate - RAIL // 2, x2, base + width - gate + RAIL // 2),
+        }
+
+    def _rails(self, base):
+        slots = self._slots(base)
+        return {net: slots[slot] for slot, net in self.wiring.rails.items()}
+
+    def _box(self, unit):
+        """The unit's bounding box, placed so that its diffusion sits at x .. x + L + 0.58, y .. y + w."""
+        footprint = self.footprint
+        x = unit.x - footprint.diff_x
+        y = unit.y - (footprint.height - footprint.diff_y - footprint.w if unit.flip else footprint.diff_y)
+        return Rect(x, y, x + footprint.width, y + footprint.height)
+
+    def _shape(self, unit, rect):
+        """A shape given in the generator cell's own frame, moved (and flipped) onto the unit."""
+        box = self._box(unit)
+        if unit.flip:
+            rect = Rect(rect.x1, self.footprint.height - rect.y2, rect.x2, self.footprint.height - rect.y1)
+        return rect.moved(box.x1, box.y1)
+
+    def strap_runs(self):
+        """Metal3 straps joining each net's rails in both rows, at both row ends."""
+        if not self.straps:
+            return []
+        bottom, top = self._rails(0), self._rails((len(self.units) - 1) * self.row_pitch)
+        found = []
+        wiring = self.wiring
+        for order, sign, start in ((wiring.straps_left, -1, 0), (wiring.straps_right, 1, self.row_width)):
+            for index, net in enumerate(order):
+                centre = start + sign * (RAIL + STRAP_SPACE + index * (STRAP + STRAP_SPACE) + STRAP // 2)
+                low, high = bottom[net], top[net]
+                found.append((net, Rect(centre - STRAP // 2, low.y1 - STRAP_END, centre + STRAP // 2, high.y2 + STRAP_END),
+                              [(centre, (low.y1 + low.y2) // 2), (centre, (high.y1 + high.y2) // 2)]))
+        return found
+
+    def tie_runs(self):
+        """Metal2 pieces past both row ends that join rails of one net lying next to each other."""
+        found = []
+        for row in range(len(self.units)):
+            rails = self._rails(row * self.row_pitch)
+            for first, second in self.wiring.ties:
+                low, high = sorted((rails[first], rails[second]), key=lambda rect: rect.y1)
+                between = [net for net, rect in rails.items() if low.y2 <= rect.y1 and rect.y2 <= high.y1]
+                if between:
+                    raise ValueError(f"{self.name}: rails {', '.join(between)} lie between {first} and {second}")
+                for x in (self.rail_x[0], self.rail_x[1] - RAIL):
+                    found.append(Rect(x, low.y1, x + RAIL, high.y2))
+        return found
+
+    def cell(self):
+        footprint = self.footprint
+        wiring = self.wiring
+        rails = [self._rails(row * self.row_pitch) for row in range(len(self.units))]
+
+        # Ring around units, rails and straps
+        region = rails[0]["S"]
+        for rail in (rail for row_rails in rails for rail in row_rails.values()):
+            region = region.union(rail)
+        for unit in self.placed:
+            region = region.union(self._box(unit))
+        guard = rings.Ring(self.ring_kind, region, RING_CLEARANCE, self.contact_pitch)
+        shift = (-guard.extent().x1, -guard.extent().y1)
+
+        def moved(rect):
+            return rect.moved(*shift)
+
+        script = Script(self.name, self.header)
+        script.comment("make the unit device")
+        script.raw(f"set unit [{footprint.generator_call()}]")
+        script.raw(f"load {self.name}")
+        for row, text in enumerate(self.units):
+            script.comment(f"place row {row + 1} in the order {text}")
+            for unit in (unit for unit in self.placed if unit.row == row):
+                box = moved(self._box(unit))
+                script.place("unit", unit.instance, box.x1, box.y1, unit.flip)
+
+        script.comment("draw the rails")
+        for row_rails in rails:
+            for rail in row_rails.values():
+                script.paint("metal2", moved(rail))
+        if wiring.ties:
+            script.comment("join the rails of one net past the row ends")
+            for tie in self.tie_runs():
+                script.paint("metal2", moved(tie))
+
+        script.comment("drop the drains, sources and gates onto their rails")
+        left, right = footprint.strips()
+        for unit in self.placed:
+            if unit.letter == "D":
+                continue
+            row_rails = rails[unit.row]
+            drain = row_rails[wiring.drains[unit.letter]]
+            source_strip, drain_strip = (left, right) if unit.source_left else (right, left)
+            for strip, rail in ((source_strip, row_rails["S"]), (drain_strip, drain)):
+                strip = self._shape(unit, strip)
+                via = Rect.centred((strip.x1 + strip.x2) // 2, (rail.y1 + rail.y2) // 2, VIA, VIA)
+                script.paint("metal1", moved(via.grown(0, 30)))
+                script.paint("via1", moved(via))
+            gate = self._shape(unit, footprint.pad())
+            rail = row_rails[wiring.gates[unit.letter]]
+            via = Rect.centred((gate.x1 + gate.x2) // 2, (rail.y1 + rail.y2) // 2, VIA, VIA)
+            script.paint("metal1", moved(via.grown(30, 0)))
+            script.paint("via1", moved(via))
+
+        if self.straps:
+            script.comment("join the rows with straps at both ends")
+            for net, strap, points in self.strap_runs():
+                script.paint("metal3", moved(strap))
+                for x, y in points:
+                    script.paint("via2", moved(Rect.centred(x, y, VIA2, VIA2)))
+
+        # Short each dummy's gate, source and drain over its gate end, then run the strips to the ring.
+        # Top-row dummies are flipped and run up, so the top row mirrors the bottom one.
+        script.comment("tie the dummies to the ring")
+        inner_top = guard.centre.y2 - rings.METAL_WIDTH // 2
+        inner_bottom = guard.centre.y1 + rings.METAL_WIDTH // 2
+        for unit in self.placed:
+            if unit.letter != "D":
+                continue
+            strip_left, strip_right = (self._shape(unit, strip) for strip in footprint.strips())
+            gate = self._shape(unit, footprint.pad())
+            if unit.flip:
+                script.paint("metal1", moved(Rect(strip_left.x1, gate.y1, strip_right.x2, strip_left.y1 + 100)))
+            else:
+                script.paint("metal1", moved(Rect(strip_left.x1, strip_left.y2 - 100, strip_right.x2, gate.y2)))
+            for strip in (strip_left, strip_right):
+                if unit.flip:
+                    script.paint("metal1", moved(Rect(strip.x1, strip.y1, strip.x2, inner_top + 10)))
+                else:
+                    script.paint("metal1", moved(Rect(strip.x1, inner_bottom - 10, strip.x2, strip.y2)))
+
+        placed_ring = rings.Ring(self.ring_kind, moved(region), RING_CLEARANCE, self.contact_pitch)
+        placed_ring.draw(script)
+
+        script.comment("label the ports")
+        pins = []
+        for index, port in enumerate(wiring.ports, start=1):
+            if port == "B":
+                layer, rect = "metal1", placed_ring.sides(rings.METAL_WIDTH)[0]
+            else:
+                layer, rect = "metal2", moved(rails[0][port])
+            script.port(port, layer, rect, index, wiring.directions[port])
+            pins.append(Pin(port, wiring.directions[port], {"metal1": "met1", "metal2": "met2"}[layer], rect))
+
+        devices = [(unit.instance[1:], wiring.nets[unit.letter], self.device.model, footprint.w, footprint.l)
+                   for unit in self.placed]
+        spice = netlist.subckt(self.name, wiring.ports, devices, self.header)
+        return Cell(self.name, self.command, spice, script.text(), pins)

@@ -7,6 +7,7 @@ generators and draws the wiring, and the pin geometry. You run it as the command
 Python.
 
     jc pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 --ring p
+    jc mirror --dev pfet_01v8 --ratio 1:16 --l 4 --ring n
 
 ```python
 import jacketcells
@@ -14,10 +15,11 @@ import jacketcells
 cell = jacketcells.pair(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2, ring="p")
 cell.write("cells")          # NAME.spice, NAME.tcl, NAME.pins.json
 cell.layout("build/layout")  # runs Magic, leaves NAME.mag and NAME.gds
+mirror = jacketcells.mirror(dev="pfet_01v8", ratio="1:16", l=4, ring="n")
 ```
 
-The lock-in block, the mirror, the capacitor array and the commands `jc size`, `jc build` and
-`jc datasheet` are not built yet. `signoff/pending` lists everything that is still open.
+The lock-in block, the capacitor array and the commands `jc size`, `jc build` and `jc datasheet`
+are not built yet. `signoff/pending` lists everything that is still open.
 
 ## Setting up
 
@@ -34,9 +36,10 @@ and the second runs the tests.
     make test
 
 Both create a virtual environment in `.venv` and install the package into it. `make test` runs
-pytest, rebuilds every layout and netlist from source, runs `signoff run signoff/prims.toml`,
-prints its wall time and the pending list, and fails when the verdict is `SIGNOFF FAIL` or
-`SIGNOFF ERROR`. CI runs the same command through `.ci/run`.
+pytest, rebuilds every layout and netlist from source, runs `signoff run signoff/prims.toml`
+(which also plants the deleted ring segment fault and runs `make check-rings` on it), prints its
+wall time, runs `make check-rings` on the clean layouts and prints the pending list. It fails when
+the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`, or when a ring is open. CI runs the same command through `.ci/run`.
 
 ## The matched pair
 
@@ -64,3 +67,35 @@ contact rules (0.36 um, set by mcon), and `--pitch` can only raise it. A finger 
 and nothing is written.
 
 Supported devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt.
+
+## The ratioed mirror
+
+`jc mirror` places one diode-connected reference unit and N output units of the same width and
+length in one row. For a ratio M:N (N a whole multiple of M) there are M reference units. The
+order is mirror-symmetric about the middle of the row, so the reference and the outputs share one
+centroid, and the reference units are spread evenly over the row. When M and N are both odd no
+one-row order has a common centroid, so every unit is drawn as two fingers of half its width. The
+end dummies are shorted and tied to the ring, which ties the bulk.
+
+| Port | Direction | Layer | Use |
+|---|---|---|---|
+| IN | input | met2 | reference current in, the diode's drain and every gate |
+| OUT | output | met2 | drain of the output units |
+| S | inout | met2 | common source |
+| B | inout | met1 | bulk, the guard ring |
+
+`--w` is the width of one unit and defaults to 3 um. `--dummies` (default 2) sets the dummies at
+each row end. A row holds at most 64 units, dummies included. The kit sets no limit on a row's
+length, so this cap is the project's own, and a larger ratio is refused. A ratio with a side of
+zero, one that is not two whole numbers, and one whose N is not a multiple of M are refused too.
+
+## Guard ring check
+
+`make check-rings` reads the GDS of every cell signed off in `signoff/prims.toml` with the
+klayout module and requires the ring's tap and its metal1 each to form one closed loop around all
+of the cell's devices. It prints the cell, the layer and the place of every gap, and fails on an
+open ring, a cell with no ring and a missing or unreadable GDS. DRC, LVS and RC extraction all
+pass on a ring with a side deleted, because the rest of the ring still connects the bulk, so
+only this check catches it. You can run it on any GDS file:
+
+    .venv/bin/python -m jacketcells.checks.rings build/layout/NAME.gds
