@@ -80,7 +80,10 @@ architecture's order of work that brings it.
        signed off once, in capdac.
      - Each bench is timed on the first schematic with ``signoff sim`` in
        step 4. CI prints the wall time of each configuration, and lockin must
-       finish within 25 minutes on two cores from step 5 on.
+       finish within 25 minutes on two cores from step 5 on. With the mirror
+       added (step 2), prims took 281 s in CI on eight cores, against the
+       3 minutes planned. The mirror's 246 bench runs alone take 245 s of
+       one core (82 s on eight).
    * - DR5
      - Extrapolating the filter output from its slope depended on the time
        constant, and a mid-rail LO starved the quad.
