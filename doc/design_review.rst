@@ -83,7 +83,8 @@ architecture's order of work that brings it.
        finish within 25 minutes on two cores from step 5 on. With the mirror
        added (step 2), prims took 281 s in CI on eight cores, against the
        3 minutes planned. The mirror's 246 bench runs alone take 245 s of
-       one core (82 s on eight).
+       one core (82 s on eight). The caparray is signed off once, in capdac,
+       which took 50 s on eight cores (step 3).
    * - DR5
      - Extrapolating the filter output from its slope depended on the time
        constant, and a mid-rail LO starved the quad.
@@ -119,7 +120,10 @@ architecture's order of work that brings it.
        track is shielded on every side that faces a bit track.
      - Step 3, the capdac. The ``dnl`` bench at the low cap corner prints each
        weight minus 2^k u, and the excess must scale with 2^k or stay under
-       2.4 fF.
+       2.4 fF. In ``signoff run signoff/capdac.toml`` every excess but B6's
+       stayed within 0.72 fF at every corner. B6 is 2.27 fF low, because it
+       holds the right-hand column beside the dummies, and the worst DNL was
+       -0.115 LSB at the low cap corner.
    * - DR8
      - Locked wildcard pending rows could hide a regression.
      - The claim that a configuration without a locked limits file fails the

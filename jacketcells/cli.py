@@ -8,6 +8,7 @@ from pathlib import Path
 from . import kit
 from .kit import KitError
 from .magic import MagicError
+from .primitives.caparray import caparray
 from .primitives.mirror import DEFAULT_W, mirror
 from .primitives.pair import pair
 
@@ -63,10 +64,20 @@ def build_parser():
     ratioed.add_argument("--ring", default="n", help="p: p+ taps in the substrate, n: n+ taps in an n-well")
     ratioed.add_argument("--pitch", type=_length, help="ring contact pitch in um (default: the kit's minimum)")
     _outputs(ratioed)
+
+    array = commands.add_parser("caparray", help="a binary-weighted unit capacitor array in a ring of dummy units")
+    array.add_argument("--dev", default="cap_mim_m3_1", help="capacitor device (only cap_mim_m3_1)")
+    array.add_argument("--bits", type=_whole, default=8, help="bits, from 2 to 10")
+    array.add_argument("--unit", default="4x4", help="unit capacitor size WxL in um")
+    array.add_argument("--centroid", action="store_true", help="common-centroid assignment of the units")
+    _outputs(array)
     return parser
 
 
 def _make(arguments):
+    if arguments.command == "caparray":
+        return caparray(dev=arguments.dev, bits=arguments.bits, unit=arguments.unit, centroid=arguments.centroid,
+                        name=arguments.name, kit_name=arguments.kit)
     if arguments.command == "mirror":
         return mirror(dev=arguments.dev, ratio=arguments.ratio, l=arguments.l, ring=arguments.ring, w=arguments.w,
                       dummies=arguments.dummies, name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch)

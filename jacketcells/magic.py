@@ -103,6 +103,46 @@ class Footprint:
                 f"nf 1 guard 0 topc 1 botc 0")
 
 
+@dataclasses.dataclass(frozen=True)
+class MimFootprint:
+    """Where Magic's sky130 generator puts one MiM capacitor of capm w x l.
+
+    Offsets are from the lower-left corner of the cell's bounding box. The generator always adds a
+    via3 column on the right that brings the bottom plate up to metal4.
+    """
+
+    w: int
+    l: int
+
+    @property
+    def width(self):
+        return self.w + 1860
+
+    @property
+    def height(self):
+        return self.l + 400
+
+    def plate(self):
+        """The metal3 bottom plate, which fills the whole box."""
+        return Rect(0, 0, self.width, self.height)
+
+    def capm(self):
+        return Rect(200, 200, 200 + self.w, 200 + self.l)
+
+    def top(self):
+        """Metal4 over the top plate contact."""
+        return Rect(395, 395, self.w + 5, self.l + 5)
+
+    def bottom(self):
+        """Metal4 over the via3 column to the bottom plate."""
+        return Rect(self.w + 1360, 60, self.w + 1840, self.l + 340)
+
+    def generator_call(self):
+        w, l = self.w / 1000, self.l / 1000
+        return (f"magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w {w:g} l {l:g} nx 1 ny 1 "
+                f"val {2 * w * l:g}")
+
+
 class Script:
     """A Magic Tcl layout script, in Magic's internal units."""
 

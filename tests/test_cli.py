@@ -33,6 +33,15 @@ def test_mirror_as_typed_writes_the_views(tmp_path, capsys):
     assert "done in" in capsys.readouterr().out
 
 
+CAPARRAY = "caparray --dev cap_mim_m3_1 --bits 8 --unit 4x4 --centroid".split()
+
+
+def test_caparray_as_typed_writes_the_views(tmp_path):
+    assert run(CAPARRAY + ["--out", str(tmp_path)]) == 0
+    assert (tmp_path / "caparray_cap_mim_m3_1_b8_u4x4_cc.spice").is_file()
+    assert len(list(tmp_path.iterdir())) == 3
+
+
 BAD_PAIR = [
     (["--dev", "nfet_99v9"], "--dev"),
     (["--kit", "nokit"], "--kit"),
@@ -61,8 +70,19 @@ BAD_MIRROR = [
 ]
 
 
+BAD_CAPARRAY = [
+    (["--unit", "1.5x4"], "--unit"),
+    (["--unit", "big"], "--unit"),
+    (["--bits", "0"], "--bits"),
+    (["--bits", "eight"], "--bits"),
+    (["--dev", "cap_mim_m9"], "--dev"),
+    (["--kit", "nokit"], "--kit"),
+]
+
+
 @pytest.mark.parametrize("command, change, argument", [(COMMAND, *case) for case in BAD_PAIR]
-                         + [(MIRROR, *case) for case in BAD_MIRROR])
+                         + [(MIRROR, *case) for case in BAD_MIRROR]
+                         + [(CAPARRAY, *case) for case in BAD_CAPARRAY])
 def test_bad_input_gets_one_line_and_writes_nothing(tmp_path, capsys, command, change, argument):
     out = tmp_path / "views"
     assert run(command + change + ["--out", str(out)]) == 2

@@ -1,0 +1,7 @@
+"""Capacitor DAC DNL bench"""
+
+import sys
+
+from jacketcells.measure.dac import run
+
+sys.exit(run())

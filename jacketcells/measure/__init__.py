@@ -1,0 +1,1 @@
+"""Behavioural converter measurements"""

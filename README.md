@@ -8,6 +8,7 @@ Python.
 
     jc pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 --ring p
     jc mirror --dev pfet_01v8 --ratio 1:16 --l 4 --ring n
+    jc caparray --dev cap_mim_m3_1 --bits 8 --unit 4x4 --centroid
 
 ```python
 import jacketcells
@@ -16,10 +17,10 @@ cell = jacketcells.pair(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", 
 cell.write("cells")          # NAME.spice, NAME.tcl, NAME.pins.json
 cell.layout("build/layout")  # runs Magic, leaves NAME.mag and NAME.gds
 mirror = jacketcells.mirror(dev="pfet_01v8", ratio="1:16", l=4, ring="n")
+array = jacketcells.caparray(dev="cap_mim_m3_1", bits=8, unit="4x4", centroid=True)
 ```
 
-The lock-in block, the capacitor array and the commands `jc size`, `jc build` and `jc datasheet`
-are not built yet. `signoff/pending` lists everything that is still open.
+The lock-in block and the commands `jc size`, `jc build` and `jc datasheet` are not built yet. `signoff/pending` lists everything that is still open.
 
 ## Setting up
 
@@ -37,8 +38,8 @@ and the second runs the tests.
 
 Both create a virtual environment in `.venv` and install the package into it. `make test` runs
 pytest, rebuilds every layout and netlist from source, runs `signoff run signoff/prims.toml`
-(which also plants the deleted ring segment fault and runs `make check-rings` on it), prints its
-wall time, runs `make check-rings` on the clean layouts and prints the pending list. It fails when
+(which also plants the deleted ring segment fault and runs `make check-rings` on it) and
+`signoff run signoff/capdac.toml`, prints the wall time of each, runs `make check-rings` on the clean layouts and prints the pending list. It fails when
 the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`, or when a ring is open. CI runs the same command through `.ci/run`.
 
 ## The matched pair
@@ -99,3 +100,24 @@ pass on a ring with a side deleted, because the rest of the ring still connects 
 only this check catches it. You can run it on any GDS file:
 
     .venv/bin/python -m jacketcells.checks.rings build/layout/NAME.gds
+
+## The capacitor array
+
+`jc caparray` builds 2^bits MiM units of the given size (`--unit WxL` in um) in binary groups of
+2^(bits-1) down to 1 unit, plus one termination unit, inside a full ring of dummy units whose
+plates are on VSS. With `--centroid` the groups are placed so that each one of two or more units
+has its centroid at the array's centre. Without it they fill the columns from the MSB down. Every
+unit sits in its own tile with a metal3 shield and a metal4 top-plate track above it and its bit
+lane in metal2 below, so every unit sees the same wiring.
+
+| Port | Direction | Layer | Use |
+|---|---|---|---|
+| B0 .. B(bits-1) | inout | met3 | bottom plates of bit k, 2^k units |
+| BT | inout | met3 | bottom plate of the termination unit |
+| TOP | inout | met4 | all top plates |
+| VSS | inout | met3 | dummy ring and shields |
+
+`--bits` runs from 2 to 10, and a unit must be 2 to 30 um a side, the range of Magic's MiM
+generator. The 8-bit array is signed off once, as the block `capdac` in `signoff/capdac.toml`,
+whose `dnl` bench runs a behavioural SAR loop (`jacketcells.measure.sar`) over the extracted
+weights. `doc/capdac.rst` gives its plan and figures.
