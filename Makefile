@@ -48,9 +48,12 @@ check-rings: install
 	exit $$status
 
 signoff: build
-	@start=$$(date +%s); status=0; \
-	signoff run signoff/prims.toml || status=$$?; \
-	echo "prims: signoff run took $$(( $$(date +%s) - start )) s"; \
+	@status=0; \
+	for config in prims capdac; do \
+		start=$$(date +%s); \
+		signoff run signoff/$$config.toml || status=$$?; \
+		echo "$$config: signoff run took $$(( $$(date +%s) - start )) s"; \
+	done; \
 	exit $$status
 
 pending:
