@@ -35,10 +35,12 @@ build: install
 	$(JC) pair $(MIXER_PAIR) --out build/cells --layout build/layout
 	$(JC) mirror $(MIRROR) --out build/cells --layout build/layout
 	$(JC) caparray $(CAPDAC) --out build/cells --layout build/layout
+	$(VENV)/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out build/cells
 
 # Refresh the committed views after a generator change
 views: build
-	cp build/cells/*.spice build/cells/*.tcl build/cells/*.pins.json cells/
+	cp build/cells/*.spice cells/
+	cp build/cells/*.tcl build/cells/*.pins.json cells/
 
 # Check that every guard ring is one closed loop in tap and metal1
 check-rings: install
@@ -49,7 +51,7 @@ check-rings: install
 
 signoff: build
 	@status=0; \
-	for config in prims capdac; do \
+	for config in prims capdac lockin; do \
 		start=$$(date +%s); \
 		signoff run signoff/$$config.toml || status=$$?; \
 		echo "$$config: signoff run took $$(( $$(date +%s) - start )) s"; \

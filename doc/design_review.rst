@@ -51,7 +51,11 @@ architecture's order of work that brings it.
      - Step 4. A hand offset budget in code that sums the kit's Pelgrom terms
        is held against the schematic offset bench in ``signoff sim`` with
        40 samples at ss, -40 C and at ff, 85 C. A 300-sample run resampled in
-       sets of 40 is a study outside CI.
+       sets of 40 is a study outside CI. The budget in code
+       (``python -m jacketcells.blocks.sizing``) gives the first schematic
+       2.1 mV sigma, led by the bleed sinks (1.6 mV) and the filters'
+       division and top mirrors (0.9 and 0.8 mV), so the finding is still
+       open and the offset row stands in the pending list.
    * - DR3
      - The cutoff spread did not close.
      - A MOS degeneration resistor moves by +27% and -17% over the corners and
@@ -66,7 +70,9 @@ architecture's order of work that brings it.
        27 C as the fallback.
      - The ``ac`` bench at all six corner and temperature points, on the
        schematic in step 4 and after extraction in step 5. The highest over
-       the lowest cutoff must stay clearly under 2.0.
+       the lowest cutoff must stay clearly under 2.0. On the schematic
+       (``signoff run signoff/lockin.toml``) the cutoff spans 768 to 1255 Hz,
+       a ratio of 1.63, with no trim.
    * - DR4
      - CI could not finish the lock-in rows.
      - 720 offset transients, 720 more under the quad fault and 3,840 for the
@@ -145,11 +151,13 @@ architecture's order of work that brings it.
        3 sigma, and a relative load swing of 1.27 at -40 C and a gain of 5
        (1.2 claimed), against the limit of 0.5.
      - high
-     - Not built yet. Rule for the mixer: the swing budget counts the input
-       pair and the front-end diodes together, and a MiM capacitor across the
-       mixer outputs must hold the 2 MHz relative load swing under 0.5 at
-       3 sigma at -40 C. At a gain of 5 this needs an attenuation of at least
-       2.6 at 2 MHz.
+     - Rule for the mixer: the swing budget counts the input pair and the
+       front-end diodes together, and a MiM capacitor across the mixer
+       outputs must hold the 2 MHz relative load swing under 0.5 at 3 sigma
+       at -40 C. At a gain of 5 this needs an attenuation of at least 2.6 at
+       2 MHz. The hand sizing (``python -m jacketcells.blocks.sizing``) asks
+       for 1.95 pF at the schematic's gain of 5.1, and the mixer carries
+       2.5 pF (5 MiM units).
      - Step 4, the lock-in schematic. DR6's 40-sample run at tt and -40 C,
        with mismatch drawn in the front-end diodes as well.
    * - R2.2
@@ -163,8 +171,9 @@ architecture's order of work that brings it.
        to its source, the gate-to-well capacitance rides on the source too
        (0.51 pF together, 32.8 dB down), which would fail the tone row.
      - low
-     - Not built yet. Rule for the filter: the input devices' wells go to
-       VDD, not to their sources. The gate capacitance that moves with the
+     - Rule for the filter: the input devices' wells go to VDD, not to
+       their sources. The schematic's filter pair has split sources and its
+       well (port B) on VDD. The gate capacitance that moves with the
        source node is counted in the tone budget and must stay under about
        0.15 pF at 8.5 pF, or C and Gm are raised together.
      - Step 4, the ``tone`` bench on the schematic at all six points, and

@@ -53,11 +53,12 @@ def build_parser():
     matched.add_argument("--rows", type=_whole, default=1, help="1, or 2 for a two-row common centroid")
     matched.add_argument("--ring", default="p", help="p: p+ taps in the substrate, n: n+ taps in an n-well")
     matched.add_argument("--pitch", type=_length, help="ring contact pitch in um (default: the kit's minimum)")
+    matched.add_argument("--split", action="store_true", help="give A and B their own source rails, S1 and S2")
     _outputs(matched)
 
     ratioed = commands.add_parser("mirror", help="a ratioed current mirror in a guard ring")
     ratioed.add_argument("--dev", default="pfet_01v8", help="device, for example pfet_01v8 or nfet_01v8")
-    ratioed.add_argument("--ratio", default="1:16", help="reference to output units, M:N with N a multiple of M")
+    ratioed.add_argument("--ratio", default="1:16", help="reference to output units, M:N with one side a multiple of the other")
     ratioed.add_argument("--w", type=_length, default=float(DEFAULT_W), help="width of one unit in um")
     ratioed.add_argument("--l", type=_length, default=4.0, help="gate length in um")
     ratioed.add_argument("--dummies", type=_whole, default=2, help="dummy units at each row end")
@@ -83,7 +84,8 @@ def _make(arguments):
                       dummies=arguments.dummies, name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch)
     return pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                 pattern=arguments.pattern, dummies=arguments.dummies, ring=arguments.ring,
-                name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch, rows=arguments.rows)
+                name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch, rows=arguments.rows,
+                split=arguments.split)
 
 
 def main(argv=None):

@@ -96,7 +96,7 @@ def test_odd_ratios_split_each_unit_in_two(ratio, fingers):
     (dict(ratio="one:16"), "^--ratio: one:16 is not a ratio"),
     (dict(ratio="1:16:2"), "^--ratio: 1:16:2 is not a ratio"),
     (dict(ratio="-1:16"), "^--ratio: -1:16 is not a ratio"),
-    (dict(ratio="2:3"), "^--ratio: 3 is not a whole multiple of 2"),
+    (dict(ratio="2:3"), "^--ratio: neither side of 2:3 is a whole multiple of the other"),
     (dict(ratio="1:60"), "^--ratio: 1:60 needs 65 units with its dummies, over the 64"),
     (dict(dev="pfet_99v9"), "^--dev: unknown device"),
     (dict(kit_name="nokit"), "^--kit: nokit"),
@@ -124,3 +124,9 @@ def test_ring_cells_are_the_signed_off_library():
     makefile = (ROOT / "Makefile").read_text().replace("\\\n", " ")
     listed = re.search(r"^RING_CELLS := (.*)$", makefile, re.M).group(1).split()
     assert listed == config["library"]["cells"]
+
+
+def test_division_ratio_puts_the_output_in_the_middle():
+    layout = mirror_module.plan(**{**EXAMPLE, "ratio": "46:1", "dev": "nfet_01v8", "ring": "p"})
+    order = layout.units[0].strip("D")
+    assert order.count("R") == 46 and order.count("O") == 1 and order[len(order) // 2] == "O"

@@ -174,3 +174,17 @@ def test_write_gives_three_views(example, tmp_path):
     paths = example.write(tmp_path)
     assert sorted(path.name for path in paths) == sorted(f"{NAME}{end}" for end in (".spice", ".tcl", ".pins.json"))
     assert (tmp_path / f"{NAME}.spice").read_text() == example.netlist
+
+
+def test_split_sources_give_each_device_its_own_rail():
+    cell = jacketcells.pair(**{**EXAMPLE, "w": 2, "split": True})
+    assert cell.name == "pair_nfet_01v8_w2_l0p5_f8_abba_split_d2_rp"
+    assert [pin.name for pin in cell.pins] == ["D1", "D2", "G1", "G2", "S1", "S2", "B"]
+    nets = [tuple(line.split()[1:5]) for line in cell.netlist.splitlines() if line.startswith("X")]
+    assert nets.count(("D1", "G1", "S1", "B")) == 8 and nets.count(("D2", "G2", "S2", "B")) == 8
+
+
+def test_split_sources_need_a_wider_finger():
+    jacketcells.pair(**{**EXAMPLE, "w": 1.82, "split": True})
+    with pytest.raises(KitError, match="use at least 1.82 um"):
+        jacketcells.pair(**{**EXAMPLE, "w": 1.8, "split": True})

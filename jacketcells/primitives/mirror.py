@@ -31,15 +31,15 @@ WIRING = Wiring(
 
 
 def parse_ratio(ratio):
-    """M:N as two whole numbers, N a whole multiple of M."""
+    """M:N as two whole numbers, one side a whole multiple of the other."""
     found = re.fullmatch(r"\s*(\d+)\s*:\s*(\d+)\s*", str(ratio))
     if not found:
         raise KitError(f"--ratio: {ratio} is not a ratio of whole numbers such as 1:16")
     reference, output = (int(text) for text in found.groups())
     if reference == 0 or output == 0:
         raise KitError(f"--ratio: {ratio} has a side of zero")
-    if output % reference:
-        raise KitError(f"--ratio: {output} is not a whole multiple of {reference}")
+    if output % reference and reference % output:
+        raise KitError(f"--ratio: neither side of {ratio} is a whole multiple of the other")
     return reference, output
 
 

@@ -18,7 +18,6 @@ STRAP_SPACE = 300
 STRAP_END = 100
 ROW_GAP = 500
 RING_CLEARANCE = 500
-SLOTS = ("upper", "middle", "lower", "above", "below")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -32,14 +31,15 @@ class Wiring:
     ports: tuple
     directions: dict
     nets: dict
+    sources: dict = None
     ties: tuple = ()
     straps_left: tuple = ()
     straps_right: tuple = ()
 
 
-def least_width(footprint):
-    """The narrowest finger that holds the three source and drain rails and clears the gate rails."""
-    offset = RAIL + RAIL_GAP
+def least_width(footprint, split=False):
+    """The narrowest finger that holds the source and drain rails and clears the gate rails."""
+    offset = (RAIL + RAIL_GAP) * (3 if split else 2) // 2
     inside = 2 * (offset + VIA // 2 + 30)
     clear = 2 * (offset + RAIL // 2 + kit.RULES["m2_space"] - footprint.pad_gap + (RAIL - VIA) // 2)
     return max(inside, clear)
@@ -94,7 +94,12 @@ class Layout:
         offset = RAIL + RAIL_GAP
         gate = self.footprint.pad().y1 - self.footprint.diff_y + VIA // 2
         x1, x2 = self.rail_x
+        wide, near = offset * 3 // 2, offset // 2
         return {
+            "top": Rect(x1, middle + wide - RAIL // 2, x2, middle + wide + RAIL // 2),
+            "upper_middle": Rect(x1, middle + near - RAIL // 2, x2, middle + near + RAIL // 2),
+            "lower_middle": Rect(x1, middle - near - RAIL // 2, x2, middle - near + RAIL // 2),
+            "bottom": Rect(x1, middle - wide - RAIL // 2, x2, middle - wide + RAIL // 2),
             "upper": Rect(x1, middle + offset - RAIL // 2, x2, middle + offset + RAIL // 2),
             "middle": Rect(x1, middle - RAIL // 2, x2, middle + RAIL // 2),
             "lower": Rect(x1, middle - offset - RAIL // 2, x2, middle - offset + RAIL // 2),
@@ -155,7 +160,7 @@ class Layout:
         rails = [self._rails(row * self.row_pitch) for row in range(len(self.units))]
 
         # Ring around units, rails and straps
-        region = rails[0]["S"]
+        region = next(iter(rails[0].values()))
         for rail in (rail for row_rails in rails for rail in row_rails.values()):
             region = region.union(rail)
         for unit in self.placed:
@@ -193,7 +198,8 @@ class Layout:
             row_rails = rails[unit.row]
             drain = row_rails[wiring.drains[unit.letter]]
             source_strip, drain_strip = (left, right) if unit.source_left else (right, left)
-            for strip, rail in ((source_strip, row_rails["S"]), (drain_strip, drain)):
+            source = row_rails[wiring.sources[unit.letter] if wiring.sources else "S"]
+            for strip, rail in ((source_strip, source), (drain_strip, drain)):
                 strip = self._shape(unit, strip)
                 via = Rect.centred((strip.x1 + strip.x2) // 2, (rail.y1 + rail.y2) // 2, VIA, VIA)
                 script.paint("metal1", moved(via.grown(0, 30)))

@@ -1,0 +1,68 @@
+"""Lock-in design file"""
+
+import tomllib
+from pathlib import Path
+
+from .. import kit
+from ..kit import KitError
+from ..primitives.mirror import mirror
+from ..primitives.pair import pair
+
+SECTIONS = ("unit", "bias", "mixer", "filter")
+
+
+def load(path):
+    """The design as nested dicts, refusing a file that lacks a section."""
+    path = Path(path)
+    try:
+        design = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{path}: {error}") from None
+    missing = [section for section in SECTIONS if section not in design]
+    if missing:
+        raise KitError(f"{path}: no [{'], ['.join(missing)}] section")
+    return design
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def device(instance, nets, dev, w, l, count=1):
+    """One kit transistor line; count units in parallel are one instance with m."""
+    multiple = f" m={count}" if count > 1 else ""
+    return f"X{instance} {' '.join(nets)} {kit.device(dev).model} w={number(w)} l={number(l)}{multiple}"
+
+
+def unit(instance, nets, design, count=1):
+    """count of the bias unit, which is the filter's input device."""
+    spec = design["unit"]
+    return device(instance, nets, spec["dev"], spec["w"], spec["l"], spec["fingers"] * count)
+
+
+def resistor(instance, top, bottom, body, spec, middle):
+    """res_xhigh_po in series with n-diffusion, whose temperature coefficients cancel."""
+    poly, diffusion = spec["poly"], spec["diffusion"]
+    return [f"X{instance}P {top} {middle} {body} sky130_fd_pr__res_xhigh_po w={number(poly['w'])} "
+            f"l={number(poly['l'])}",
+            f"X{instance}N {middle} {bottom} {body} sky130_fd_pr__res_generic_nd w={number(diffusion['w'])} "
+            f"l={number(diffusion['l'])}"]
+
+
+def capacitors(instance, top, bottom, spec):
+    """A bank of MiM units in parallel, one line a unit so that each unit draws its own mismatch."""
+    return [f"X{instance}{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={number(spec['w'])} "
+            f"l={number(spec['l'])}" for index in range(1, spec["units"] + 1)]
+
+
+def pair_cell(spec, ring, split=False):
+    return pair(dev=spec["dev"], w=spec["w"], l=spec["l"], fingers=spec["fingers"], pattern="ABBA", dummies=2,
+                ring=ring, rows=spec.get("rows", 1), split=split)
+
+
+def mirror_cell(spec, ring):
+    return mirror(dev=spec["dev"], ratio=spec["ratio"], l=spec["l"], w=spec["w"], ring=ring)
+
+
+def subckt(name, ports, lines, header):
+    return "\n".join([f"* {header}", f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""])

@@ -1,0 +1,36 @@
+"""PMOS Gilbert mixer"""
+
+from .design import capacitors, mirror_cell, pair_cell, subckt, unit
+
+NAME = "lockin_mixer"
+PORTS = ("INP", "INN", "LOP", "LON", "OUTA", "OUTB", "PG", "VDD", "VSS")
+
+
+def cell(design, header):
+    spec = design["mixer"]
+    inputs = pair_cell(spec["input_pair"], "n")
+    quad = pair_cell(spec["quad"], "n")
+    load = pair_cell(spec["load"], "p")
+    tail = mirror_cell(spec["tail_mirror"], "n")
+    reference = mirror_cell(spec["tail_reference"], "p")
+    bleed = mirror_cell(spec["bleed"], "p")
+
+    lines = [
+        "* tail: one bias unit, an NMOS mirror and the PMOS tail mirror",
+        unit("UT", ("TR", "PG", "VDD", "VDD"), design),
+        f"XTR TR PT VSS VSS {reference.name}",
+        f"XT PT TAIL VDD VDD {tail.name}",
+        "* input pair and switching quad",
+        f"XIN QA QB INP INN TAIL VDD {inputs.name}",
+        f"XQA OUTA OUTB LOP LON QA VDD {quad.name}",
+        f"XQB OUTA OUTB LON LOP QB VDD {quad.name}",
+        "* diode loads, each bled by a sink fed from its own bias unit",
+        f"XL OUTA OUTB OUTA OUTB VSS VSS {load.name}",
+        unit("UA", ("BA", "PG", "VDD", "VDD"), design),
+        unit("UB", ("BB", "PG", "VDD", "VDD"), design),
+        f"XBA BA OUTA VSS VSS {bleed.name}",
+        f"XBB BB OUTB VSS VSS {bleed.name}",
+        "* capacitor across the outputs against the chopped input offset",
+        *capacitors("CX", "OUTA", "OUTB", spec["cap"]),
+    ]
+    return subckt(NAME, PORTS, lines, header), [inputs, quad, load, tail, reference, bleed]

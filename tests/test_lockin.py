@@ -1,0 +1,56 @@
+from pathlib import Path
+
+import pytest
+
+from jacketcells.blocks import lockin
+from jacketcells.kit import KitError
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs/lockin.toml"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return lockin.cells(DESIGN)
+
+
+def test_top_cell_has_the_block_pins(cells):
+    assert ".subckt lockin INP INN LOP LON OUTP OUTN VDD VSS" in cells["lockin"]
+    for name in ("lockin_bias", "lockin_mixer", "lockin_filter"):
+        assert f".subckt {name} " in cells[name]
+
+
+def test_every_subcircuit_used_is_a_cell(cells):
+    used = set()
+    for text in cells.values():
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].startswith("X") and not words[-1].startswith(("sky130", "w=", "l=", "m=")):
+                used.add(words[-1])
+    assert used <= set(cells)
+
+
+def test_filter_uses_split_sources_with_wells_on_vdd(cells):
+    text = cells["lockin_filter"]
+    assert "XIN DA DB IN OUT SA SB VDD pair_pfet_01v8_lvt_w5_l5_f12_abba_rows2_split_d2_rn" in text
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 16
+
+
+def test_every_bias_unit_is_the_filter_input_device(cells):
+    units = [line for text in cells.values() for line in text.splitlines() if line.startswith("XU")]
+    assert units and all(line.endswith("sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=12") for line in units)
+
+
+def test_design_without_a_section_fails(tmp_path):
+    broken = tmp_path / "broken.toml"
+    broken.write_text(DESIGN.read_text().replace("[mixer]", "[mixers]"))
+    with pytest.raises(KitError, match=r"no \[mixer\] section"):
+        lockin.cells(broken)
+
+
+def test_unreadable_design_fails(tmp_path):
+    path = tmp_path / "lockin.toml"
+    path.write_text("[unit\n")
+    with pytest.raises(KitError, match="lockin.toml"):
+        lockin.cells(path)
+    assert lockin.main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "out")]) == 2

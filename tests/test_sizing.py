@@ -1,0 +1,75 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from jacketcells.blocks import sizing
+from jacketcells.blocks.design import load
+from jacketcells.kit import KitError
+
+CASES = Path(__file__).parent / "cases" / "models"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def table():
+    return sizing.coefficients()
+
+
+def test_kit_coefficients_are_read_in_mv_um(table):
+    assert table["pfet_01v8_lvt"] == pytest.approx(10.89)
+    assert table["nfet_01v8"] == pytest.approx(3.356)
+
+
+def test_pair_budget_against_hand(table):
+    # Two 40/2 lvt devices: sqrt(2) x 10.89 mV um / sqrt(80 um2) = 1.722 mV
+    spec = {"dev": "pfet_01v8_lvt", "w": 5, "l": 2, "fingers": 8}
+    assert sizing.pair_sigma(table, spec) == pytest.approx(1.722, abs=0.001)
+
+
+def test_missing_coefficient_fails():
+    table = sizing.coefficients(CASES / "missing_lvt.spice")
+    with pytest.raises(KitError, match="no Vth mismatch coefficient for pfet_01v8_lvt"):
+        sizing.pair_sigma(table, {"dev": "pfet_01v8_lvt", "w": 5, "l": 2, "fingers": 8})
+
+
+def test_garbled_model_line_fails():
+    with pytest.raises(KitError, match="line 4: '1.o89e-02' is not a number"):
+        sizing.coefficients(CASES / "garbled.spice")
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(KitError, match="no such file"):
+        sizing.coefficients(tmp_path / "absent.spice")
+
+
+def test_sheets_from_the_kit_and_a_file_that_lacks_one():
+    assert sizing.sheets() == {"poly": 2000.0, "diffusion": 120.0}
+    with pytest.raises(KitError, match="no typical value of sw_rdn"):
+        sizing.sheets(CASES / "no_sheets.spice")
+
+
+def test_gm_and_division_of_one_design_point():
+    # 2 pi x 975 Hz x 8 pF = 49.01 nS, and a 2.45 uS degenerated pair divides by 50
+    assert sizing.filter_gm(975, 8.0) == pytest.approx(2 * math.pi * 975 * 8e-12 * 1e9)
+    assert sizing.filter_gm(975, 8.0) == pytest.approx(49.01, abs=0.01)
+    assert sizing.division(2.45, 49.0) == pytest.approx(50.0)
+
+
+def test_committed_design_matches_its_hand_plan(table):
+    result = sizing.plan(load(ROOT / "designs/lockin.toml"), table, sizing.sheets())
+    assert result["capacitance_pf"] == pytest.approx(8.0, rel=0.01)
+    assert result["gm_ns"] == pytest.approx(49.0, rel=0.01)
+
+    # The simulated cutoff needs 48 against the hand 53, because the units run in moderate inversion
+    assert 40 < result["division"] < 60
+    assert result["gain"] > 5
+
+
+def test_capacitor_across_the_mixer_meets_the_swing_rule(table):
+    design = load(ROOT / "designs/lockin.toml")
+    result = sizing.plan(design, table, sizing.sheets())
+
+    # The committed design holds at least the units that the swing rule asks for
+    assert result["attenuation"] > 2
+    assert design["mixer"]["cap"]["units"] >= result["across_units"]

@@ -20,7 +20,8 @@ mirror = jacketcells.mirror(dev="pfet_01v8", ratio="1:16", l=4, ring="n")
 array = jacketcells.caparray(dev="cap_mim_m3_1", bits=8, unit="4x4", centroid=True)
 ```
 
-The lock-in block and the commands `jc size`, `jc build` and `jc datasheet` are not built yet. `signoff/pending` lists everything that is still open.
+The lock-in block exists as a schematic, and its layout and the commands `jc size`, `jc build` and
+`jc datasheet` are not built yet. `signoff/pending` lists everything that is still open.
 
 ## Setting up
 
@@ -39,7 +40,8 @@ and the second runs the tests.
 Both create a virtual environment in `.venv` and install the package into it. `make test` runs
 pytest, rebuilds every layout and netlist from source, runs `signoff run signoff/prims.toml`
 (which also plants the deleted ring segment fault and runs `make check-rings` on it) and
-`signoff run signoff/capdac.toml`, prints the wall time of each, runs `make check-rings` on the clean layouts and prints the pending list. It fails when
+`signoff run signoff/capdac.toml` and `signoff run signoff/lockin.toml`, prints the wall time of
+each, runs `make check-rings` on the clean layouts and prints the pending list. It fails when
 the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`, or when a ring is open. CI runs the same command through `.ci/run`.
 
 ## The matched pair
@@ -72,7 +74,8 @@ Supported devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfe
 ## The ratioed mirror
 
 `jc mirror` places one diode-connected reference unit and N output units of the same width and
-length in one row. For a ratio M:N (N a whole multiple of M) there are M reference units. The
+length in one row. For a ratio M:N (one side a whole multiple of the other) there are M reference
+units, so a ratio such as 46:1 divides the input current. The
 order is mirror-symmetric about the middle of the row, so the reference and the outputs share one
 centroid, and the reference units are spread evenly over the row. When M and N are both odd no
 one-row order has a common centroid, so every unit is drawn as two fingers of half its width. The
@@ -88,7 +91,7 @@ end dummies are shorted and tied to the ring, which ties the bulk.
 `--w` is the width of one unit and defaults to 3 um. `--dummies` (default 2) sets the dummies at
 each row end. A row holds at most 64 units, dummies included. The kit sets no limit on a row's
 length, so this cap is the project's own, and a larger ratio is refused. A ratio with a side of
-zero, one that is not two whole numbers, and one whose N is not a multiple of M are refused too.
+zero, one that is not two whole numbers, and one whose sides do not divide are refused too.
 
 ## Guard ring check
 
@@ -121,3 +124,22 @@ lane in metal2 below, so every unit sees the same wiring.
 generator. The 8-bit array is signed off once, as the block `capdac` in `signoff/capdac.toml`,
 whose `dnl` bench runs a behavioural SAR loop (`jacketcells.measure.sar`) over the extracted
 weights. `doc/capdac.rst` gives its plan and figures.
+
+## The lock-in demodulator
+
+`designs/lockin.toml` holds every size, unit count and current of the block. The generator writes
+its netlists, one cell a file, with the primitives it places:
+
+    .venv/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out cells
+
+`.venv/bin/python -m jacketcells.blocks.sizing designs/lockin.toml` prints the hand sizing and
+the offset budget, both computed from the kit's own model files. `signoff/lockin.toml` judges
+the cutoff, supply and start-up rows on the schematic until the layout exists, and
+`doc/lockin.rst` describes the circuit and its figures.
+
+| Pin | Direction | Use |
+|---|---|---|
+| INP, INN | in | front-end diode voltages |
+| LOP, LON | in | complementary square LO, 0 to 1.8 V, 2 MHz |
+| OUTP, OUTN | out | filtered differential output |
+| VDD, VSS | supply | 1.8 V and ground |
