@@ -98,7 +98,7 @@ coefficients and the resistors' typical sheet values). For the committed design 
      - 48 is used, set by the simulated cutoff
    * - mixer tail, bleed
      - 8.16 uA, 3.57 uA a side
-     - bleed share 0.875
+     - bleed share 0.875, against 0.873 for a gain of 5
    * - conversion gain
      - 5.1
      - (2/pi) times the tail half over the load current
@@ -202,8 +202,10 @@ quarter of the 60 uA limit. After a 1 us and a 1 ms supply ramp from a dead circ
 started every time.
 
 Each bench's cost on the schematic, from ``signoff sim``: an ``ac`` run takes about 1 s, a
-``supply`` run about 26 s of one core and a ``startup`` run about 90 s, most of it the 1 ms ramp.
-The whole configuration took 130 s on eight cores.
+``supply`` run about 2.7 s of one core and a ``startup`` run about 7.6 s, most of it the 1 ms
+ramp. The primitives' netlists give each group of equal units one instance with m, as LVS merges
+them, and a netlist with one line a unit took ten times as long (26 s and 90 s). The whole
+configuration took 130 s on eight cores with one line a unit.
 
 Outside CI, the ``ac`` bench was run once at the crossings that the specification's ranges allow,
 on the schematic. With ``--corner ss,ff --at vdd=1.62 --at temp=-40,85`` it gave 738 to 1187 Hz.

@@ -25,6 +25,15 @@ def _devices(cell):
     return [line.split() for line in cell.netlist.splitlines() if line.startswith("X")]
 
 
+def _units(cell):
+    """Units per net tuple, with m counted."""
+    counts = {}
+    for words in _devices(cell):
+        multiple = int(words[-1][2:]) if words[-1].startswith("m=") else 1
+        counts[tuple(words[1:5])] = counts.get(tuple(words[1:5]), 0) + multiple
+    return counts
+
+
 def test_example_name_and_ports(example):
     assert example.name == NAME
     assert f".subckt {NAME} IN OUT S B" in example.netlist
@@ -32,11 +41,8 @@ def test_example_name_and_ports(example):
 
 
 def test_netlist_has_reference_outputs_and_dummies(example):
-    nets = [tuple(words[1:5]) for words in _devices(example)]
-    assert nets.count(("IN", "IN", "S", "B")) == 1
-    assert nets.count(("OUT", "IN", "S", "B")) == 16
-    assert nets.count(("B", "B", "B", "B")) == 4
-    assert all(words[5:] == ["sky130_fd_pr__pfet_01v8", "w=3", "l=4"] for words in _devices(example))
+    assert _units(example) == {("IN", "IN", "S", "B"): 1, ("OUT", "IN", "S", "B"): 16, ("B", "B", "B", "B"): 4}
+    assert all(words[5:8] == ["sky130_fd_pr__pfet_01v8", "w=3", "l=4"] for words in _devices(example))
 
 
 def test_reference_sits_in_the_middle(example):
@@ -83,9 +89,9 @@ def test_two_odd_groups_have_no_one_row_centroid(reference, output):
 def test_odd_ratios_split_each_unit_in_two(ratio, fingers):
     cell = jacketcells.mirror(**{**EXAMPLE, "ratio": ratio})
     reference, output = (int(text) for text in ratio.split(":"))
-    nets = [tuple(words[1:5]) for words in _devices(cell)]
-    assert nets.count(("IN", "IN", "S", "B")) == reference * fingers
-    assert nets.count(("OUT", "IN", "S", "B")) == output * fingers
+    units = _units(cell)
+    assert units[("IN", "IN", "S", "B")] == reference * fingers
+    assert units[("OUT", "IN", "S", "B")] == output * fingers
     widths = {words[6] for words in _devices(cell)}
     assert widths == {f"w={3 / fingers:g}"}
 

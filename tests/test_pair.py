@@ -24,13 +24,22 @@ def test_example_name_and_ports(example):
     assert [pin.name for pin in example.pins] == ["D1", "D2", "G1", "G2", "S", "B"]
 
 
+def _units(cell):
+    """Units per net tuple, with m counted, and the size of every line."""
+    counts, sizes = {}, set()
+    for line in cell.netlist.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            multiple = int(words[-1][2:]) if words[-1].startswith("m=") else 1
+            counts[tuple(words[1:5])] = counts.get(tuple(words[1:5]), 0) + multiple
+            sizes.add(tuple(word for word in words[5:] if not word.startswith("m=")))
+    return counts, sizes
+
+
 def test_netlist_has_each_finger_and_dummy(example):
-    lines = [line.split() for line in example.netlist.splitlines() if line.startswith("X")]
-    nets = [tuple(words[1:5]) for words in lines]
-    assert nets.count(("D1", "G1", "S", "B")) == 8
-    assert nets.count(("D2", "G2", "S", "B")) == 8
-    assert nets.count(("B", "B", "B", "B")) == 4
-    assert all(words[5:] == ["sky130_fd_pr__nfet_01v8", "w=4", "l=0.5"] for words in lines)
+    counts, sizes = _units(example)
+    assert counts == {("D1", "G1", "S", "B"): 8, ("D2", "G2", "S", "B"): 8, ("B", "B", "B", "B"): 4}
+    assert sizes == {("sky130_fd_pr__nfet_01v8", "w=4", "l=0.5")}
 
 
 def test_every_view_names_its_generator(example):
@@ -180,8 +189,8 @@ def test_split_sources_give_each_device_its_own_rail():
     cell = jacketcells.pair(**{**EXAMPLE, "w": 2, "split": True})
     assert cell.name == "pair_nfet_01v8_w2_l0p5_f8_abba_split_d2_rp"
     assert [pin.name for pin in cell.pins] == ["D1", "D2", "G1", "G2", "S1", "S2", "B"]
-    nets = [tuple(line.split()[1:5]) for line in cell.netlist.splitlines() if line.startswith("X")]
-    assert nets.count(("D1", "G1", "S1", "B")) == 8 and nets.count(("D2", "G2", "S2", "B")) == 8
+    counts, _ = _units(cell)
+    assert counts[("D1", "G1", "S1", "B")] == 8 and counts[("D2", "G2", "S2", "B")] == 8
 
 
 def test_split_sources_need_a_wider_finger():

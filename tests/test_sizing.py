@@ -73,3 +73,10 @@ def test_capacitor_across_the_mixer_meets_the_swing_rule(table):
     # The committed design holds at least the units that the swing rule asks for
     assert result["attenuation"] > 2
     assert design["mixer"]["cap"]["units"] >= result["across_units"]
+
+
+def test_bleed_share_for_a_gain_of_five(table):
+    # (2/pi) / (1 - share) = 5 gives a share of 1 - 2 / (5 pi) = 0.873
+    result = sizing.plan(load(ROOT / "designs/lockin.toml"), table, sizing.sheets())
+    assert result["bleed_share_needed"] == pytest.approx(0.8727, abs=1e-4)
+    assert result["bleed_share"] >= result["bleed_share_needed"]

@@ -13,6 +13,7 @@ MODELS = "libs.tech/combined/continuous/models_global.spice"
 RESISTORS = "libs.tech/combined/continuous/parameters_res_nom.spice"
 SHEETS = {"poly": "sw_sky130_fd_pr__res_xhigh_po_rs", "diffusion": "sw_rdn"}
 CUTOFF = 975.0
+GAIN = 5.0
 LO = 2e6
 COLD = 233.15
 FRONT_END = {"dev": "nfet_01v8", "w": 2, "l": 2, "fingers": 1}
@@ -128,6 +129,9 @@ def plan(design, table, sheet):
     load_current = tail / 2 - bleed
     gain = 2 / math.pi * (tail / 2) / load_current
 
+    # The bleed share that the gain target asks for, since the gain is (2/pi) / (1 - share)
+    share_needed = 1 - 2 / (math.pi * GAIN)
+
     # Capacitor across the mixer outputs: the chopped input offset must swing the loads by under 0.5
     # at 3 sigma and -40 C, and each side's load resistance sets the pole with twice the capacitor
     chopped = math.hypot(pair_sigma(table, mixer["input_pair"]), pair_sigma(table, FRONT_END))
@@ -165,7 +169,7 @@ def plan(design, table, sheet):
     total = math.sqrt(sum(value ** 2 for value in referred.values()))
     return {"resistance_kohm": reference, "capacitance_pf": capacitance, "gm_ns": gm, "gm_unit_us": gm_unit,
             "degeneration": degeneration, "gm_effective_us": gm_effective,
-            "division": factor, "tail_ua": tail, "bleed_ua": bleed, "bleed_share": bleed / (tail / 2),
+            "division": factor, "tail_ua": tail, "bleed_ua": bleed, "bleed_share": bleed / (tail / 2), "bleed_share_needed": share_needed,
             "gain": gain, "chopped_mv": chopped, "swing": swing, "attenuation": attenuation, "across_pf": across,
             "across_units": across_units, "terms": referred, "total_mv": total}
 
@@ -182,7 +186,7 @@ def main(argv=None):
     # Print the design point, then the budget term by term
     for name in ("resistance_kohm", "capacitance_pf", "gm_ns", "gm_unit_us", "degeneration", "gm_effective_us",
                  "division", "tail_ua", "bleed_ua",
-                 "bleed_share", "gain", "chopped_mv", "swing", "attenuation", "across_pf", "across_units"):
+                 "bleed_share", "bleed_share_needed", "gain", "chopped_mv", "swing", "attenuation", "across_pf", "across_units"):
         print(f"{name} = {result[name]:.4g}")
     for name, value in result["terms"].items():
         print(f"offset {name}: {value:.3f} mV sigma at the mixer input")

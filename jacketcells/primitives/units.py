@@ -252,5 +252,5 @@ class Layout:
 
         devices = [(unit.instance[1:], wiring.nets[unit.letter], self.device.model, footprint.w, footprint.l)
                    for unit in self.placed]
-        spice = netlist.subckt(self.name, wiring.ports, devices, self.header)
+        spice = netlist.subckt(self.name, wiring.ports, devices, self.header, grouped=True)
         return Cell(self.name, self.command, spice, script.text(), pins)
