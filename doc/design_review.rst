@@ -36,7 +36,10 @@ architecture's order of work that brings it.
      - Step 4, the lock-in schematic benches. A unit test of the
        post-processing with a true gain of 2.5 and offsets of +2.0 and
        -2.0 mV, in both orders, must return them. One seed a
-       corner is compared with a settled run.
+       corner is compared with a settled run. The first part is built:
+       ``tests/test_lockin_reading.py`` runs the reading on a behavioural
+       stand-in and gets the gain and both offsets back at lags of 0 and
+       60 degrees. The settled comparison is not built yet.
    * - DR2
      - The offset budget was about five times too small.
      - The kit's pfet_01v8_lvt coefficient is 10.89 mV um a device, so a 10/1
@@ -188,11 +191,11 @@ architecture's order of work that brings it.
        true 0.46 mV sigma reads 0.81 mV (2.43 mV at 3 sigma), and the tone
        bench reads 4.9 dB low.
      - high
-     - Not built yet. Rule for the benches: the offset bench refers the
-       offset through the gain magnitude sqrt(I^2 + Q^2) from offset-free
-       differences, and the tone bench takes the magnitude of the 2 MHz
-       output in the same way. Otherwise the LO is turned to the phase that
-       the gain bench measures at each corner and temperature.
+     - Rule for the benches: the offset bench refers the offset through
+       the gain magnitude sqrt(I^2 + Q^2) from offset-free differences, and
+       the tone bench takes the magnitude of the 2 MHz output in the same
+       way. Built in ``jacketcells.measure.lockin``. The schematic's gain
+       bench reads a lag of 51 degrees at tt and 27 C.
      - Step 4, the gain, offset and tone benches. DR1's post-processing test
        is run again with an input lag of 60 degrees, and must return the true
        gain and offset.

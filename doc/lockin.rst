@@ -164,6 +164,29 @@ can hold in its first state (LOP low) by delaying it past the end of the run.
      - ``benches/lockin_startup.sp``
      - supply ramped from zero in 1 us and in 1 ms from a dead circuit (``uic``), then the average
        VDD current over 10 us, 40 us after the ramp
+   * - ``gain``
+     - ``benches/lockin_gain.sp``
+     - the four-phase reading below, then (I, Q) over the input amplitude
+   * - ``offset``
+     - ``benches/lockin_offset.sp``
+     - the same reading, the mean of the four phases referred through the sample's own gain
+   * - ``tone``
+     - ``benches/lockin_tone.sp``
+     - the same reading, then 14 us with the modulation at 2.2 MHz, and the 200 kHz beat at the
+       output fitted by least squares over the last two beat periods
+
+The DC reading is written once, in ``benches/lockin_reading.inc``, and the gain, offset and tone
+benches include it. For each LO phase of 0, 90, 180 and 270 degrees against the input, the run
+starts from the operating point with the LO held (LOP low), switches the LO for 16 periods and
+averages OUTA - OUTB over the last 8. The followers' own offsets, (OUTP - OUTA) - (OUTN - OUTB),
+are taken from that operating point, which is exact for a linear first-order follower, so no run
+waits for the filters' 160 us time constant. The same periods give the input amplitude at 2 MHz by
+projection on the LO frequency. ``jacketcells.measure.lockin`` then forms I = (D0 - D180)/2 and
+Q = (D90 - D270)/2, the gain sqrt(I^2 + Q^2) over the amplitude, and the offset as the mean of the
+four readings over that gain, because the front end lags the photocurrent by 50 to 59 degrees.
+It fails on a missing, garbled or non-finite reading, and the include refuses a run that does not
+hold whole LO periods. Its tests run the same include on a behavioural stand-in with a known gain
+of 2.5 and offsets of +2.0 and -2.0 mV at input lags of 0 and 60 degrees, and get them back.
 
 Results on the schematic
 ------------------------
@@ -213,6 +236,53 @@ With two more corners in a scratch configuration, slow transistors with low R an
 transistors with high R and C, at -40 and 85 C, it gave 730 to 1308 Hz. Every point held the
 row. The low supply lowers the cutoff by about 5% at ss, because the core's current moves with
 the supply, and the fast transistors with high R and C at 85 C leave only 4% at the low end.
+
+The gain, tone and offset rows, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, -40 C
+     - Gain, 85 C
+     - Tone, -40 C
+     - Tone, 85 C
+     - Offset 3 sigma, -40 C
+     - Offset 3 sigma, 85 C
+   * - tt
+     - 3.75
+     - 3.19
+     - 55.1 dB
+     - 51.2 dB
+     - 31 mV
+     - 24 mV
+   * - ss
+     - 3.94
+     - 3.34
+     - 57.5 dB
+     - 53.3 dB
+     - 47 mV
+     - 24 mV
+   * - ff
+     - 3.53
+     - 3.02
+     - 52.6 dB
+     - 49.1 dB
+     - 66 mV
+     - 25 mV
+
+The gain meets its 0.5 V/V with six times to spare, though it is below the hand figure of 5.1,
+which takes both the input pair and the loads as in weak inversion. The tone row holds with 9 dB to spare. At tt
+and 27 C the mixer's own beat is 7.3 mV against a 9.2 mV output for the same input at 2 MHz, and
+the follower takes it down by 51 dB more, 5 dB more than a single pole at its cutoff would.
+
+The offset row is missed by a factor of 12 to 33. The hand budget gives 2.1 mV sigma, and the
+simulated sigma is 8 to 22 mV, because the loads, bled by 87.5%, leave only 0.5 uA in each diode.
+A sink's or the tail's error of a few percent moves that current by tens of percent, so the
+loads turn non-linear and the gain of a sample moves with its offset. Over 40 seeds at ss and
+-40 C (``signoff sim signoff/lockin.toml offset --schematic --corner ss --at temp=-40 --samples
+40``) the gain of a sample spanned 1.8 to 27. The sizing of the loads, the sinks and the filters'
+mirrors must be reworked against the budget, and the row stands in the pending list until then.
 
 The fault ``tests/faults/filter_cap_half.patch`` halves each follower's capacitor to 8 units. In
 ``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must.

@@ -1,0 +1,39 @@
+* Lock-in DC reading at four LO phases
+* Each phase starts from the operating point with the LO held (LOP low), switches the LO for
+* periods LO periods and averages the mixer outputs over the last average of them. The followers'
+* own offsets come from that operating point, which is exact for a linear first-order follower.
+.csparam periods={periods} average={average}
+
+.control
+let lo = 500e-9
+let omega = 2 * pi / lo
+if (periods ne floor(periods)) or (average ne floor(average)) or (average gt periods) or (average lt 1)
+  echo "reading_error = the run must hold whole LO periods"
+  quit 1
+end
+foreach phase 0 90 180 270
+  alterparam lo_delay = {$phase / 360 * 500e-9}
+  reset
+  let start = $phase / 360 * lo + (periods - average) * lo
+  let stop = $phase / 360 * lo + periods * lo
+  tran 2n $&stop
+
+  * Average the mixer outputs over whole periods
+  let d = v(xdut.outa) - v(xdut.outb)
+  meas tran mixer avg d from=$&start to=$&stop
+
+  * Take each follower's offset from the operating point at the first time point
+  let follower = (v(outp)[0] - v(xdut.outa)[0]) - (v(outn)[0] - v(xdut.outb)[0])
+  let reading = mixer + follower
+  echo "d$phase = $&reading"
+
+  * Project the input on the LO frequency over the same periods
+  let x = v(inp) - v(inn)
+  let in_cos = x * cos(omega * time)
+  let in_sin = x * sin(omega * time)
+  meas tran xc avg in_cos from=$&start to=$&stop
+  meas tran xs avg in_sin from=$&start to=$&stop
+  let amplitude = 2 * sqrt(xc ^ 2 + xs ^ 2)
+  echo "a$phase = $&amplitude"
+end
+.endc

@@ -1,0 +1,146 @@
+"""Lock-in gain, offset and tone from the DC readings"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+PHASES = (0, 90, 180, 270)
+READING = re.compile(r"^\s*([ad](?:0|90|180|270))\s*=\s*(.*?)\s*$")
+BEAT = 200e3
+
+# The tone bench settles for 4 us and then keeps two whole beat periods
+BEAT_START = 4e-6
+
+
+class ReadingError(ValueError):
+    pass
+
+
+def parse(text, source="run.log"):
+    """The readings d0 .. d270 (output, V) and a0 .. a270 (input amplitude, V) in a bench's log."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip().startswith("reading_error"):
+            raise ReadingError(f"{source}: line {number}: {line.strip()}")
+        match = READING.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ReadingError(f"{source}: line {number}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ReadingError(f"{source}: line {number}: {name} = {value} is not a finite number")
+    missing = [f"{kind}{phase}" for kind in "da" for phase in PHASES if f"{kind}{phase}" not in values]
+    if missing:
+        raise ReadingError(f"{source}: no reading {', '.join(missing)}")
+    return values
+
+
+def demodulate(values):
+    """Gain, offset referred through that gain (mV) and phase (degrees) of one sample's four readings."""
+    in_phase = (values["d0"] - values["d180"]) / 2
+    quadrature = (values["d90"] - values["d270"]) / 2
+    amplitude = sum(values[f"a{phase}"] for phase in PHASES) / len(PHASES)
+    if amplitude <= 0:
+        raise ReadingError(f"the input amplitude reads {amplitude:g} V, not positive")
+    magnitude = math.hypot(in_phase, quadrature)
+    if magnitude <= 0:
+        raise ReadingError("the four readings give no gain")
+    gain = magnitude / amplitude
+    offset = sum(values[f"d{phase}"] for phase in PHASES) / len(PHASES)
+    return {"conv_gain": gain, "offset_mv": offset / gain * 1e3, "output_v": magnitude,
+            "phase_deg": math.degrees(math.atan2(quadrature, in_phase))}
+
+
+def beat(path, start=0.0, frequency=BEAT):
+    """Amplitude of the beat in a two-column waveform file, fitted by least squares with a drift.
+
+    The fit takes a constant, a straight line, and the beat's cosine and sine, and the samples
+    must span whole beat periods.
+    """
+    rows = []
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReadingError(f"{path}: {error.strerror.lower()}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            time, value = float(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise ReadingError(f"{path}: line {number} does not parse ({line.strip()!r})") from None
+        if time >= start:
+            rows.append((time, value))
+    if len(rows) < 8:
+        raise ReadingError(f"{path}: {len(rows)} samples are too few for a fit")
+    start, stop = rows[0][0], rows[-1][0]
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 0.01:
+        raise ReadingError(f"{path}: the samples span {periods:.3f} beat periods, not a whole number")
+
+    # Solve the normal equations of the four-term fit
+    omega = 2 * math.pi * frequency
+    middle = (start + stop) / 2
+    basis = [lambda t: 1.0, lambda t: t - middle, lambda t: math.cos(omega * t), lambda t: math.sin(omega * t)]
+    matrix = [[0.0] * 5 for _ in range(4)]
+    for time, value in rows:
+        terms = [function(time) for function in basis]
+        for row in range(4):
+            for column in range(4):
+                matrix[row][column] += terms[row] * terms[column]
+            matrix[row][4] += terms[row] * value
+    solution = _solve(matrix)
+    return math.hypot(solution[2], solution[3])
+
+
+def _solve(matrix):
+    """Gauss-Jordan elimination with partial pivoting on an augmented square system."""
+    size = len(matrix)
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) < 1e-300:
+            raise ReadingError("the beat fit is singular")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(size):
+            if row != column:
+                factor = matrix[row][column] / matrix[column][column]
+                matrix[row] = [left - factor * right for left, right in zip(matrix[row], matrix[column])]
+    return [matrix[row][size] / matrix[row][row] for row in range(size)]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in ("gain", "offset", "tone"):
+        print("lockin: give gain, offset or tone, and optionally the log (default $SIGNOFF_DIR/run.log)",
+              file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = Path(argv[1]) if len(argv) > 1 else folder / "run.log"
+    try:
+        values = parse(log.read_text(), str(log))
+        result = demodulate(values)
+        if argv[0] == "tone":
+            amplitude = beat(log.parent / "beat.txt", start=BEAT_START)
+            result["beat_v"] = amplitude
+            result["reject_db"] = 20 * math.log10(result["output_v"] / amplitude)
+    except OSError as error:
+        print(f"lockin: {log}: {error.strerror.lower()}", file=sys.stderr)
+        return 1
+    except ReadingError as error:
+        print(f"lockin: {error}", file=sys.stderr)
+        return 1
+
+    # Print every figure, one name = value a line
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -134,8 +134,8 @@ its netlists, one cell a file, with the primitives it places:
 
 `.venv/bin/python -m jacketcells.blocks.sizing designs/lockin.toml` prints the hand sizing and
 the offset budget, both computed from the kit's own model files. `signoff/lockin.toml` judges
-the cutoff, supply and start-up rows on the schematic until the layout exists, and
-`doc/lockin.rst` describes the circuit and its figures.
+the offset, gain, cutoff, tone, supply and start-up rows on the schematic until the layout exists,
+and `doc/lockin.rst` describes the circuit and its figures. The offset row is not met yet.
 
 | Pin | Direction | Use |
 |---|---|---|
