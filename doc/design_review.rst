@@ -55,10 +55,11 @@ architecture's order of work that brings it.
        is held against the schematic offset bench in ``signoff sim`` with
        40 samples at ss, -40 C and at ff, 85 C. A 300-sample run resampled in
        sets of 40 is a study outside CI. The budget in code
-       (``python -m jacketcells.blocks.sizing``) gives the first schematic
-       2.1 mV sigma, led by the bleed sinks (1.6 mV) and the filters'
-       division and top mirrors (0.9 and 0.8 mV), so the finding is still
-       open and the offset row stands in the pending list.
+       (``python -m jacketcells.blocks.sizing``) gives the schematic
+       2.06 mV sigma, led by the filters' top and division mirrors (1.1 and
+       0.9 mV), and the schematic's offset bench measured 6 to 7 mV sigma,
+       so the finding is still open and the offset row stands in the
+       pending list.
    * - DR3
      - The cutoff spread did not close.
      - A MOS degeneration resistor moves by +27% and -17% over the corners and
@@ -93,7 +94,10 @@ architecture's order of work that brings it.
        added (step 2), prims took 281 s in CI on eight cores, against the
        3 minutes planned. The mirror's 246 bench runs alone take 245 s of
        one core (82 s on eight). The caparray is signed off once, in capdac,
-       which took 50 s on eight cores (step 3).
+       which took 50 s on eight cores (step 3). The lock-in's schematic
+       benches cost about 50 minutes of one core, 25 minutes on two cores,
+       nearly all of it the 240 offset runs of 11 to 16 s each, so the
+       remaining benches do not fit yet.
    * - DR5
      - Extrapolating the filter output from its slope depended on the time
        constant, and a mid-rail LO starved the quad.
@@ -159,8 +163,8 @@ architecture's order of work that brings it.
        outputs must hold the 2 MHz relative load swing under 0.5 at 3 sigma
        at -40 C. At a gain of 5 this needs an attenuation of at least 2.6 at
        2 MHz. The hand sizing (``python -m jacketcells.blocks.sizing``) asks
-       for 1.95 pF at the schematic's gain of 5.1, and the mixer carries
-       2.5 pF (5 MiM units).
+       for 1.41 pF at the schematic's hand gain of 2.55, and the mixer
+       carries 2.5 pF (5 MiM units).
      - Step 4, the lock-in schematic. DR6's 40-sample run at tt and -40 C,
        with mismatch drawn in the front-end diodes as well.
    * - R2.2

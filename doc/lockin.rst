@@ -40,7 +40,7 @@ Cells
        1:1 mirror, the resistor of res_xhigh_po in series with n-diffusion, and the start-up path
    * - ``lockin_mixer``
      - 8 uA tail (a bias unit, a 1:3 NMOS mirror and the 1:16 PMOS mirror), the 40/2 lvt input
-       pair in two rows, the lvt switching quad as two pairs, the NMOS diode loads as a pair, a 1:21
+       pair in two rows, the lvt switching quad as two pairs, the NMOS diode loads as a pair, a 1:18
        bleed sink on each load, and 2.5 pF of MiM across the outputs
    * - ``lockin_filter``
      - two bias units as split tails, the degeneration resistor between them, the 60/5 lvt input
@@ -97,23 +97,25 @@ coefficients and the resistors' typical sheet values). For the committed design 
      - 52.9
      - 48 is used, set by the simulated cutoff
    * - mixer tail, bleed
-     - 8.16 uA, 3.57 uA a side
-     - bleed share 0.875, against 0.873 for a gain of 5
+     - 8.16 uA, 3.06 uA a side
+     - bleed share 0.75, against 0.873 for a gain of 5
    * - conversion gain
-     - 5.1
+     - 2.55
      - (2/pi) times the tail half over the load current
    * - MiM across the mixer outputs
-     - 1.95 pF (4 units)
+     - 1.41 pF (3 units)
      - 5 units are used
 
 The hand M + 1 is 10% above the 48 that centres the simulated cutoff, because the units run in
-moderate inversion, where gm R of the core is about 1.2 rather than ln 4. The capacitor across
-the mixer outputs follows review case R2.1. The input pair and the front-end diodes give 2.93 mV
-sigma of chopped offset, which swings the bled loads by 1.35 at 3 sigma and -40 C. An attenuation
-of 2.7 at 2 MHz brings that to 0.5, which needs 1.95 pF across the outputs.
+moderate inversion, where gm R of the core is about 1.2 rather than ln 4. The bleed share is
+0.75 rather than the 0.873 that a gain of 5 asks for, for the reason given under the offset
+attempts below. The capacitor across the mixer outputs follows review case R2.1. The input pair
+and the front-end diodes give 2.93 mV sigma of chopped offset, which swings the bled loads by
+0.67 at 3 sigma and -40 C at this gain. An attenuation of 1.35 at 2 MHz brings that to 0.5, which
+needs 1.41 pF across the outputs, and 2.5 pF are drawn.
 
 The same command sums the offset budget term by term, referred to the mixer input through the
-gain. It gives 2.1 mV sigma against the 0.5 mV target.
+gain. It gives 2.06 mV sigma against the 0.5 mV target.
 
 .. list-table::
    :header-rows: 1
@@ -121,24 +123,24 @@ gain. It gives 2.1 mV sigma against the 0.5 mV target.
    * - Term
      - Sigma at the mixer input
    * - filter input pairs
-     - 0.25 mV
+     - 0.49 mV
    * - filter tails
-     - 0.36 mV
+     - 0.71 mV
    * - filter division mirrors
      - 0.91 mV
    * - filter top mirrors
-     - 0.79 mV
+     - 1.12 mV
    * - mixer loads
-     - 0.33 mV
+     - 0.66 mV
    * - mixer bleed sinks
-     - 1.63 mV
+     - 0.99 mV
    * - total
-     - 2.10 mV
+     - 2.06 mV
 
-The bleed sinks lead because a sink's current error reaches the output multiplied by the bleed
-ratio (7 here), and the division and top mirrors because each carries only a few nA a unit, in
-deep weak inversion, while the follower refers their error through I/Gm of the degenerated pair
-(about 65 mV). The offset row is open until the sizing is reworked against this budget.
+The division and top mirrors lead because each carries only a few nA a unit, in deep weak
+inversion, while the follower refers their error through I/Gm of the degenerated pair (about
+65 mV). Every filter term is then divided by the gain, which the bleed sets. The offset row is
+open until the sizing is reworked against this budget.
 
 Benches
 -------
@@ -191,98 +193,120 @@ of 2.5 and offsets of +2.0 and -2.0 mV at input lags of 0 and 60 degrees, and ge
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff run signoff/lockin.toml``, which holds the cutoff, supply and
-start-up rows on the schematic until the layout exists. Mismatch was not drawn in these runs.
+The figures below are from ``signoff run signoff/lockin.toml``, which holds every row on the
+schematic until the layout exists. The offset is the mean and 3 sigma of 40 seeds at each point.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Cutoff, -40 C
-     - Cutoff, 85 C
-     - Supply, -40 C
-     - Supply, 85 C
-   * - tt
-     - 1007 Hz
-     - 931 Hz
+   * - Row
+     - tt, -40 C
+     - tt, 85 C
+     - ss, -40 C
+     - ss, 85 C
+     - ff, -40 C
+     - ff, 85 C
+     - Limit
+   * - cutoff
+     - 1012 Hz
+     - 932 Hz
+     - 819 Hz
+     - 767 Hz
+     - 1263 Hz
+     - 1152 Hz
+     - 700 to 1400 Hz
+   * - supply
      - 11.4 uA
-     - 12.4 uA
-   * - ss (R and C high)
-     - 816 Hz
-     - 768 Hz
+     - 12.3 uA
      - 10.4 uA
-     - 11.4 uA
-   * - ff (R and C low)
-     - 1255 Hz
-     - 1150 Hz
-     - 12.6 uA
-     - 13.7 uA
+     - 11.3 uA
+     - 12.5 uA
+     - 13.6 uA
+     - 60 uA
+   * - gain
+     - 2.02
+     - 1.92
+     - 2.08
+     - 1.98
+     - 1.95
+     - 1.84
+     - 0.5 V/V
+   * - tone
+     - 62.5 dB
+     - 51.7 dB
+     - 64.7 dB
+     - 53.4 dB
+     - 60.2 dB
+     - 50.0 dB
+     - 40 dB
+   * - offset, 3 sigma
+     - 18.9 mV
+     - 20.1 mV
+     - 18.5 mV
+     - 19.7 mV
+     - 19.5 mV
+     - 20.6 mV
+     - 2 mV
 
-The cutoff spans 768 to 1255 Hz against the specification's 700 to 1400 Hz, a ratio of 1.63,
-with 9.7% to spare at the low end and 11.6% at the high end. The supply current is under a
-quarter of the 60 uA limit. After a 1 us and a 1 ms supply ramp from a dead circuit the block drew
-10.4 to 13.7 uA at ss and ff, -40 and 85 C, the same as its operating point, so the reference
-started every time.
+The cutoff spans 767 to 1263 Hz, a ratio of 1.65, with 9.6% to spare at the low end and 10.9% at
+the high end. The supply current is under a quarter of its limit. After a 1 us and a 1 ms supply
+ramp from a dead circuit the block drew 10.4 to 13.6 uA at ss and ff, -40 and 85 C, the same as
+its operating point, so the reference started every time. The gain meets its 0.5 V/V with 3.7
+times to spare, below the hand figure of 2.55, which takes both the input pair and the loads as
+in weak inversion. The tone row holds with 10 dB to spare. At tt and 27 C, in the first sizing,
+the mixer's own beat was 7.3 mV against a 9.2 mV output for the same input at 2 MHz, and the
+follower took it down by 51 dB more, 5 dB more than a single pole at its cutoff would.
 
-Each bench's cost on the schematic, from ``signoff sim``: an ``ac`` run takes about 1 s, a
-``supply`` run about 2.7 s of one core and a ``startup`` run about 7.6 s, most of it the 1 ms
-ramp. The primitives' netlists give each group of equal units one instance with m, as LVS merges
-them, and a netlist with one line a unit took ten times as long (26 s and 90 s). The whole
-configuration took 130 s on eight cores with one line a unit.
+The offset row is missed by a factor of about 10, with a sigma of 6 to 7 mV against the hand
+budget of 2.06 mV.
 
-Outside CI, the ``ac`` bench was run once at the crossings that the specification's ranges allow,
-on the schematic. With ``--corner ss,ff --at vdd=1.62 --at temp=-40,85`` it gave 738 to 1187 Hz.
-With two more corners in a scratch configuration, slow transistors with low R and C and fast
-transistors with high R and C, at -40 and 85 C, it gave 730 to 1308 Hz. Every point held the
-row. The low supply lowers the cutoff by about 5% at ss, because the core's current moves with
-the supply, and the fast transistors with high R and C at 85 C leave only 4% at the low end.
+Each bench's cost on the schematic, from ``signoff sim``: an ``ac`` run takes about 1 s of one
+core, a ``supply`` run about 2.7 s, a ``startup`` run about 7.6 s, most of it the 1 ms ramp, and a
+``gain``, ``offset`` or ``tone`` run 11 to 16 s. The 240 offset runs dominate. By these costs the
+configuration needs about 50 minutes of one core, 25 minutes on two cores, which is the whole of
+the plan's budget for it, and the settled comparison and the quad fault still have to fit. With
+the first sizing the configuration took 416 s on eight cores. The primitives' netlists give each group of equal units
+one instance with m, as LVS merges them, and a netlist with one line a unit took ten times as
+long.
 
-The gain, tone and offset rows, from the same run:
+Outside CI, the ``ac`` and ``supply`` benches were run once at the crossings that the
+specification's ranges allow, on the schematic. With ``--corner ss,ff --at vdd=1.62 --at
+temp=-40,85`` the cutoff spanned 738 to 1196 Hz and the supply current 9.4 to 12.8 uA. With two
+more corners in a scratch configuration, slow transistors with low R and C and fast transistors
+with high R and C, at -40 and 85 C, the cutoff spanned 729 to 1318 Hz. Every point held its row.
+The low supply lowers the cutoff by about 5% at ss, because the core's current moves with the
+supply, and the fast transistors with high R and C at 85 C leave only 4% at the low end.
+
+Offset attempts
+---------------
+
+Each attempt below was run with ``signoff run signoff/lockin.toml`` (the first) or with
+``signoff sim signoff/lockin.toml offset --schematic --samples 40`` on a scratch copy of the
+design (the second), on the schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Gain, -40 C
-     - Gain, 85 C
-     - Tone, -40 C
-     - Tone, 85 C
-     - Offset 3 sigma, -40 C
-     - Offset 3 sigma, 85 C
-   * - tt
-     - 3.75
-     - 3.19
-     - 55.1 dB
-     - 51.2 dB
-     - 31 mV
-     - 24 mV
-   * - ss
-     - 3.94
-     - 3.34
-     - 57.5 dB
-     - 53.3 dB
-     - 47 mV
-     - 24 mV
-   * - ff
-     - 3.53
-     - 3.02
-     - 52.6 dB
-     - 49.1 dB
-     - 66 mV
-     - 25 mV
+   * - Attempt
+     - Change
+     - Offset sigma
+     - Gain
+   * - 1
+     - bleed 87.5% (1:21 sinks of 4/4 units), division units 2/4, top mirror 4/8
+     - 8 to 22 mV, with samples whose gain spans 1.8 to 27 at ss and -40 C
+     - 3.0 to 3.9
+   * - 2 (committed)
+     - bleed 75% (1:18 sinks of 4/8 units), tail reference 4/8, division units 4/8, top mirror 8/8
+     - 6 to 7 mV
+     - 1.8 to 2.1
 
-The gain meets its 0.5 V/V with six times to spare, though it is below the hand figure of 5.1,
-which takes both the input pair and the loads as in weak inversion. The tone row holds with 9 dB to spare. At tt
-and 27 C the mixer's own beat is 7.3 mV against a 9.2 mV output for the same input at 2 MHz, and
-the follower takes it down by 51 dB more, 5 dB more than a single pole at its cutoff would.
-
-The offset row is missed by a factor of 12 to 33. The hand budget gives 2.1 mV sigma, and the
-simulated sigma is 8 to 22 mV, because the loads, bled by 87.5%, leave only 0.5 uA in each diode.
-A sink's or the tail's error of a few percent moves that current by tens of percent, so the
-loads turn non-linear and the gain of a sample moves with its offset. Over 40 seeds at ss and
--40 C (``signoff sim signoff/lockin.toml offset --schematic --corner ss --at temp=-40 --samples
-40``) the gain of a sample spanned 1.8 to 27. The sizing of the loads, the sinks and the filters'
-mirrors must be reworked against the budget, and the row stands in the pending list until then.
+In the first attempt the loads kept only 0.5 uA each. A sink's or the tail's error of a few
+percent moved that current by tens of percent, so the loads turned non-linear and a sample's gain
+moved with its offset, which is the hazard of review finding DR6. The second attempt gives the
+loads 1 uA and four times the mirror area, and the spread of the gain is gone. A trial of the
+second with a 4/16 top mirror (outside CI) latched one follower of one seed at VDD for the whole of
+a 3 ms run with the LO held, and was dropped. The remaining gap of about a factor of 3 to the
+hand budget is not explained yet, and the row stands in the pending list with these figures.
 
 The fault ``tests/faults/filter_cap_half.patch`` halves each follower's capacitor to 8 units. In
 ``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must.
