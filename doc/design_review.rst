@@ -109,7 +109,9 @@ architecture's order of work that brings it.
        point with the LO held in one state.
      - Step 4. On the seed with the largest quad mismatch at ss and -40 C,
        the fast reading must match a 5-tau transient within 0.05 mV referred
-       to the input.
+       to the input. Run outside CI on seeds 1 to 3 at ss and -40 C (not
+       chosen by quad mismatch): the readings differ by 0.17 to 0.32 mV at
+       the input, so the finding is open.
    * - DR6
      - The chopped input offset drove the bled loads into large-signal
        operation.
@@ -121,7 +123,10 @@ architecture's order of work that brings it.
        0.5 at 3 sigma. R2.1 shows that this size alone is not enough.
      - Step 4. 40 samples at tt and -40 C print the held-LO output difference
        and the differenced gain. No sample within 2 sigma may sit more than
-       15% above the nominal gain.
+       15% above the nominal gain. The offset bench's 40 samples at tt and
+       -40 C (``signoff run signoff/lockin.toml``) have one within 2 sigma
+       at 70% above, so the finding is open. The row ``gain_spread`` holds
+       the gain's sigma over its mean under 0.075 there, and reads 0.22.
    * - DR7
      - Bit tracks that pass every caparray tile add a constant to every
        weight.

@@ -298,15 +298,37 @@ design (the second), on the schematic.
    * - 2 (committed)
      - bleed 75% (1:18 sinks of 4/8 units), tail reference 4/8, division units 4/8, top mirror 8/8
      - 6 to 7 mV
-     - 1.8 to 2.1
+     - 1.8 to 2.1, with samples that span 1.5 to 3.6 at ss and -40 C
 
 In the first attempt the loads kept only 0.5 uA each. A sink's or the tail's error of a few
 percent moved that current by tens of percent, so the loads turned non-linear and a sample's gain
 moved with its offset, which is the hazard of review finding DR6. The second attempt gives the
-loads 1 uA and four times the mirror area, and the spread of the gain is gone. A trial of the
+loads 1 uA and four times the mirror area, which narrows the spread of the gain but does not end
+it. At tt and -40 C one of the 39 samples within 2 sigma of the mean offset has a gain of 3.43,
+70% above the nominal 2.02, against the 15% that DR6 allows. A trial of the
 second with a 4/16 top mirror (outside CI) latched one follower of one seed at VDD for the whole of
 a 3 ms run with the LO held, and was dropped. The remaining gap of about a factor of 3 to the
 hand budget is not explained yet, and the row stands in the pending list with these figures.
+
+Review finding DR5 asks that the fast reading agree with a transient of 5 filter time constants
+within 0.05 mV at the input. Outside CI, a scratch bench ran the LO at phase 0 for 800 us from the
+held-LO operating point on seeds 1 to 3 at ss and -40 C, and averaged the output over 795 to
+800 us and over 780 to 785 us. The output still moved by 0.03 to 0.07 mV between those windows,
+because 5 time constants leave 0.7% of the step from the held-LO state. Extrapolated to its final
+value, the settled output differs from the fast reading by 0.29, 0.51 and -0.60 mV, or 0.17, 0.32
+and -0.23 mV at the input, four to seven times the tolerance. The fast reading is therefore not yet
+good to DR5's 0.05 mV, and the finding stands in the pending list.
+
+The own row ``gain_spread`` holds review finding DR6 in CI as a proxy: over 40 seeds at tt and
+-40 C the gain's sigma over its mean must stay under 0.075, so that 2 sigma sits within 15% of the
+mean. It measured 0.22 from the offset run's gains, and the row is in the pending list.
+
+The fault ``tests/faults/quad_half_width.patch`` halves the quad device from QA to OUTA. With
+mismatch off, ``signoff sim signoff/lockin.toml offset --schematic --samples 0`` on the patched
+design gave -0.16 mV at -40 C and -0.32 mV at 85 C at every corner, against 0.0001 mV on the clean
+design. A hard-switched quad only moves its crossover, as the plan expected, and the clean design
+already misses the offset row, so the fault is not caught and stands in the pending list with
+that effect.
 
 The fault ``tests/faults/filter_cap_half.patch`` halves each follower's capacitor to 8 units. In
 ``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must.

@@ -54,3 +54,18 @@ def test_unreadable_design_fails(tmp_path):
     with pytest.raises(KitError, match="lockin.toml"):
         lockin.cells(path)
     assert lockin.main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "out")]) == 2
+
+
+def test_unequal_quad_widths_give_four_devices(tmp_path):
+    design = tmp_path / "lockin.toml"
+    design.write_text(DESIGN.read_text().replace("w = [5, 5, 5, 5]", "w = [2.5, 5, 5, 5]"))
+    mixer = lockin.cells(design)["lockin_mixer"]
+    assert "XQ1 OUTA LOP QA VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 m=2" in mixer
+    assert "XQ4 OUTB LOP QB VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2" in mixer
+
+
+def test_quad_needs_four_widths(tmp_path):
+    design = tmp_path / "lockin.toml"
+    design.write_text(DESIGN.read_text().replace("w = [5, 5, 5, 5]", "w = [5, 5, 5]"))
+    with pytest.raises(KitError, match="3 widths given"):
+        lockin.cells(design)

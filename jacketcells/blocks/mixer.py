@@ -1,6 +1,7 @@
 """PMOS Gilbert mixer"""
 
-from .design import capacitors, mirror_cell, pair_cell, subckt, unit
+from ..kit import KitError
+from .design import capacitors, device, mirror_cell, pair_cell, subckt, unit
 
 NAME = "lockin_mixer"
 PORTS = ("INP", "INN", "LOP", "LON", "OUTA", "OUTB", "PG", "VDD", "VSS")
@@ -9,7 +10,8 @@ PORTS = ("INP", "INN", "LOP", "LON", "OUTA", "OUTB", "PG", "VDD", "VSS")
 def cell(design, header):
     spec = design["mixer"]
     inputs = pair_cell(spec["input_pair"], "n")
-    quad = pair_cell(spec["quad"], "n")
+    primitives = []
+    quad = quad_lines(spec["quad"], spec["quad"]["w"], primitives)
     load = pair_cell(spec["load"], "p")
     tail = mirror_cell(spec["tail_mirror"], "n")
     reference = mirror_cell(spec["tail_reference"], "p")
@@ -22,8 +24,7 @@ def cell(design, header):
         f"XT PT TAIL VDD VDD {tail.name}",
         "* input pair and switching quad",
         f"XIN QA QB INP INN TAIL VDD {inputs.name}",
-        f"XQA OUTA OUTB LOP LON QA VDD {quad.name}",
-        f"XQB OUTA OUTB LON LOP QB VDD {quad.name}",
+        *quad,
         "* diode loads, each bled by a sink fed from its own bias unit",
         f"XL OUTA OUTB OUTA OUTB VSS VSS {load.name}",
         unit("UA", ("BA", "PG", "VDD", "VDD"), design),
@@ -33,4 +34,18 @@ def cell(design, header):
         "* capacitor across the outputs against the chopped input offset",
         *capacitors("CX", "OUTA", "OUTB", spec["cap"]),
     ]
-    return subckt(NAME, PORTS, lines, header), [inputs, quad, load, tail, reference, bleed]
+    return subckt(NAME, PORTS, lines, header), [inputs, *primitives, load, tail, reference, bleed]
+
+
+def quad_lines(spec, widths, primitives):
+    """The quad as two pairs when its four widths are equal, else as four devices."""
+    if len(widths) != 4:
+        raise KitError(f"mixer quad: {len(widths)} widths given, one for each of the four devices needed")
+    if len(set(widths)) == 1:
+        quad = pair_cell({**spec, "w": widths[0]}, "n")
+        primitives.append(quad)
+        return [f"XQA OUTA OUTB LOP LON QA VDD {quad.name}", f"XQB OUTA OUTB LON LOP QB VDD {quad.name}"]
+    nets = [("OUTA", "LOP", "QA", "VDD"), ("OUTB", "LON", "QA", "VDD"), ("OUTA", "LON", "QB", "VDD"),
+            ("OUTB", "LOP", "QB", "VDD")]
+    return [device(f"Q{index}", net, spec["dev"], width, spec["l"], spec["fingers"])
+            for index, (net, width) in enumerate(zip(nets, widths), start=1)]

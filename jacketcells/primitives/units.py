@@ -88,7 +88,7 @@ class Layout:
                                          (index - start) % 2 == 0))
 
     def _slots(self, base):
-        """Rail positions of the row whose diffusion starts at base: three over it, one above and one below."""
+        """Rail positions of the row whose diffusion starts at base: three or four over it, one above, one below."""
         width = self.footprint.w
         middle = base + width // 2
         offset = RAIL + RAIL_GAP
