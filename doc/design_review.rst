@@ -96,8 +96,9 @@ architecture's order of work that brings it.
        one core (82 s on eight). The caparray is signed off once, in capdac,
        which took 50 s on eight cores (step 3). The lock-in's schematic
        benches cost about 50 minutes of one core, 25 minutes on two cores,
-       nearly all of it the 240 offset runs of 11 to 16 s each, so the
-       remaining benches do not fit yet.
+       nearly all of it the 240 offset runs of 11 to 16 s each, and the
+       quad fault's rerun of the offset row doubles it. In CI on eight
+       cores lockin took 1337 s. The budget is not kept yet.
    * - DR5
      - Extrapolating the filter output from its slope depended on the time
        constant, and a mid-rail LO starved the quad.

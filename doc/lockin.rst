@@ -36,8 +36,9 @@ Cells
    * - Cell
      - Contents
    * - ``lockin_bias``
-     - constant-gm core of two bias units (one, and four with the resistor in its source), an NMOS
-       1:1 mirror, the resistor of res_xhigh_po in series with n-diffusion, and the start-up path
+     - constant-gm core of two PMOS devices (one bias unit, and four with the resistor in their
+       source), an NMOS 1:1 mirror, the resistor of res_xhigh_po in series with n-diffusion, and the
+       start-up path
    * - ``lockin_mixer``
      - 8 uA tail (a bias unit, a 1:3 NMOS mirror and the 1:16 PMOS mirror), the 40/2 lvt input
        pair in two rows, the lvt switching quad as two pairs, the NMOS diode loads as a pair, a 1:18
@@ -264,8 +265,9 @@ Each bench's cost on the schematic, from ``signoff sim``: an ``ac`` run takes ab
 core, a ``supply`` run about 2.7 s, a ``startup`` run about 7.6 s, most of it the 1 ms ramp, and a
 ``gain``, ``offset`` or ``tone`` run 11 to 16 s. The 240 offset runs dominate. By these costs the
 configuration needs about 50 minutes of one core, 25 minutes on two cores, which is the whole of
-the plan's budget for it, and the settled comparison and the quad fault still have to fit. With
-the first sizing the configuration took 416 s on eight cores. The primitives' netlists give each group of equal units
+the plan's budget for it. The quad fault reruns the offset row on the patched design, which
+doubles that. In CI on eight cores the whole configuration took 1337 s, 806 s of it for the
+faults. With the first sizing and no quad fault it took 416 s. The primitives' netlists give each group of equal units
 one instance with m, as LVS merges them, and a netlist with one line a unit took ten times as
 long.
 
