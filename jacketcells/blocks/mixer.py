@@ -10,8 +10,7 @@ PORTS = ("INP", "INN", "LOP", "LON", "OUTA", "OUTB", "PG", "VDD", "VSS")
 def cell(design, header):
     spec = design["mixer"]
     inputs = pair_cell(spec["input_pair"], "n")
-    primitives = []
-    quad = quad_lines(spec["quad"], spec["quad"]["w"], primitives)
+    quad, primitives = quad_lines(spec["quad"])
     load = pair_cell(spec["load"], "p")
     tail = mirror_cell(spec["tail_mirror"], "n")
     reference = mirror_cell(spec["tail_reference"], "p")
@@ -37,15 +36,17 @@ def cell(design, header):
     return subckt(NAME, PORTS, lines, header), [inputs, *primitives, load, tail, reference, bleed]
 
 
-def quad_lines(spec, widths, primitives):
-    """The quad as two pairs when its four widths are equal, else as four devices."""
+def quad_lines(spec):
+    """The quad's netlist lines and the cells they place: two pairs when its four widths are equal,
+    else four devices."""
+    widths = spec["w"]
     if len(widths) != 4:
         raise KitError(f"mixer quad: {len(widths)} widths given, one for each of the four devices needed")
     if len(set(widths)) == 1:
         quad = pair_cell({**spec, "w": widths[0]}, "n")
-        primitives.append(quad)
-        return [f"XQA OUTA OUTB LOP LON QA VDD {quad.name}", f"XQB OUTA OUTB LON LOP QB VDD {quad.name}"]
+        return [f"XQA OUTA OUTB LOP LON QA VDD {quad.name}", f"XQB OUTA OUTB LON LOP QB VDD {quad.name}"], [quad]
     nets = [("OUTA", "LOP", "QA", "VDD"), ("OUTB", "LON", "QA", "VDD"), ("OUTA", "LON", "QB", "VDD"),
             ("OUTB", "LOP", "QB", "VDD")]
-    return [device(f"Q{index}", net, spec["dev"], width, spec["l"], spec["fingers"])
-            for index, (net, width) in enumerate(zip(nets, widths), start=1)]
+    lines = [device(f"Q{index}", net, spec["dev"], width, spec["l"], spec["fingers"])
+             for index, (net, width) in enumerate(zip(nets, widths), start=1)]
+    return lines, []
