@@ -5,6 +5,15 @@ def number(value_nm):
     return f"{value_nm / 1000:g}"
 
 
+def multiplier(count):
+    """Units in parallel as one instance.
+
+    m multiplies the current, and the kit's models scale each instance's mismatch draw by
+    1/sqrt(w l mult) only, so both must be given or a group draws the mismatch of one unit.
+    """
+    return f" mult={count} m={count}" if count > 1 else ""
+
+
 def subckt(name, ports, devices, header, grouped=False):
     """One .subckt; each device is (instance, nets, model, w_nm, l_nm).
 
@@ -18,7 +27,6 @@ def subckt(name, ports, devices, header, grouped=False):
         counts[key] = counts.get(key, 0) + 1
         first.setdefault(key, (instance, nets, model, w, l))
     for key, (instance, nets, model, w, l) in first.items():
-        multiple = f" m={counts[key]}" if counts[key] > 1 else ""
-        lines.append(f"X{instance} {' '.join(nets)} {model} w={number(w)} l={number(l)}{multiple}")
+        lines.append(f"X{instance} {' '.join(nets)} {model} w={number(w)} l={number(l)}{multiplier(counts[key])}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -38,7 +38,7 @@ def test_filter_uses_split_sources_with_wells_on_vdd(cells):
 
 def test_every_bias_unit_is_the_filter_input_device(cells):
     units = [line for text in cells.values() for line in text.splitlines() if line.startswith("XU")]
-    assert units and all(line.endswith("sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=12") for line in units)
+    assert units and all(line.endswith("sky130_fd_pr__pfet_01v8_lvt w=5 l=5 mult=12 m=12") for line in units)
 
 
 def test_design_without_a_section_fails(tmp_path):
@@ -60,8 +60,8 @@ def test_unequal_quad_widths_give_four_devices(tmp_path):
     design = tmp_path / "lockin.toml"
     design.write_text(DESIGN.read_text().replace("w = [5, 5, 5, 5]", "w = [2.5, 5, 5, 5]"))
     mixer = lockin.cells(design)["lockin_mixer"]
-    assert "XQ1 OUTA LOP QA VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 m=2" in mixer
-    assert "XQ4 OUTB LOP QB VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2" in mixer
+    assert "XQ1 OUTA LOP QA VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 mult=2 m=2" in mixer
+    assert "XQ4 OUTB LOP QB VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 mult=2 m=2" in mixer
 
 
 def test_quad_needs_four_widths(tmp_path):

@@ -94,3 +94,44 @@ def test_beat_fit_refuses_a_garbled_line(tmp_path):
 def test_command_line_fails_on_a_missing_log(tmp_path, capsys):
     assert lockin.main(["gain", str(tmp_path / "run.log")]) == 1
     assert capsys.readouterr().err.startswith("lockin: ")
+
+
+SOLUTION = ROOT / "tests/cases/lockin/solution.log"
+
+
+def test_a_solution_within_the_rails_passes():
+    assert lockin.solutions(SOLUTION.read_text()) == 1
+    assert lockin.solutions(SOLUTION.read_text() * 2) == 2
+
+
+@pytest.mark.parametrize("value, passes", [("2.3", True), ("2.31", False), ("-0.5", True), ("-0.51", False),
+                                           ("-13309.4", False)])
+def test_a_node_just_past_a_rail_fails(value, passes):
+    text = SOLUTION.read_text().replace("1.28314", value)
+    if passes:
+        assert lockin.solutions(text) == 1
+    else:
+        with pytest.raises(lockin.ReadingError, match=f"puts xdut.xfn.sa at {value} V, outside -0.5 to 2.3 V"):
+            lockin.solutions(text)
+
+
+def test_the_rail_follows_the_supply_node():
+    text = SOLUTION.read_text().replace("1.8\n", "1.62\n", 1).replace("1.28314", "2.2")
+    with pytest.raises(lockin.ReadingError, match="outside -0.5 to 2.12 V"):
+        lockin.solutions(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Initial Transient Solution", "Initial Solution"), "no initial transient solution"),
+    (("vdd        ", "vcc        "), "has no node vdd"),
+    (("0.649863", "0.6498.63"), "line 11 of a solution does not parse"),
+    (("outn       ", "outn 1     "), "line 15 of a solution does not parse"),
+])
+def test_a_garbled_or_missing_solution_fails(change, message):
+    with pytest.raises(lockin.ReadingError, match=message):
+        lockin.solutions(SOLUTION.read_text().replace(*change))
+
+
+def test_the_synthetic_deck_solution_is_read(tmp_path):
+    log = run_deck(tmp_path)
+    assert lockin.solutions(log) == 4

@@ -32,7 +32,7 @@ def _units(cell):
             words = line.split()
             multiple = int(words[-1][2:]) if words[-1].startswith("m=") else 1
             counts[tuple(words[1:5])] = counts.get(tuple(words[1:5]), 0) + multiple
-            sizes.add(tuple(word for word in words[5:] if not word.startswith("m=")))
+            sizes.add(tuple(word for word in words[5:] if not word.startswith(("m=", "mult="))))
     return counts, sizes
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .. import kit
 from ..kit import KitError
+from ..netlist import multiplier
 from ..primitives.mirror import mirror
 from ..primitives.pair import pair
 
@@ -30,8 +31,7 @@ def number(value):
 
 def device(instance, nets, dev, w, l, count=1):
     """One kit transistor line; count units in parallel are one instance with m."""
-    multiple = f" m={count}" if count > 1 else ""
-    return f"X{instance} {' '.join(nets)} {kit.device(dev).model} w={number(w)} l={number(l)}{multiple}"
+    return f"X{instance} {' '.join(nets)} {kit.device(dev).model} w={number(w)} l={number(l)}{multiplier(count)}"
 
 
 def unit(instance, nets, design, count=1):

@@ -13,6 +13,12 @@ BEAT = 200e3
 # The tone bench settles for 4 us and then keeps two whole beat periods
 BEAT_START = 4e-6
 
+SOLUTION = "Initial Transient Solution"
+SUPPLY = "vdd"
+
+# No node of a 1.8 V block sits more than a diode drop past a rail
+RAIL_MARGIN = 0.5
+
 
 class ReadingError(ValueError):
     pass
@@ -38,6 +44,50 @@ def parse(text, source="run.log"):
     if missing:
         raise ReadingError(f"{source}: no reading {', '.join(missing)}")
     return values
+
+
+def solutions(text, source="run.log"):
+    """Refuse a run whose initial transient solution puts any node beyond the rails.
+
+    Returns the number of solutions read. Gmin stepping can settle on a root where the xhigh_po
+    body's voltage coefficient turns its resistance negative, kilovolts from the rails, and the
+    run then goes on from there without an error.
+    """
+    lines = text.splitlines()
+    count = 0
+    for start, line in enumerate(lines):
+        if line.strip() != SOLUTION:
+            continue
+        count += 1
+        nodes, index = {}, start + 1
+        while index < len(lines) and not lines[index].strip().startswith("----"):
+            index += 1
+        index += 1
+        while index < len(lines) and not lines[index].strip().startswith("----"):
+            index += 1
+        for index in range(index + 1, len(lines)):
+            words = lines[index].split()
+            if not words:
+                break
+            if len(words) != 2:
+                raise ReadingError(f"{source}: line {index + 1} of a solution does not parse ({lines[index].strip()!r})")
+            try:
+                value = float(words[1])
+            except ValueError:
+                raise ReadingError(f"{source}: line {index + 1} of a solution does not parse "
+                                   f"({lines[index].strip()!r})") from None
+            if "#" not in words[0]:
+                nodes[words[0]] = value
+        if SUPPLY not in nodes:
+            raise ReadingError(f"{source}: the solution at line {start + 1} has no node {SUPPLY}")
+        low, high = -RAIL_MARGIN, nodes[SUPPLY] + RAIL_MARGIN
+        for name, value in nodes.items():
+            if not low <= value <= high:
+                raise ReadingError(f"{source}: the solution at line {start + 1} puts {name} at {value:g} V, "
+                                   f"outside {low:g} to {high:g} V")
+    if not count:
+        raise ReadingError(f"{source}: no {SOLUTION.lower()}")
+    return count
 
 
 def demodulate(values):
@@ -123,7 +173,9 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     log = Path(argv[1]) if len(argv) > 1 else folder / "run.log"
     try:
-        values = parse(log.read_text(), str(log))
+        text = log.read_text()
+        solutions(text, str(log))
+        values = parse(text, str(log))
         result = demodulate(values)
         if argv[0] == "tone":
             amplitude = beat(log.parent / "beat.txt", start=BEAT_START)

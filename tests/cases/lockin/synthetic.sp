@@ -8,7 +8,8 @@ Vinp inp 0 sin(0.5 {amp} 2meg 0 0 {-lag})
 Vinn inn 0 0.5
 VLOP lop 0 pulse(0 1.8 {lo_delay} 1n 1n {lo_period / 2 - 1n} {lo_period})
 VLON lon 0 pulse(1.8 0 {lo_delay} 1n 1n {lo_period / 2 - 1n} {lo_period})
-Xdut inp inn lop lon outp outn 0 0 lockin
+Vdd vdd 0 1.8
+Xdut inp inn lop lon outp outn vdd 0 lockin
 
 .subckt lockin inp inn lop lon outp outn vdd vss
 Bmix mix 0 v = 0.5 * {gain} * 1.5708 * (v(inp) - v(inn)) * (v(lon) - v(lop)) / 1.8
