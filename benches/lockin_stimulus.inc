@@ -15,10 +15,3 @@ IINN vdd inn dc 99n
 * Complementary square LO, 0 to VDD at 2 MHz
 VLOP lop 0 pulse(0 {vdd} {lo_delay} 1n 1n {lo_period / 2 - 1n} {lo_period})
 VLON lon 0 pulse({vdd} 0 {lo_delay} 1n 1n {lo_period / 2 - 1n} {lo_period})
-
-* Operating point by source stepping from outputs near the mixer's common mode, because gmin
-* stepping can settle on a root where the xhigh_po body resistance has turned negative,
-* kilovolts past the rails. reltol is tightened because the followers' offsets are read from
-* the operating point, and at 1e-3 two methods differed by 0.05 mV there.
-.option gminsteps=0 itl1=500 reltol=1e-4
-.nodeset v(outp)=0.65 v(outn)=0.65

@@ -39,7 +39,7 @@ architecture's order of work that brings it.
        corner is compared with a settled run. The first part is built:
        ``tests/test_lockin_reading.py`` runs the reading on a behavioural
        stand-in and gets the gain and both offsets back at lags of 0 and
-       60 degrees. The settled comparison is not built yet.
+       60 degrees. The settled comparison is DR5's run.
    * - DR2
      - The offset budget was about five times too small.
      - The kit's pfet_01v8_lvt coefficient is 10.89 mV um a device, so a 10/1
@@ -55,11 +55,14 @@ architecture's order of work that brings it.
        is held against the schematic offset bench in ``signoff sim`` with
        40 samples at ss, -40 C and at ff, 85 C. A 300-sample run resampled in
        sets of 40 is a study outside CI. The budget in code
-       (``python -m jacketcells.blocks.sizing``) gives the schematic
-       2.06 mV sigma, led by the filters' top and division mirrors (1.1 and
-       0.9 mV), and the schematic's offset bench measured 6 to 7 mV sigma,
-       so the finding is still open and the offset row stands in the
-       pending list.
+       (``python -m jacketcells.blocks.sizing --gain 5.06``) gives
+       0.58 mV sigma for the committed sizing. The offset bench measured
+       0.50 to 0.57 mV sigma over the six points (``signoff run
+       signoff/lockin.toml``), and the row is met on the schematic with a
+       worst mean and 3 sigma of -1.75 mV at ff and -40 C. The study by term at tt and
+       -40 C (``python -m jacketcells.blocks.terms``) is set beside the
+       budget in the lock-in design document. The 300-sample resampling is
+       not run yet.
    * - DR3
      - The cutoff spread did not close.
      - A MOS degeneration resistor moves by +27% and -17% over the corners and
@@ -98,7 +101,10 @@ architecture's order of work that brings it.
        benches cost about 50 minutes of one core, 25 minutes on two cores,
        nearly all of it the 240 offset runs of 11 to 16 s each, and the
        quad fault's rerun of the offset row doubles it. In CI on eight
-       cores lockin took 1337 s. The budget is not kept yet.
+       cores lockin took 1337 s. On the third offset sizing an offset run
+       costs 14.6 s of one core, and lockin needs about 130 minutes of one
+       core with the quad fault, 65 minutes on two cores. The budget is not
+       kept, and finding DR4 stays open.
    * - DR5
      - Extrapolating the filter output from its slope depended on the time
        constant, and a mid-rail LO starved the quad.
@@ -110,9 +116,13 @@ architecture's order of work that brings it.
        point with the LO held in one state.
      - Step 4. On the seed with the largest quad mismatch at ss and -40 C,
        the fast reading must match a 5-tau transient within 0.05 mV referred
-       to the input. Run outside CI on seeds 1 to 3 at ss and -40 C (not
-       chosen by quad mismatch): the readings differ by 0.17 to 0.32 mV at
-       the input, so the finding is open.
+       to the input. Seed 35 has the largest quad mismatch of the 40 at ss
+       and -40 C (0.158 mV with only the quad mismatched, from ``python -m
+       jacketcells.blocks.terms --corner ss --term "mixer quad"``). On it
+       ``python -m jacketcells.blocks.settled`` ran it for 1 ms at phase 0,
+       and the settled output differs from the fast reading by -0.064 mV at
+       the input. The finding is open and stands in the pending list. The
+       first sizing's scratch run gave 0.17 to 0.32 mV on seeds 1 to 3.
    * - DR6
      - The chopped input offset drove the bled loads into large-signal
        operation.
@@ -124,10 +134,14 @@ architecture's order of work that brings it.
        0.5 at 3 sigma. R2.1 shows that this size alone is not enough.
      - Step 4. 40 samples at tt and -40 C print the held-LO output difference
        and the differenced gain. No sample within 2 sigma may sit more than
-       15% above the nominal gain. The offset bench's 40 samples at tt and
-       -40 C (``signoff run signoff/lockin.toml``) have one within 2 sigma
-       at 70% above, so the finding is open. The row ``gain_spread`` holds
-       the gain's sigma over its mean under 0.075 there, and reads 0.22.
+       15% above the nominal gain. The row ``gain_spread`` holds the gain's
+       sigma over its mean under 0.075 there. With the third offset sizing
+       it reads 0.057 (``signoff run signoff/lockin.toml``). The finding
+       itself is still missed by one sample: of the 37 samples of the gain
+       bench within 2 sigma of the mean offset, seed 13 has a gain of 5.90,
+       16.5% above the nominal 5.07, at an offset of only 0.09 mV. Its gain
+       comes from the loads' mismatch and not from the offset, which was the
+       hazard the finding named, and the pending list keeps it.
    * - DR7
      - Bit tracks that pass every caparray tile add a constant to every
        weight.
@@ -169,8 +183,10 @@ architecture's order of work that brings it.
        outputs must hold the 2 MHz relative load swing under 0.5 at 3 sigma
        at -40 C. At a gain of 5 this needs an attenuation of at least 2.6 at
        2 MHz. The hand sizing (``python -m jacketcells.blocks.sizing``) asks
-       for 1.41 pF at the schematic's hand gain of 2.55, and the mixer
-       carries 2.5 pF (5 MiM units).
+       for 1.41 pF at the hand gain of 2.55 for loads in weak inversion,
+       and the mixer carries 2.5 pF (5 MiM units). The committed loads run
+       near strong inversion, with a wider linear range than the rule
+       assumes, at a simulated gain of 4.4 to 5.2.
      - Step 4, the lock-in schematic. DR6's 40-sample run at tt and -40 C,
        with mismatch drawn in the front-end diodes as well.
    * - R2.2
@@ -212,9 +228,15 @@ architecture's order of work that brings it.
 
 The first review also found that a half-width quad device
 moves the output by only about 0.1 mV against a hard-switched quad. The plan
-keeps the hard switching and measures that fault in step 5. If the fault is
-not caught, it is listed as a miss with its measured effect, and the design is
-not weakened to catch it.
+keeps the hard switching and measures that fault. On the committed sizing
+the fault fails the offset row at all six points, with a mean and 3 sigma of
+-2.43 to -2.85 mV against 2 mV, because the clean row now holds with 12% to
+spare and the fault moves the mean by -0.32 to -0.57 mV at the input.
+
+The third offset sizing changed device types and one connection within the
+plan's topology: the mixer loads became nfet_01v8_lvt devices near strong
+inversion, and the two bleed sinks share one reference. It was not sent to
+a second review.
 
 Second review runs
 ------------------

@@ -96,7 +96,7 @@ def test_command_line_fails_on_a_missing_log(tmp_path, capsys):
     assert capsys.readouterr().err.startswith("lockin: ")
 
 
-SOLUTION = ROOT / "tests/cases/lockin/solution.log"
+SOLUTION = ROOT / "tests/cases/lockin/solution.txt"
 
 
 def test_a_solution_within_the_rails_passes():
@@ -135,3 +135,33 @@ def test_a_garbled_or_missing_solution_fails(change, message):
 def test_the_synthetic_deck_solution_is_read(tmp_path):
     log = run_deck(tmp_path)
     assert lockin.solutions(log) == 4
+
+
+FAST = {"d0": 4.0e-3, "d90": -1.0e-3, "d180": -6.0e-3, "d270": -1.0e-3,
+        "a0": 2.0e-3, "a90": 2.0e-3, "a180": 2.0e-3, "a270": 2.0e-3}
+
+
+@pytest.mark.parametrize("settled_v, difference", [(4.25e-3, 0.25e-3 / 2.5 * 1e3), (3.75e-3, -0.25e-3 / 2.5 * 1e3)])
+def test_settled_output_against_the_fast_reading(settled_v, difference):
+    values = {**FAST, "settled": settled_v, "early": settled_v - 0.1e-3}
+    result = lockin.demodulate(values)
+    assert result["conv_gain"] == pytest.approx(2.5)
+    figures = lockin.settled(values, result)
+    assert figures["difference_mv"] == pytest.approx(difference)
+    assert figures["drift_mv"] == pytest.approx(0.1 / 2.5)
+
+
+def test_a_settled_run_without_its_readings_fails():
+    values = lockin.parse("\n".join(f"{name} = {value}" for name, value in {**FAST, "early": 1e-3}.items()))
+    with pytest.raises(lockin.ReadingError, match="no reading settled"):
+        lockin.settled(values, lockin.demodulate(values))
+
+
+def test_a_retried_solution_is_left_out():
+    good = SOLUTION.read_text()
+    railed = good.replace("1.28314", "-13309.4")
+    assert lockin.solutions(railed + "reading_retry = 0\n" + good) == 1
+    with pytest.raises(lockin.ReadingError, match="puts xdut.xfn.sa at -13309.4 V"):
+        lockin.solutions(railed + good)
+    with pytest.raises(lockin.ReadingError, match="no initial transient solution"):
+        lockin.solutions(railed + "reading_retry = 0\n")

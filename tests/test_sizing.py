@@ -61,7 +61,7 @@ def test_committed_design_matches_its_hand_plan(table):
     assert result["capacitance_pf"] == pytest.approx(8.0, rel=0.01)
     assert result["gm_ns"] == pytest.approx(49.0, rel=0.01)
 
-    # The simulated cutoff needs 48 against the hand 53, because the units run in moderate inversion
+    # The simulated cutoff needs 51 against the hand 53, because the units run in moderate inversion
     assert 40 < result["division"] < 60
 
     # A 75% bleed gives (2/pi) / 0.25
@@ -81,3 +81,39 @@ def test_bleed_share_for_a_gain_of_five(table):
     # (2/pi) / (1 - share) = 5 gives a share of 1 - 2 / (5 pi) = 0.873
     result = sizing.plan(load(ROOT / "designs/lockin.toml"), table, sizing.sheets())
     assert result["bleed_share_needed"] == pytest.approx(0.8727, abs=1e-4)
+
+
+def test_bleed_term_against_hand(table):
+    # Two groups of 18 nfet 4/8 units: sqrt(2) x 3.356 / sqrt(576) mV, times a 0.75 share and pi/2
+    result = sizing.plan(load(ROOT / "designs/lockin.toml"), table, sizing.sheets())
+    hand = math.sqrt(2) * 3.356 / math.sqrt(4 * 8 * 18) * 0.75 * math.pi / 2
+    assert result["terms"]["mixer bleed sinks"] == pytest.approx(hand, rel=1e-3)
+    assert hand == pytest.approx(0.233, abs=0.001)
+
+
+def test_a_simulated_gain_scales_every_term_but_the_bleed(table):
+    design = load(ROOT / "designs/lockin.toml")
+    hand = sizing.plan(design, table, sizing.sheets())
+    simulated = sizing.plan(design, table, sizing.sheets(), referred=2 * hand["gain"])
+    assert simulated["referred_gain"] == pytest.approx(2 * hand["gain"])
+    for name, value in hand["terms"].items():
+        expected = value if name == "mixer bleed sinks" else value / 2
+        assert simulated["terms"][name] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("gain, status", [("0", 2), ("-1", 2), ("nan", 2), ("1e-9", 0), ("5.06", 0)])
+def test_the_gain_option_takes_only_a_positive_gain(gain, status, capsys):
+    assert sizing.main(["--gain", gain, str(ROOT / "designs/lockin.toml")]) == status
+    if status:
+        assert capsys.readouterr().err.startswith("sizing: --gain:")
+
+
+def test_division_term_against_hand(table):
+    # Two 50:1 mirrors of 4/16 nfet units a follower, two followers, referred through a gain of 5
+    result = sizing.plan(load(ROOT / "designs/lockin.toml"), table, sizing.sheets(), referred=5.0)
+    unit = 3.356 / math.sqrt(4 * 16)
+    slope = 1.57 * 25.85 * 233.15 / 300.15
+    per_volt = 0.17 / result["gm_effective_us"] * 1e3
+    hand = math.sqrt(2 * (1 + 1 / 50)) * unit / slope * per_volt * math.sqrt(2) / 5.0
+    assert result["terms"]["filter division mirrors"] == pytest.approx(hand, rel=2e-3)
+    assert 0.3 < hand < 0.4

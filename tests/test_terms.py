@@ -27,16 +27,25 @@ def test_a_whole_file_keeps_its_mismatch():
     assert terms.quiet(LINES, None) == LINES
 
 
+ROOT = terms.Path(__file__).resolve().parents[1]
+DESIGN = terms.load(ROOT / "designs/lockin.toml")
+
+
 def test_every_term_names_files_that_exist(tmp_path):
-    root = terms.Path(__file__).resolve().parents[1]
-    for term in terms.TERMS:
-        folder = terms.scratch(root, tmp_path / term.replace(" ", "_"), term)
+    for term in terms.terms(DESIGN):
+        folder = terms.scratch(ROOT, tmp_path / term.replace(" ", "_"), term, DESIGN)
         assert (folder / "cells/lockin.spice").is_file()
+
+
+def test_an_unequal_quad_is_found_in_the_mixer():
+    quad = {**DESIGN["mixer"]["quad"], "w": [2.5, 5, 5, 5]}
+    table = terms.terms({**DESIGN, "mixer": {**DESIGN["mixer"], "quad": quad}})
+    assert table["mixer quad"] == [("cells/lockin_mixer.spice", ["XQ1", "XQ2", "XQ3", "XQ4"])]
 
 
 def test_an_unknown_term_fails(tmp_path):
     with pytest.raises(KitError, match="^--term: no term 'quad'"):
-        terms.scratch(tmp_path, tmp_path / "x", "quad")
+        terms.scratch(tmp_path, tmp_path / "x", "quad", DESIGN)
 
 
 def write_samples(folder, values):

@@ -1,5 +1,6 @@
 """Lock-in hand sizing and offset budget"""
 
+import argparse
 import math
 import re
 import sys
@@ -23,6 +24,11 @@ THERMAL = 0.02585
 
 # Slope factor assumed for every device in weak inversion
 SLOPE = 1.3
+
+# The filter's mirrors carry a few nA in deep weak inversion, where the kit's long devices are
+# steeper than SLOPE: gm/I of one 4/8 nfet_01v8 and one 8/8 pfet_01v8 at 3.5 nA and -40 C in the
+# tt models is 31.6 and 21.1 per volt
+MIRROR_SLOPE = {"nfet_01v8": 1.57, "pfet_01v8": 2.36}
 
 
 def _read(path, default):
@@ -106,8 +112,11 @@ def ratio(text):
     return output / reference
 
 
-def plan(design, table, sheet):
-    """Hand sizing of one design point and its offset budget, referred to the mixer input."""
+def plan(design, table, sheet, referred=None):
+    """Hand sizing of one design point and its offset budget, referred to the mixer input.
+
+    The budget is referred through the hand gain, or through referred when a simulated gain is given.
+    """
     bias, mixer, filters = design["bias"], design["mixer"], design["filter"]
     current = bias["current"]
 
@@ -143,42 +152,52 @@ def plan(design, table, sheet):
     across = 1 / (2 * math.pi * pole * load_resistance) / 2 * 1e12
     across_units = math.ceil(across / mim(mixer["cap"]))
 
-    # Offset terms at the filter input, then referred to the mixer input through the gain
+    # Offset terms at the row's coldest point, where weak inversion turns a Vth error into the most current
     unit = design["unit"]
     unit_area = unit["w"] * unit["l"] * unit["fingers"]
     divide = filters["division"]
     top = filters["top_mirror"]
-    weak = 1 / (SLOPE * THERMAL) / 1e3
-    per_volt = current / gm_effective
-    terms = {
-        "filter input pair": pair_sigma(table, filters["input_pair"]),
-        "filter tails": math.sqrt(2) * vth_sigma(table, unit["dev"], unit_area) * gm_over_i / 1e3 * per_volt * 1e3,
-        "filter division mirrors": math.sqrt(2) * vth_sigma(table, divide["dev"], divide["w"] * divide["l"])
-                                   * weak * per_volt * 1e3,
-        "filter top mirror": math.sqrt(2) * vth_sigma(table, top["dev"], top["w"] * top["l"])
-                             * weak * per_volt * 1e3,
-        "mixer loads": pair_sigma(table, mixer["load"]),
-        "mixer bleed sinks": math.sqrt(2) * vth_sigma(table, mixer["bleed"]["dev"],
-                                                       mixer["bleed"]["w"] * mixer["bleed"]["l"])
-                             * weak * (bleed / load_current) * SLOPE * THERMAL * 1e3,
+    sink = mixer["bleed"]
+    references = int(divide["ratio"].split(":")[0])
+    outputs = int(sink["ratio"].split(":")[1])
+    per_volt = current / gm_effective * 1e3
+    slope = lambda spec: MIRROR_SLOPE.get(spec["dev"], SLOPE) * THERMAL * COLD / 300.15 * 1e3
+    each = {
+        "filter input pairs": pair_sigma(table, filters["input_pair"]),
+        "filter tails": degeneration * math.sqrt(2) * vth_sigma(table, unit["dev"], unit_area),
+        "filter division mirrors": math.sqrt(2 * (1 + 1 / references))
+                                   * vth_sigma(table, divide["dev"], divide["w"] * divide["l"]) / slope(divide) * per_volt,
+        "filter top mirrors": math.sqrt(2) * vth_sigma(table, top["dev"], top["w"] * top["l"]) / slope(top) * per_volt,
     }
 
-    # Both followers and both sides of the mixer add in quadrature
-    referred = {name: value * math.sqrt(2) / gain if name.startswith("filter") else value / gain
-                for name, value in terms.items()}
-    total = math.sqrt(sum(value ** 2 for value in referred.values()))
+    # Filter terms add over the two followers, and reach the mixer input through the gain
+    referred_gain = gain if referred is None else referred
+    terms = {name: value * math.sqrt(2) / referred_gain for name, value in each.items()}
+    terms["mixer loads"] = pair_sigma(table, mixer["load"]) / referred_gain
+
+    # The sinks share one reference, so only their output groups differ. A sink's error moves the load
+    # current, which the input pair must match with pi/2 times its own I/gm at the input
+    group = vth_sigma(table, sink["dev"], sink["w"] * sink["l"] * outputs)
+    terms["mixer bleed sinks"] = math.sqrt(2) * group * (bleed / (tail / 2)) * math.pi / 2
+    total = math.sqrt(sum(value ** 2 for value in terms.values()))
     return {"resistance_kohm": reference, "capacitance_pf": capacitance, "gm_ns": gm, "gm_unit_us": gm_unit,
             "degeneration": degeneration, "gm_effective_us": gm_effective,
             "division": factor, "tail_ua": tail, "bleed_ua": bleed, "bleed_share": bleed / (tail / 2), "bleed_share_needed": share_needed,
             "gain": gain, "chopped_mv": chopped, "swing": swing, "attenuation": attenuation, "across_pf": across,
-            "across_units": across_units, "terms": referred, "total_mv": total}
+            "across_units": across_units, "terms": terms, "total_mv": total, "referred_gain": referred_gain}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = Path(argv[0]) if argv else Path("designs/lockin.toml")
+    parser = argparse.ArgumentParser(prog="python -m jacketcells.blocks.sizing",
+                                     description="hand sizing and offset budget of the lock-in")
+    parser.add_argument("design", nargs="?", default="designs/lockin.toml")
+    parser.add_argument("--gain", type=float, help="refer the budget through this simulated gain")
+    args = parser.parse_args(argv)
+    if args.gain is not None and not (math.isfinite(args.gain) and args.gain > 0):
+        print(f"sizing: --gain: {args.gain:g} is not a positive gain", file=sys.stderr)
+        return 2
     try:
-        result = plan(load(path), coefficients(), sheets())
+        result = plan(load(Path(args.design)), coefficients(), sheets(), args.gain)
     except KitError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
@@ -188,6 +207,7 @@ def main(argv=None):
                  "division", "tail_ua", "bleed_ua",
                  "bleed_share", "bleed_share_needed", "gain", "chopped_mv", "swing", "attenuation", "across_pf", "across_units"):
         print(f"{name} = {result[name]:.4g}")
+    print(f"budget referred through a gain of {result['referred_gain']:.3g}")
     for name, value in result["terms"].items():
         print(f"offset {name}: {value:.3f} mV sigma at the mixer input")
     print(f"offset_total_mv = {result['total_mv']:.3f}")

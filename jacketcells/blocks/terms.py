@@ -11,24 +11,34 @@ import sys
 from pathlib import Path
 
 from ..kit import KitError
+from .design import load, mirror_cell, pair_cell
 
-# Devices of each term, as (file, instance names); no names means every device of the file
-TERMS = {
-    "front-end diodes": [("benches/lockin_stimulus.inc", ["XDP", "XDN"])],
-    "mixer input pair": [("cells/pair_pfet_01v8_lvt_w5_l2_f8_abba_rows2_d2_rn.spice", [])],
-    "mixer quad": [("cells/pair_pfet_01v8_lvt_w5_l0p5_f2_abba_d2_rn.spice", [])],
-    "mixer loads": [("cells/pair_nfet_01v8_w2_l2_f2_abba_d2_rp.spice", [])],
-    "mixer bleed units": [("cells/lockin_mixer.spice", ["XUA", "XUB"])],
-    "mixer bleed sinks": [("cells/mirror_nfet_01v8_r1x18_w4_l8_d2_rp.spice", [])],
-    "mixer tail": [("cells/lockin_mixer.spice", ["XUT"]), ("cells/mirror_nfet_01v8_r1x3_w4_l8_d2_rp.spice", []),
-                   ("cells/mirror_pfet_01v8_r1x16_w3_l4_d2_rn.spice", [])],
-    "bias": [("cells/lockin_bias.spice", []), ("cells/mirror_nfet_01v8_r1x1_w4_l8_d2_rp.spice", [])],
-    "filter input pairs": [("cells/pair_pfet_01v8_lvt_w5_l5_f12_abba_rows2_split_d2_rn.spice", [])],
-    "filter tails": [("cells/lockin_filter.spice", ["XUA", "XUB"])],
-    "filter resistors": [("cells/lockin_filter.spice", ["XRSP", "XRSN"])],
-    "filter division mirrors": [("cells/mirror_nfet_01v8_r48x1_w4_l8_d2_rp.spice", [])],
-    "filter top mirrors": [("cells/mirror_pfet_01v8_r1x1_w8_l8_d2_rn.spice", [])],
-}
+def terms(design):
+    """The devices of each mismatch term, as (file, instance names); no names means every device of the file."""
+    mixer, filters = design["mixer"], design["filter"]
+    cell = lambda made: f"cells/{made.name}.spice"
+    widths = mixer["quad"]["w"]
+    if len(set(widths)) == 1:
+        quad = [(cell(pair_cell({**mixer["quad"], "w": widths[0]}, "n")), [])]
+    else:
+        quad = [("cells/lockin_mixer.spice", [f"XQ{index}" for index in range(1, len(widths) + 1)])]
+    return {
+        "front-end diodes": [("benches/lockin_stimulus.inc", ["XDP", "XDN"])],
+        "mixer input pair": [(cell(pair_cell(mixer["input_pair"], "n")), [])],
+        "mixer quad": quad,
+        "mixer loads": [(cell(pair_cell(mixer["load"], "p")), [])],
+        "mixer bleed units": [("cells/lockin_mixer.spice", ["XUA", "XUB"])],
+        "mixer bleed sinks": [(cell(mirror_cell(mixer["bleed"], "p")), [])],
+        "mixer tail": [("cells/lockin_mixer.spice", ["XUT"]), (cell(mirror_cell(mixer["tail_reference"], "p")), []),
+                       (cell(mirror_cell(mixer["tail_mirror"], "n")), [])],
+        "bias": [("cells/lockin_bias.spice", []), (cell(mirror_cell(design["bias"]["mirror"], "p")), [])],
+        "filter input pairs": [(cell(pair_cell(filters["input_pair"], "n", split=True)), [])],
+        "filter tails": [("cells/lockin_filter.spice", ["XUA", "XUB"])],
+        "filter resistors": [("cells/lockin_filter.spice", ["XRSP", "XRSN"])],
+        "filter division mirrors": [(cell(mirror_cell(filters["division"], "p")), [])],
+        "filter top mirrors": [(cell(mirror_cell(filters["top_mirror"], "n")), [])],
+    }
+
 
 # Files copied into each term's scratch project; cells and the stimulus are rewritten
 COPIED = ["signoff/lockin.toml", "signoff/lockin.limits.toml", "benches"]
@@ -38,7 +48,6 @@ LINKED = [".venv", "jacketcells"]
 QUIET = 10**8
 MISMATCHED = re.compile(r"^X\S*\s.*\ssky130_fd_pr__(?:[np]fet_\w+|res_xhigh_po)\s")
 MULT = re.compile(r"\smult=(\d+)")
-RESULT = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.M)
 
 
 def quiet(text, keep):
@@ -58,15 +67,8 @@ def quiet(text, keep):
     return "\n".join(lines) + "\n"
 
 
-def scratch(root, folder, term):
-    """A copy of the project in folder where only the term's devices draw mismatch."""
-    if term not in TERMS:
-        raise KitError(f"--term: no term {term!r}; the terms are {', '.join(TERMS)}")
-    kept = {}
-    for path, names in TERMS[term]:
-        if not (root / path).is_file():
-            raise KitError(f"{root / path}: no such file")
-        kept[path] = names or None
+def project(root, folder):
+    """A scratch copy of the project's lock-in sign-off in folder, with the cells left to the caller."""
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "signoff").mkdir(parents=True)
@@ -79,32 +81,46 @@ def scratch(root, folder, term):
     for path in LINKED:
         (folder / path).symlink_to(root / path)
     (folder / "cells").mkdir()
+    return folder
+
+
+def scratch(root, folder, term, design):
+    """A copy of the project in folder where only the term's devices draw mismatch."""
+    table = terms(design)
+    if term not in table:
+        raise KitError(f"--term: no term {term!r}; the terms are {', '.join(table)}")
+    kept = {}
+    for path, names in table[term]:
+        if not (root / path).is_file():
+            raise KitError(f"{root / path}: no such file")
+        kept[path] = names or None
+    project(root, folder)
     for path in [*(root / "cells").glob("*.spice"), root / "benches/lockin_stimulus.inc"]:
         relative = str(path.relative_to(root))
         (folder / relative).write_text(quiet(path.read_text(), kept.get(relative, [])))
     return folder
 
 
-def offsets(folder):
-    """Every sample's offset in mV from a signoff sim run folder, refusing a sample without one."""
-    samples = sorted((folder / "spec/offset").glob("*_sample_*"))
+def offsets(folder, bench="offset", figure="offset_mv"):
+    """Every sample's figure from a signoff sim run folder, in sample order, refusing a sample without one."""
+    samples = sorted((folder / "spec" / bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not samples:
-        raise KitError(f"{folder}: no offset samples")
+        raise KitError(f"{folder}: no {bench} samples")
     values = []
     for sample in samples:
         log = sample / "post.log"
         try:
-            match = RESULT.search(log.read_text())
+            match = re.search(rf"^\s*{figure}\s*=\s*(\S+)\s*$", log.read_text(), re.M)
         except OSError:
             raise KitError(f"{log}: no such file") from None
         if not match:
-            raise KitError(f"{log}: no offset_mv line")
+            raise KitError(f"{log}: no {figure} line")
         try:
             value = float(match.group(1))
         except ValueError:
-            raise KitError(f"{log}: offset_mv = {match.group(1)!r} is not a number") from None
+            raise KitError(f"{log}: {figure} = {match.group(1)!r} is not a number") from None
         if not math.isfinite(value):
-            raise KitError(f"{log}: offset_mv = {value} is not finite")
+            raise KitError(f"{log}: {figure} = {value} is not finite")
         values.append(value)
     return values
 
@@ -129,9 +145,10 @@ def main(argv=None):
     out = Path(args.out).resolve()
     rows = []
     try:
-        for term in args.term or list(TERMS):
+        design = load(root / "designs/lockin.toml")
+        for term in args.term or list(terms(design)):
             name = term.replace(" ", "_")
-            folder = scratch(root, out / name / "project", term)
+            folder = scratch(root, out / name / "project", term, design)
             print(f"terms: {term}: {args.samples} samples at {args.corner}, {args.temp} C", flush=True)
             run = out / name / "run"
             done = subprocess.run(["signoff", "sim", "signoff/lockin.toml", "offset", "--schematic",
@@ -141,7 +158,7 @@ def main(argv=None):
             (out / name / "sim.log").write_text(done.stdout + done.stderr)
             mean, sigma = summary(offsets(run))
             rows.append((term, mean, sigma))
-            print(f"terms: {term}: mean {mean:+.3f} mV, sigma {sigma:.3f} mV", flush=True)
+            print(f"terms: {term}: mean {mean:+.4f} mV, sigma {sigma:.4f} mV", flush=True)
     except KitError as error:
         print(f"terms: {error}", file=sys.stderr)
         return 1
@@ -149,8 +166,8 @@ def main(argv=None):
     # Print the table and the root sum of squares
     print(f"{'term':<26} {'mean, mV':>9} {'sigma, mV':>10}")
     for term, mean, sigma in rows:
-        print(f"{term:<26} {mean:>+9.3f} {sigma:>10.3f}")
-    print(f"{'root sum of squares':<26} {'':>9} {math.sqrt(sum(sigma ** 2 for _, _, sigma in rows)):>10.3f}")
+        print(f"{term:<26} {mean:>+9.4f} {sigma:>10.4f}")
+    print(f"{'root sum of squares':<26} {'':>9} {math.sqrt(sum(sigma ** 2 for _, _, sigma in rows)):>10.4f}")
     return 0
 
 

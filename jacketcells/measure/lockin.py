@@ -7,13 +7,14 @@ import sys
 from pathlib import Path
 
 PHASES = (0, 90, 180, 270)
-READING = re.compile(r"^\s*([ad](?:0|90|180|270))\s*=\s*(.*?)\s*$")
+READING = re.compile(r"^\s*([ad](?:0|90|180|270)|settled|early)\s*=\s*(.*?)\s*$")
 BEAT = 200e3
 
 # The tone bench settles for 4 us and then keeps two whole beat periods
 BEAT_START = 4e-6
 
 SOLUTION = "Initial Transient Solution"
+RETRY = "reading_retry"
 SUPPLY = "vdd"
 
 # No node of a 1.8 V block sits more than a diode drop past a rail
@@ -49,14 +50,17 @@ def parse(text, source="run.log"):
 def solutions(text, source="run.log"):
     """Refuse a run whose initial transient solution puts any node beyond the rails.
 
-    Returns the number of solutions read. Gmin stepping can settle on a root where the xhigh_po
-    body's voltage coefficient turns its resistance negative, kilovolts from the rails, and the
-    run then goes on from there without an error.
+    Returns the number of solutions checked, leaving out those that the reading retried. Gmin or
+    source stepping can settle on a root where the xhigh_po body's voltage coefficient turns its
+    resistance negative, kilovolts from the rails, and the run then goes on without an error.
     """
     lines = text.splitlines()
+    starts = [number for number, line in enumerate(lines) if line.strip() == SOLUTION]
     count = 0
-    for start, line in enumerate(lines):
-        if line.strip() != SOLUTION:
+    for start, end in zip(starts, [*starts[1:], len(lines)]):
+
+        # Skip a solution that the reading rejected and ran again
+        if any(line.strip().startswith(RETRY) for line in lines[start:end]):
             continue
         count += 1
         nodes, index = {}, start + 1
@@ -88,6 +92,17 @@ def solutions(text, source="run.log"):
     if not count:
         raise ReadingError(f"{source}: no {SOLUTION.lower()}")
     return count
+
+
+def settled(values, result):
+    """The settled output's difference from the fast reading at phase 0, and its drift over the last
+    40 us, both in mV referred to the input through the sample's gain."""
+    missing = [name for name in ("settled", "early") if name not in values]
+    if missing:
+        raise ReadingError(f"no reading {', '.join(missing)}")
+    gain = result["conv_gain"]
+    return {"difference_mv": (values["settled"] - values["d0"]) / gain * 1e3,
+            "drift_mv": (values["settled"] - values["early"]) / gain * 1e3}
 
 
 def demodulate(values):
@@ -166,8 +181,8 @@ def _solve(matrix):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("gain", "offset", "tone"):
-        print("lockin: give gain, offset or tone, and optionally the log (default $SIGNOFF_DIR/run.log)",
+    if not argv or argv[0] not in ("gain", "offset", "tone", "settled"):
+        print("lockin: give gain, offset, tone or settled, and optionally the log (default $SIGNOFF_DIR/run.log)",
               file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -181,6 +196,8 @@ def main(argv=None):
             amplitude = beat(log.parent / "beat.txt", start=BEAT_START)
             result["beat_v"] = amplitude
             result["reject_db"] = 20 * math.log10(result["output_v"] / amplitude)
+        if argv[0] == "settled":
+            result.update(settled(values, result))
     except OSError as error:
         print(f"lockin: {log}: {error.strerror.lower()}", file=sys.stderr)
         return 1

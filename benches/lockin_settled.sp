@@ -1,0 +1,34 @@
+Lock-in output after five filter time constants, against the fast reading
+.include $ROOT/benches/lockin_stimulus.inc
+.param periods=16 average=8
+.include $ROOT/benches/lockin_reading.inc
+
+.param settle=2000
+.csparam settle={settle}
+
+.control
+* Run the LO at phase 0 from the held-LO operating point for settle periods, 1 ms at 2 MHz, and
+* average the output over the last eight periods and over eight periods 40 us earlier. The times
+* are kept as shell variables, because a vector made after an analysis is lost at the next one.
+let lo = 500e-9
+let duration = settle * lo
+let late_start = duration - 8 * lo
+let early_stop = duration - 40e-6
+let early_start = early_stop - 8 * lo
+set duration = "$&duration"
+set late_start = "$&late_start"
+set early_stop = "$&early_stop"
+set early_start = "$&early_start"
+alterparam lo_delay = 0
+reset
+save v(outp) v(outn)
+tran 2n $duration
+
+let output = v(outp) - v(outn)
+meas tran late_avg avg output from=$late_start to=$duration
+meas tran early_avg avg output from=$early_start to=$early_stop
+echo "settled = $&late_avg"
+echo "early = $&early_avg"
+.endc
+
+.end

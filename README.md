@@ -133,9 +133,18 @@ its netlists, one cell a file, with the primitives it places:
     .venv/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out cells
 
 `.venv/bin/python -m jacketcells.blocks.sizing designs/lockin.toml` prints the hand sizing and
-the offset budget, both computed from the kit's own model files. `signoff/lockin.toml` judges
-the offset, gain, cutoff, tone, supply and start-up rows on the schematic until the layout exists,
-and `doc/lockin.rst` describes the circuit and its figures. The offset row is not met yet.
+the offset budget, both computed from the kit's own model files (add `--gain 5.06` to refer the
+budget through the simulated gain). `signoff/lockin.toml` judges the offset, gain, cutoff, tone,
+supply and start-up rows on the schematic until the layout exists, and `doc/lockin.rst` describes
+the circuit and its figures. Two studies run outside CI, each through `signoff sim`:
+
+    .venv/bin/python -m jacketcells.blocks.terms --corner tt --temp -40 --out build/terms
+    .venv/bin/python -m jacketcells.blocks.settled build/dr5/spec/offset/ss_temp_-40.0_sample_35
+
+The first measures the offset with one group of devices mismatched at a time (about 20 minutes on
+eight cores). The second takes one sample folder of an offset run, such as one made by
+`signoff sim signoff/lockin.toml offset --schematic --corner ss --at temp=-40 --samples 40
+--out build/dr5`, and compares its fast reading with a 1 ms transient (about 10 minutes).
 
 | Pin | Direction | Use |
 |---|---|---|
