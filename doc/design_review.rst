@@ -59,9 +59,9 @@ architecture's order of work that brings it.
        0.58 mV sigma for the committed sizing. The offset bench measured
        0.50 to 0.57 mV sigma over the six points (``signoff run
        signoff/lockin.toml``), and the row is met on the schematic with a
-       worst mean and 3 sigma of -1.75 mV at ff and -40 C. The study by term at tt and
-       -40 C (``python -m jacketcells.blocks.terms``) is set beside the
-       budget in the lock-in design document. The 300-sample resampling is
+       worst mean and 3 sigma of -1.75 mV at ff and -40 C. The study by
+       term at tt and -40 C (``python -m jacketcells.blocks.terms``) is set
+       beside the budget in the lock-in design document. The 300-sample resampling is
        not run yet.
    * - DR3
      - The cutoff spread did not close.
@@ -78,8 +78,8 @@ architecture's order of work that brings it.
      - The ``ac`` bench at all six corner and temperature points, on the
        schematic in step 4 and after extraction in step 5. The highest over
        the lowest cutoff must stay clearly under 2.0. On the schematic
-       (``signoff run signoff/lockin.toml``) the cutoff spans 768 to 1255 Hz,
-       a ratio of 1.63, with no trim.
+       (``signoff run signoff/lockin.toml``) the cutoff spans 774 to 1287 Hz,
+       a ratio of 1.66, with no trim.
    * - DR4
      - CI could not finish the lock-in rows.
      - 720 offset transients, 720 more under the quad fault and 3,840 for the
@@ -122,7 +122,7 @@ architecture's order of work that brings it.
        ``python -m jacketcells.blocks.settled`` ran it for 1 ms at phase 0,
        and the settled output differs from the fast reading by -0.064 mV at
        the input. The finding is open and stands in the pending list. The
-       first sizing's scratch run gave 0.17 to 0.32 mV on seeds 1 to 3.
+       second sizing's scratch run gave 0.17 to 0.32 mV on seeds 1 to 3.
    * - DR6
      - The chopped input offset drove the bled loads into large-signal
        operation.
@@ -139,9 +139,8 @@ architecture's order of work that brings it.
        it reads 0.057 (``signoff run signoff/lockin.toml``). The finding
        itself is still missed by one sample: of the 37 samples of the gain
        bench within 2 sigma of the mean offset, seed 13 has a gain of 5.90,
-       16.5% above the nominal 5.07, at an offset of only 0.09 mV. Its gain
-       comes from the loads' mismatch and not from the offset, which was the
-       hazard the finding named, and the pending list keeps it.
+       16.5% above the nominal 5.07, at an offset of only 0.09 mV, so it is
+       not the hazard that the finding names. The pending list keeps it.
    * - DR7
      - Bit tracks that pass every caparray tile add a constant to every
        weight.

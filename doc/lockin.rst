@@ -414,20 +414,20 @@ only the quad mismatched (``python -m jacketcells.blocks.terms --corner ss --tem
 "mixer quad"``) seed 35 moved the offset most, by 0.158 mV. ``python -m
 jacketcells.blocks.settled`` ran that sample of the committed design's offset run for 1 ms at
 phase 0. Its output moved by only 0.003 mV at the input over the last 40 us, and it differs from
-the fast reading by -0.064 mV at the input, against 0.05 mV. The first sizing's scratch run gave
-0.17 to 0.32 mV on seeds 1 to 3, at the default reltol. The remaining difference is not explained
+the fast reading by -0.064 mV at the input, against 0.05 mV. The second sizing's scratch run gave
+0.17 to 0.32 mV on seeds 1 to 3, at the default reltol and with the grouping fault. The remaining difference is not explained
 yet. A likely cause is the followers' response to the 2 MHz ripple at their inputs, which the
 held-LO operating point does not see. The offset row keeps 0.25 mV to spare at its worst point,
 four times this difference, and the finding stands in the pending list.
 
 The own row ``gain_spread`` holds review finding DR6 in CI as a proxy: over 40 seeds at tt and
 -40 C the gain's sigma over its mean must stay under 0.075, so that 2 sigma sits within 15% of the
-mean. It reads 0.057 on the third sizing, against 0.22 on the second. The finding itself asks
+mean. It reads 0.057 on the third sizing, against 0.22 on the second with the grouping fault. The finding itself asks
 that no sample within 2 sigma of the offset sit more than 15% above the nominal gain, and one
 misses: of the 37 samples of the gain bench within 2 sigma at tt and -40 C, seed 13 reads 5.90,
-16.5% above the nominal 5.07. Its offset is only 0.09 mV, so its gain comes from the loads'
-mismatch rather than from an offset that drives the loads out of their linear range. The miss
-stands in the pending list.
+16.5% above the nominal 5.07. Its offset is only 0.09 mV, so the high gain is not the hazard that
+the finding names, an offset that drives the loads out of their linear range. The miss stands in
+the pending list.
 
 The fault ``tests/faults/quad_half_width.patch`` halves the quad device from QA to OUTA. In
 ``signoff run signoff/lockin.toml`` it failed the offset row at all six points: the mean moved by

@@ -13,6 +13,7 @@ from pathlib import Path
 from ..kit import KitError
 from .design import load, mirror_cell, pair_cell
 
+
 def terms(design):
     """The devices of each mismatch term, as (file, instance names); no names means every device of the file."""
     mixer, filters = design["mixer"], design["filter"]
