@@ -181,8 +181,8 @@ def _solve(matrix):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("gain", "offset", "tone", "settled"):
-        print("lockin: give gain, offset, tone or settled, and optionally the log (default $SIGNOFF_DIR/run.log)",
+    if not argv or argv[0] not in ("gain", "offset", "tone"):
+        print("lockin: give gain, offset or tone, and optionally the log (default $SIGNOFF_DIR/run.log)",
               file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -196,8 +196,6 @@ def main(argv=None):
             amplitude = beat(log.parent / "beat.txt", start=BEAT_START)
             result["beat_v"] = amplitude
             result["reject_db"] = 20 * math.log10(result["output_v"] / amplitude)
-        if argv[0] == "settled":
-            result.update(settled(values, result))
     except OSError as error:
         print(f"lockin: {log}: {error.strerror.lower()}", file=sys.stderr)
         return 1
