@@ -107,8 +107,14 @@ def division(gm_effective_us, gm_ns):
     return gm_effective_us * 1e3 / gm_ns
 
 
-def ratio(text):
+def sides(text):
+    """Reference and output unit counts of a mirror ratio such as 1:18."""
     reference, output = (int(side) for side in text.split(":"))
+    return reference, output
+
+
+def ratio(text):
+    reference, output = sides(text)
     return output / reference
 
 
@@ -123,7 +129,6 @@ def plan(design, table, sheet, referred=None):
     # Bias: in weak inversion the constant-gm cell sets gm R = ln k for every unit at its density
     reference = resistance(bias, sheet)
     gm_unit = math.log(bias["k"]) / reference * 1e3
-    gm_over_i = gm_unit / current
 
     # Filter: Gm from the cutoff and capacitor, M + 1 from the degenerated pair
     capacitance = mim(filters["cap"]) * filters["cap"]["units"]
@@ -158,8 +163,8 @@ def plan(design, table, sheet, referred=None):
     divide = filters["division"]
     top = filters["top_mirror"]
     sink = mixer["bleed"]
-    references = int(divide["ratio"].split(":")[0])
-    outputs = int(sink["ratio"].split(":")[1])
+    references = sides(divide["ratio"])[0]
+    outputs = sides(sink["ratio"])[1]
     per_volt = current / gm_effective * 1e3
     slope = lambda spec: MIRROR_SLOPE.get(spec["dev"], SLOPE) * THERMAL * COLD / 300.15 * 1e3
     each = {
