@@ -18,13 +18,24 @@ E2 g2 cm in 0 -0.5
 * Sink the tail current
 Itail s 0 {itail}
 
-* Sweep the differential input
+* Sweep the differential input coarsely
 * The span is far wider than the mismatch spread, which keeps the crossing inside it for every sample.
-* Steps of 0.1 mV keep the interpolation error well under 1 uV.
-.dc Vin -50m 50m 0.1m
+.dc Vin -50m 50m 10m
 
 .control
 run
+
+* Bracket the crossing on the coarse steps
+let idiff = i(vd1) - i(vd2)
+meas dc coarse_v when idiff=0
+
+* Sweep 0.1 mV steps around it
+* The fine steps lie on the 0.1 mV grid of a full sweep from -50 mV and reach 0.3 mV past the coarse
+* crossing on either side, so the crossing and its slope are read as in a full sweep. Steps of 0.1 mV
+* keep the interpolation error well under 1 uV.
+let fine_lo = floor(coarse_v / 0.1m) * 0.1m - 0.3m
+let fine_hi = fine_lo + 0.75m
+dc Vin $&fine_lo $&fine_hi 0.1m
 
 * Find the zero crossing
 let idiff = i(vd1) - i(vd2)

@@ -61,10 +61,17 @@ specification, ``jc pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABB
 --ring p``. The second is the mixer's input pair in two rows, ``jc pair --dev pfet_01v8_lvt --w 5
 --l 2 --fingers 8 --pattern ABBA --dummies 2 --ring n --rows 2``. Each bench (``benches/pair_offset.sp``
 and ``benches/pair_offset_pfet.sp``) holds both drains at a fixed voltage, feeds a tail current
-(10 uA for the nfet pair, 8 uA for the pfet pair) and sweeps the differential gate voltage to find
-where the drain currents are equal. The figures below are from ``signoff run signoff/prims.toml``
-on the RC-extracted netlists, at tt, ss and ff at -40 and 85 C. The whole run took 3 minutes
-12 seconds on 8 cores, or 24 minutes of one core.
+(10 uA for the nfet pair, 8 uA for the pfet pair) and finds the differential gate voltage at which
+the drain currents are equal. A coarse sweep from -50 to 50 mV in 10 mV steps brackets that
+crossing, and a fine sweep in 0.1 mV steps covers 0.7 mV around it. The offset is interpolated at
+the crossing of the fine sweep, and gm is the slope of the current difference there. The fine
+steps lie on the grid of a 0.1 mV sweep of the whole span, so the figures are those of the
+1001-point sweep that the benches ran before. If the coarse sweep finds no crossing within
+50 mV, or the fine sweep misses it, the measure fails, no offset is printed and signoff voids the
+run.
+
+The figures below are from ``signoff run signoff/prims.toml`` on the RC-extracted netlists, at tt,
+ss and ff at -40 and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +119,34 @@ pair keeps 0.67 uV, because its sources reach the S port through different lengt
 The two-row pair is strapped at both ends and keeps 0.001 uV. In the
 extracted netlists of both pairs, each capacitance from D1 to another net equals the matching one
 from D2 within 0.01 fF, and so does each from G1 and G2 within 0.04 fF.
+
+The two sweeps solve 19 points in place of 1001. The decks that ``signoff sim signoff/prims.toml
+pair pair_pfet --corner tt,ss,ff --at temp=-40,85 --samples 2`` wrote were run again with ngspice
+on one core, once with the full sweep and once with the two sweeps, on the same extracted netlist.
+In all 36 runs (both pairs, three corners, two temperatures, mismatch off and seeds 1 and 2) the
+offsets agreed within 0.00002 uV and gm agreed in all ten printed digits. The table gives the
+time of one run at tt, -40 C and seed 1, as the mean of five runs on one core. The last column is
+the same deck with the sweeps replaced by one operating point, which is nearly all loading of the
+models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Full sweep
+     - Coarse and fine sweeps
+     - One operating point
+   * - nfet pair
+     - 4.79 s
+     - 0.70 s
+     - 0.63 s
+   * - lvt pfet pair
+     - 4.80 s
+     - 0.75 s
+     - 0.69 s
+
+With these benches, ``taskset -c 0-3 signoff run signoff/prims.toml`` passed in 2 minutes
+31 seconds, and ``taskset -c 0,1 signoff run signoff/prims.toml`` passed in 4 minutes 40 seconds.
 
 Corner crossings
 ----------------
