@@ -50,7 +50,8 @@ check-rings: install
 	exit $$status
 
 signoff: build
-	@status=0; \
+	@echo "signoff: $$(nproc) cores offered"; \
+	status=0; \
 	for config in prims capdac lockin; do \
 		start=$$(date +%s); \
 		signoff run signoff/$$config.toml || status=$$?; \

@@ -1,5 +1,5 @@
 Lock-in conversion gain
 .include $ROOT/benches/lockin_stimulus.inc
-.param periods=16 average=8
+.param periods=10 average=1
 .include $ROOT/benches/lockin_reading.inc
 .end

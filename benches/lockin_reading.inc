@@ -1,14 +1,22 @@
-* Lock-in DC reading at four LO phases
-* Each phase starts from the operating point with the LO held (LOP low), switches the LO for
-* periods LO periods and averages the mixer outputs over the last average of them. The followers'
-* own offsets come from that operating point, which is exact for a linear first-order follower.
+* Lock-in DC reading at three LO phases
+* One run starts from the operating point with the LO held (LOP low) and then switches the LO in
+* three trains of periods LO periods, at 0, 120 and 240 degrees against the input, with the LO held
+* for a third of a period between trains. Each phase averages the mixer outputs over the last
+* average periods of its train. Each follower's output is carried from the held operating point
+* to each phase through its own DC gain, which a small-signal probe at its input reads. That is
+* exact for a linear first-order follower and needs no wait for its time constant.
 .csparam periods={periods} average={average}
+.param lo_count={periods} lo_delay=0
+.param lo_delay_2={periods * lo_period + lo_period / 3} lo_delay_3={2 * periods * lo_period + 2 * lo_period / 3}
+
+* Small-signal probe currents into the mixer outputs
+Iprobea 0 xdut.outa dc 0 ac 1n
+Iprobeb 0 xdut.outb dc 0 ac 1n
 
 * Start the operating point with the outputs near the mixer's common mode and without gmin
 * stepping, which can settle on a root where the xhigh_po body resistance has turned negative,
-* kilovolts past the rails. reltol is tightened because the followers' offsets are read from the
-* operating point, and at 1e-3 two methods differed by 0.05 mV there.
-.option gminsteps=0 itl1=500 reltol=1e-4
+* kilovolts past the rails.
+.option gminsteps=0 itl1=500
 .nodeset v(outp)=0.65 v(outn)=0.65
 
 .control
@@ -18,58 +26,113 @@ if (periods ne floor(periods)) or (average ne floor(average)) or (average gt per
   echo "reading_error = the run must hold whole LO periods"
   quit 1
 end
-foreach phase 0 90 180 270
-  let start = $phase / 360 * lo + (periods - average) * lo
-  let stop = $phase / 360 * lo + periods * lo
+let train = periods * lo
+let finish = 3 * train + 2 * lo / 3
+save v(outp) v(outn) v(xdut.outa) v(xdut.outb) v(inp) v(inn)
 
-  * Retry an operating point that leaves a follower far from its input, first by source stepping
-  * alone and then by gmin stepping, because each method has settled on the false root of the
-  * xhigh_po body in some sample
-  let attempt = 0
-  let railed = 1
-  while railed gt 0
-    alterparam lo_delay = {$phase / 360 * 500e-9}
+* Retry an operating point that leaves a follower far from its input, first by source stepping
+* alone and then by gmin stepping, because each method has settled on the false root of the
+* xhigh_po body in some sample
+let attempt = 0
+let railed = 1
+while railed gt 0
+  if attempt gt 0
     reset
-    if attempt eq 1
-      option noopiter
-    end
-    if attempt eq 2
-      option noopiter gminsteps=1
-    end
-    tran 2n $&stop
-    let railed = 0
+  end
+  if attempt eq 1
+    option noopiter
+  end
+  if attempt eq 2
+    option noopiter gminsteps=1
+  end
+
+  * Read each follower's DC gain at 1 mHz, far below its open-loop pole, because a follower gain
+  * of 0.98 moves a reading by 2% of the mixer output's own step from the held state. A second
+  * operating point with a DC probe current jumped to the false root in some samples, where this
+  * one solves the same circuit as the held operating point below.
+  option reltol=1e-4
+  ac lin 1 1m 1m
+  if (abs(v(xdut.outa)) lt 1u) or (abs(v(xdut.outb)) lt 1u)
+    echo "reading_error = the probe moved a mixer output by under 1 uV"
+    quit 1
+  end
+  let gain_a = real(v(outp) / v(xdut.outa))
+  let gain_b = real(v(outn) / v(xdut.outb))
+  set gain_a = "$&gain_a"
+  set gain_b = "$&gain_b"
+
+  * Solve the held operating point at reltol 1e-4, because at 1e-3 two converged solutions of one
+  * sample differed by 0.05 mV in the followers' offsets. The transient reads only averages and
+  * runs at 1e-3.
+  op
+  let railed = 0
+  if abs(v(outp) - v(xdut.outa)) gt 0.1
+    let railed = 1
+  end
+  if abs(v(outn) - v(xdut.outb)) gt 0.1
+    let railed = 1
+  end
+
+  * Refuse gains far from 1 as well, because a follower on the false root has a gain near 0
+  if (abs($gain_a - 1) gt 0.2) or (abs($gain_b - 1) gt 0.2)
+    let railed = 1
+  end
+
+  if railed eq 0
+
+    * Keep the gains as printed and the rest as one small constant, so that the reading loses no
+    * digits to the printed text
+    let constant = v(outp) - v(outn) - $gain_a * v(xdut.outa) + $gain_b * v(xdut.outb)
+    set constant = "$&constant"
+
+    * Cap the step at 10 ns, and print at 1 ns for the uniform grid below
+    option reltol=1e-3
+    tran 1n $&finish 0 10n
     if abs(v(outp)[0] - v(xdut.outa)[0]) gt 0.1
       let railed = 1
     end
     if abs(v(outn)[0] - v(xdut.outb)[0]) gt 0.1
       let railed = 1
     end
-    if railed gt 0
-      let attempt = attempt + 1
-      echo "reading_retry = $phase"
-      if attempt gt 2
-        echo "reading_error = no operating point at phase $phase leaves both followers at their inputs"
-        quit 1
-      end
-    end
   end
 
-  * Average the mixer outputs over whole periods
-  let d = v(xdut.outa) - v(xdut.outb)
-  meas tran mixer avg d from=$&start to=$&stop
+  if railed gt 0
+    let attempt = attempt + 1
+    echo "reading_retry = $&attempt"
+    if attempt gt 2
+      echo "reading_error = no operating point leaves both followers at their inputs"
+      quit 1
+    end
+  end
+end
+echo "follower_gain_a = $gain_a"
+echo "follower_gain_b = $gain_b"
 
-  * Take each follower's offset from the operating point at the first time point
-  let follower = (v(outp)[0] - v(xdut.outa)[0]) - (v(outn)[0] - v(xdut.outb)[0])
-  let reading = mixer + follower
+* Average on a uniform 1 ns grid, because a trapezoidal sum over the solver's uneven steps,
+* crowded at the LO's edges, moved the input amplitude of a phase by up to 2%
+linearize v(xdut.outa) v(xdut.outb) v(inp) v(inn)
+
+* Project the input on the LO frequency
+let x = v(inp) - v(inn)
+let in_cos = x * cos(omega * time)
+let in_sin = x * sin(omega * time)
+let amplitude = 0
+
+foreach phase 0 120 240
+  let onset = $phase / 120 * train + $phase / 360 * lo
+  let start = onset + (periods - average) * lo
+  let stop = onset + periods * lo
+
+  * Average each mixer output over whole periods and carry the followers to it
+  meas tran mixer_a avg v(xdut.outa) from=$&start to=$&stop
+  meas tran mixer_b avg v(xdut.outb) from=$&start to=$&stop
+  let reading = $constant + $gain_a * mixer_a - $gain_b * mixer_b
   echo "d$phase = $&reading"
 
-  * Project the input on the LO frequency over the same periods
-  let x = v(inp) - v(inn)
-  let in_cos = x * cos(omega * time)
-  let in_sin = x * sin(omega * time)
+  * Take the input amplitude over the same periods
   meas tran xc avg in_cos from=$&start to=$&stop
   meas tran xs avg in_sin from=$&start to=$&stop
-  let amplitude = 2 * sqrt(xc ^ 2 + xs ^ 2)
-  echo "a$phase = $&amplitude"
+  let amplitude = amplitude + 2 * sqrt(xc ^ 2 + xs ^ 2) / 3
 end
+echo "amplitude = $&amplitude"
 .endc

@@ -1,6 +1,6 @@
 Lock-in output after five filter time constants, against the fast reading
 .include $ROOT/benches/lockin_stimulus.inc
-.param periods=16 average=8
+.param periods=10 average=1
 .include $ROOT/benches/lockin_reading.inc
 
 .param settle=2000
@@ -20,7 +20,11 @@ set late_start = "$&late_start"
 set early_stop = "$&early_stop"
 set early_start = "$&early_start"
 alterparam lo_delay = 0
+alterparam lo_count = 0
+alterparam lo_delay_2 = 1
+alterparam lo_delay_3 = 1
 reset
+option reltol=1e-4
 save v(outp) v(outn)
 tran 2n $duration
 

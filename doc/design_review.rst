@@ -9,7 +9,9 @@ Findings
 --------
 
 Rows R2.1 to R2.3 come from a second review of the plan, which found its
-cases by reading only. Their results are from the runs described below. Where
+cases by reading only. Their results are from the runs described below. Row
+R3.4 comes from a third review, of the layout plan and the CI budget, whose
+other findings belong to the layout steps and are not in this table yet. Where
 a covering test belongs to later work, the table names the step of the
 architecture's order of work that brings it.
 
@@ -39,7 +41,12 @@ architecture's order of work that brings it.
        corner is compared with a settled run. The first part is built:
        ``tests/test_lockin_reading.py`` runs the reading on a behavioural
        stand-in and gets the gain and both offsets back at lags of 0 and
-       60 degrees. The settled comparison is DR5's run.
+       60 degrees. The reading now takes three phases, 0, 120 and 240
+       degrees, and I and Q are their first Fourier coefficients, which
+       for four phases are the differences above. The tests also check
+       three phases in both orders against a hand figure, and a third
+       harmonic of the input, which three phases fold into the offset. The
+       settled comparison is DR5's run.
    * - DR2
      - The offset budget was about five times too small.
      - The kit's pfet_01v8_lvt coefficient is 10.89 mV um a device, so a 10/1
@@ -103,8 +110,14 @@ architecture's order of work that brings it.
        quad fault's rerun of the offset row doubles it. In CI on eight
        cores lockin took 1337 s. On the third offset sizing an offset run
        costs 14.6 s of one core, and lockin needs about 130 minutes of one
-       core with the quad fault, 65 minutes on two cores. The budget is not
-       kept, and finding DR4 stays open.
+       core with the quad fault, 65 minutes on two cores. The three-phase
+       reading of step 5 (one run a sample, 9 + 1 periods a phase, a 10 ns
+       step, reltol 1e-3 in the transient, KLU) costs 1.97 s against
+       12.61 s for the old one on the same sample, and lockin needs about
+       1130 s of one core, about 10 minutes on two. The lever table is in
+       the lock-in design document (Cost of the benches). After extraction
+       the budget is open again: one device a finger, a sample costs
+       22.6 s without wiring, against 6 s (R3.4).
    * - DR5
      - Extrapolating the filter output from its slope depended on the time
        constant, and a mid-rail LO starved the quad.
@@ -119,10 +132,12 @@ architecture's order of work that brings it.
        to the input. Seed 35 has the largest quad mismatch of the 40 at ss
        and -40 C (0.158 mV with only the quad mismatched, from ``python -m
        jacketcells.blocks.terms --corner ss --term "mixer quad"``). On it
-       ``python -m jacketcells.blocks.settled`` ran it for 1 ms at phase 0,
-       and the settled output differs from the fast reading by -0.064 mV at
-       the input. The finding is open and stands in the pending list. The
-       second sizing's scratch run gave 0.17 to 0.32 mV on seeds 1 to 3.
+       ``python -m jacketcells.studies.settled`` ran it for 1 ms at phase 0.
+       With the four-phase reading the settled output differed from the
+       fast reading by -0.064 mV at the input. The cause was the followers'
+       DC gain of 0.98, which the reading now measures with a small-signal
+       probe and carries to each phase. The settled output then differs
+       by -0.0044 mV at the input, and the finding is met.
    * - DR6
      - The chopped input offset drove the bled loads into large-signal
        operation.
@@ -224,13 +239,31 @@ architecture's order of work that brings it.
      - Step 4, the gain, offset and tone benches. DR1's post-processing test
        is run again with an input lag of 60 degrees, and must return the true
        gain and offset.
+   * - R3.4
+     - The named levers did not reach a 6 s sample (third review of the
+       layout plan and the CI budget).
+     - One reading phase at tt and -40 C took 3.5 s grouped, 36.4 s one
+       device a finger (627), 14.8 s with the planned groups drawn wide,
+       4.8 s with KLU and a 10 ns step. About 10 s a sample before wiring
+       parasitics, and CI about 70 minutes against 60.
+     - high
+     - One operating point a sample, a 10 ns step, 7 + 1 periods, three LO
+       phases, reltol tightened only where needed, KLU, and fewer devices
+       in the layout. The quad fault still runs on every landing.
+     - Step 5. The levers are built as one run a sample with 9 + 1 periods
+       a phase, each checked on seed 1 at the six points against the old
+       reading, within 0.004 mV and 0.3% (the lock-in design document,
+       Cost of the benches). A sample costs 1.97 s grouped and 22.6 s one
+       device a finger, without wiring. The device count and the cost
+       after extraction belong to the re-sizing and the layout, and stay
+       open.
 
 The first review also found that a half-width quad device
 moves the output by only about 0.1 mV against a hard-switched quad. The plan
 keeps the hard switching and measures that fault. On the committed sizing
 the fault fails the offset row at all six points, with a mean and 3 sigma of
--2.43 to -2.85 mV against 2 mV, because the clean row now holds with 12% to
-spare and the fault moves the mean by -0.32 to -0.57 mV at the input.
+-2.42 to -2.85 mV against 2 mV, because the clean row now holds with 14% to
+spare and the fault moves the mean by -0.35 to -0.60 mV at the input.
 
 The third offset sizing changed device types and one connection within the
 plan's topology: the mixer loads became nfet_01v8_lvt devices near strong

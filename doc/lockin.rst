@@ -202,7 +202,9 @@ Benches
 
 The benches share the stimulus in ``benches/lockin_stimulus.inc``: an nfet_01v8 2/2 diode on each
 input, 99 nA into each with a 10 nA, 2 MHz sine on INP, and the complementary LO, which a bench
-can hold in its first state (LOP low) by delaying it past the end of the run.
+can hold in its first state (LOP low) by delaying it past the end of the run. The LO can also run
+as up to three trains of a given number of periods, each from its own start, and is held in its
+first state between them.
 
 .. list-table::
    :header-rows: 1
@@ -223,54 +225,90 @@ can hold in its first state (LOP low) by delaying it past the end of the run.
        VDD current over 10 us, 40 us after the ramp
    * - ``gain``
      - ``benches/lockin_gain.sp``
-     - the four-phase reading below, then (I, Q) over the input amplitude
+     - the three-phase reading below, then (I, Q) over the input amplitude
    * - ``offset``
      - ``benches/lockin_offset.sp``
-     - the same reading, the mean of the four phases referred through the sample's own gain
+     - the same reading, the mean of the three phases referred through the sample's own gain
    * - ``tone``
      - ``benches/lockin_tone.sp``
-     - the same reading, then 14 us with the modulation at 2.2 MHz, and the 200 kHz beat at the
-       output fitted by least squares over the last two beat periods
+     - the same reading, then 14 us with the modulation at 2.2 MHz and the LO running freely, and
+       the 200 kHz beat at the output fitted by least squares over the last two beat periods
 
 The DC reading is written once, in ``benches/lockin_reading.inc``, and the gain, offset and tone
-benches include it. For each LO phase of 0, 90, 180 and 270 degrees against the input, the run
-starts from the operating point with the LO held (LOP low), switches the LO for 16 periods and
-averages OUTA - OUTB over the last 8. The followers' own offsets, (OUTP - OUTA) - (OUTN - OUTB),
-are taken from that operating point, which is exact for a linear first-order follower, so no run
-waits for the filters' 160 us time constant. The same periods give the input amplitude at 2 MHz by
-projection on the LO frequency. ``jacketcells.measure.lockin`` then forms I = (D0 - D180)/2 and
-Q = (D90 - D270)/2, the gain sqrt(I^2 + Q^2) over the amplitude, and the offset as the mean of the
-four readings over that gain, because the front end lags the photocurrent by 50 to 59 degrees.
-It fails on a missing, garbled or non-finite reading, and the include refuses a run that does not
-hold whole LO periods. Its tests run the same include on a behavioural stand-in with a known gain
-of 2.5 and offsets of +2.0 and -2.0 mV at input lags of 0 and 60 degrees, and get them back.
+benches include it. One transient run starts from the operating point with the LO held (LOP low)
+and switches the LO in three trains of 10 periods, at 0, 120 and 240 degrees against the input,
+with the LO held for a third of a period between trains. Each phase averages OUTA and OUTB over
+the last period of its train, and the same period gives the input amplitude at 2 MHz by
+projection on the LO frequency. The mixer output settles with a time constant of 1.2 LO periods
+at tt and -40 C and 1.7 at ss and 85 C, so nine periods leave under 1% of the step from the
+previous train.
+
+The followers are not run to their settled state, because their time constant is 160 us. Each
+follower's output is carried from the held operating point to each phase through its own DC gain,
+OUTP = OUTP(held) + gA (OUTA - OUTA(held)), and likewise OUTN through gB. The reading takes gA and gB
+from a small-signal probe current into OUTA and OUTB at 1 mHz, far below the followers'
+open-loop pole. They are 0.98 to 0.99 (a follower's DC loop gain is about 60), so a reading that
+took the followers' offsets as fixed, as the first reading did, was wrong by about 2% of each
+mixer output's step from the held state. That was the cause of review finding DR5 (see Offset
+attempts). ``jacketcells.measure.lockin`` then forms I and Q as the first Fourier coefficients of
+the readings, I = (2/N) sum D cos(phase) and Q = (2/N) sum D sin(phase) over the N phases, which
+for four phases are (D0 - D180)/2 and (D90 - D270)/2. The gain is sqrt(I^2 + Q^2) over the
+amplitude, and the offset is the mean of the readings over that gain, because the front end lags
+the photocurrent by 50 to 59 degrees. It fails on a missing, garbled or non-finite reading, on
+fewer than three phases and on phases that are not spaced equally from 0, and the include refuses
+a run that does not hold whole LO periods or a probe that cannot move the mixer outputs.
+
+Three phases 120 degrees apart see a third harmonic of the input at one LO phase, so it folds
+into the offset by a third of its amplitude, where four phases cancel it. A diode's log voltage
+for 10 nA of modulation on 99 nA has a third harmonic of 8.5e-4 of the fundamental, which moves
+the offset by 0.7 uV at the input for the block's 2.6 mV input amplitude, against the 0.02 mV
+allowed. The front end's own pole attenuates the third harmonic further.
+
+The reading's tests run the same include on a behavioural stand-in
+(``tests/cases/lockin/synthetic.sp``) and get back:
+
+- a gain of 2.5 with offsets of +2.0 and -2.0 mV at input lags of 0 and 60 degrees;
+- a gain of 2.45 and 2.525, and the matching offsets, with follower gains of 0.98 and 1.01;
+- the third-harmonic offset of a third of its amplitude at the diode's level and at ten times it.
+
+The operating points are solved at reltol 1e-4, because at the default of 1e-3 two converged
+solutions of one sample differed by 0.05 mV in the followers' offsets. The transient reads only
+averages and runs at 1e-3. Its step is capped at 10 ns, and the averages are taken on a uniform
+1 ns grid that ``linearize`` makes, because a trapezoidal sum over the solver's uneven steps,
+crowded at the LO's edges, moved the input amplitude of one phase by over 1% at reltol 1e-3.
+Linear interpolation onto the grid lowers a 2 MHz amplitude by (2 pi f h)^2/12 for steps h, 0.13%
+at 10 ns, which the stand-in shows (0.9987 mV read for 1 mV). Every lock-in simulation uses the
+KLU solver (``[spice]`` in ``signoff/lockin.toml``).
 
 The filter's degeneration resistor gives the operating point a false root. Its xhigh_po body has a
 voltage coefficient that turns the resistance negative some hundreds of volts across it, and the
 solver can settle where the split sources sit at -13 kV and the follower's output at VDD. ngspice
 then runs on from that root without an error. Direct Newton iteration, gmin stepping and source
 stepping each settled there for some sample, and no one method was free of it. The stimulus
-therefore sets OUTP and OUTN near 0.65 V as a first guess, leaves gmin stepping out and sets
-reltol to 1e-4. The reading runs a phase again, by source stepping alone and then by gmin
-stepping, when a follower's output starts more than 0.1 V from its input, and it fails after the
-third attempt. ``jacketcells.measure.lockin`` also refuses a run whose accepted initial solution
-puts any node more than 0.5 V beyond either rail. The tighter reltol is needed because the
-followers' offsets are read from the operating point, and at the default of 1e-3 two converged
-solutions of one sample differed by 0.05 mV at the output.
+therefore sets OUTP and OUTN near 0.65 V as a first guess and leaves gmin stepping out. The
+reading solves the operating point again, by source stepping alone and then by gmin stepping,
+when a follower's output starts more than 0.1 V from its input, and it fails after the third
+attempt. Each attempt sets its method after ``reset``, which restores the deck's options. A
+second operating point with a DC probe current of 50 nA in place of the small-signal probe jumped
+to the false root in at least two samples of one run of the offset and gain rows, although the
+first point was good, so the gains are read by ``ac``, which solves the same circuit as the held
+operating point. ``jacketcells.measure.lockin``
+also refuses a run whose accepted initial solution puts any node more than 0.5 V beyond either
+rail.
 
 The ``settled`` deck (``benches/lockin_settled.sp``) takes the same reading and then runs the LO at
 phase 0 for 1 ms, over five filter time constants at ss and -40 C, and averages the output over the
 last eight periods. It is slow, so it is not a sign-off bench. ``python -m
-jacketcells.blocks.settled SAMPLE`` runs it on the deck that ``signoff sim`` wrote for one sample
+jacketcells.studies.settled SAMPLE`` runs it on the deck that ``signoff sim`` wrote for one sample
 of the offset bench, so that it draws the same mismatch, and prints the settled output's difference
 from the fast reading at phase 0, referred to the input.
 
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff run signoff/lockin.toml``, which holds every row on the
-schematic until the layout exists. The offset is the mean and 3 sigma of 40 seeds at each point,
-and its sigma is given below it.
+The figures below are from ``signoff run signoff/lockin.toml`` with the three-phase reading,
+which holds every row on the schematic until the layout exists. The offset is the mean and
+3 sigma of 40 seeds at each point, and its sigma is given below it.
 
 .. list-table::
    :header-rows: 1
@@ -300,59 +338,49 @@ and its sigma is given below it.
      - 13.6 uA
      - 60 uA
    * - gain
-     - 5.07
-     - 4.77
-     - 5.16
      - 4.98
-     - 4.88
-     - 4.38
+     - 4.70
+     - 5.07
+     - 4.90
+     - 4.80
+     - 4.31
      - 0.5 V/V
    * - tone
-     - 61.3 dB
-     - 52.1 dB
-     - 63.7 dB
-     - 54.5 dB
-     - 58.8 dB
-     - 49.6 dB
+     - 61.2 dB
+     - 51.9 dB
+     - 63.6 dB
+     - 54.3 dB
+     - 58.6 dB
+     - 49.4 dB
      - 40 dB
    * - offset, mean and 3 sigma
-     - -1.70 to 1.61 mV
-     - -1.60 to 1.51 mV
-     - -1.67 to 1.58 mV
-     - -1.54 to 1.46 mV
-     - -1.75 to 1.65 mV
-     - -1.70 to 1.61 mV
+     - -1.66 to 1.55 mV
+     - -1.57 to 1.47 mV
+     - -1.63 to 1.53 mV
+     - -1.52 to 1.43 mV
+     - -1.71 to 1.59 mV
+     - -1.68 to 1.57 mV
      - 2 mV
    * - offset sigma
+     - 0.535 mV
+     - 0.507 mV
+     - 0.526 mV
+     - 0.492 mV
      - 0.551 mV
-     - 0.518 mV
-     - 0.541 mV
-     - 0.501 mV
-     - 0.567 mV
-     - 0.552 mV
+     - 0.542 mV
      -
 
-The offset row holds at every point with 12% to spare at ff and -40 C, and the mean stays within
-0.05 mV of zero. The cutoff spans 774 to 1287 Hz, a ratio of 1.66, with 10.6% to spare at the low
-end and 8.8% at the high end. The supply current is under a quarter of its limit. After a 1 us and
-a 1 ms supply ramp from a dead circuit the block drew 10.4 to 13.6 uA at ss and ff, -40 and 85 C,
-the same as its operating point, so the reference started every time. The gain meets its 0.5 V/V
-nearly nine times over. The tone row holds with 9.6 dB to spare. At tt and 27 C, in the first
-sizing, the mixer's own beat was 7.3 mV against a 9.2 mV output for the same input at 2 MHz, and
-the follower took it down by 51 dB more, 5 dB more than a single pole at its cutoff would. In 2 of
-the 240 offset runs the reading ran a phase again because the first operating point was the false
-root.
-
-Each bench's cost on the schematic of the committed sizing, one run on one core of this machine
-with nothing else running (``ngspice -b`` on the decks that ``signoff run`` wrote): an ``offset``
-run takes 14.6 s, a ``gain`` run 12.7 s, a ``tone`` run 18.4 s, an ``ac`` run 0.6 s and a
-``supply`` run 2.8 s, and a ``startup`` run about 8 s, most of it the 1 ms ramp. The 240 offset
-runs and the gain row's 40 come to about 67 minutes of one core, and with the other benches the
-configuration needs about 71. The quad fault reruns the offset row on the patched design, which
-adds 58 minutes, so lockin needs about 130 minutes of one core, 65 minutes on two cores, against
-the 25 minutes that the plan gives it. The tightened reltol costs about 30% of that. The
-primitives' netlists give each group of equal units one instance with m and mult, as LVS merges
-them, and a netlist with one line a unit took ten times as long.
+The offset row holds at every point with 14% to spare at ff and -40 C, and the mean stays within
+0.06 mV of zero. The gain is 1.5 to 1.8% lower than with the four-phase reading, because it now
+includes the followers' DC gain, and every offset is referred through it. The cutoff spans 774 to
+1287 Hz, a ratio of 1.66, with 10.6% to spare at the low end and 8.8% at the high end. The supply
+current is under a quarter of its limit. After a 1 us and a 1 ms supply ramp from a dead circuit
+the block drew 10.4 to 13.6 uA at ss and ff, -40 and 85 C, the same as its operating point, so the
+reference started every time. The gain meets its 0.5 V/V more than eight times over. The tone row
+holds with 9.4 dB to spare. At tt and 27 C, in the first sizing, the mixer's own beat was 7.3 mV
+against a 9.2 mV output for the same input at 2 MHz, and the follower took it down by 51 dB more,
+5 dB more than a single pole at its cutoff would. In 1 of the 240 offset runs the reading solved
+the operating point again because the first was the false root.
 
 Outside CI, the ``ac`` and ``supply`` benches were run once at the crossings that the
 specification's ranges allow, on the schematic of the third offset sizing. With ``--corner ss,ff
@@ -361,6 +389,81 @@ specification's ranges allow, on the schematic of the third offset sizing. With 
 fast transistors with high R and C, at -40 and 85 C, the cutoff spanned 738 to 1335 Hz. Every
 point held its row. The low supply lowers the cutoff by about 5% at ss, because the core's current
 moves with the supply, and slow transistors with low R and C at -40 C leave 4.6% at the high end.
+
+Cost of the benches
+-------------------
+
+CI must end within 60 minutes on two cores, and the offset row and its rerun under the quad fault
+take 480 runs of the reading. The reading was made cheaper lever by lever, each kept only if, on
+seed 1 at each of the six points, the offset stayed within 0.02 mV at the input and the gain
+within 0.5% of the four-phase reading that it replaced. The table gives each lever added to those
+above it. The cost is the median of five runs of one offset sample at tt and -40 C, one after the
+other on one core of this machine while one other single-thread run used another core, on the deck that ``signoff sim`` wrote for
+that sample (the grouped schematic). The changes are the worst over the six points. The decks of
+each step were made from that sample's deck by editing the reading, outside the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - One offset run
+     - Offset change at the input
+     - Gain change
+   * - four phases, 16 periods each averaged over the last 8, 2 ns steps, an operating point a
+       phase, reltol 1e-4 (the reading replaced)
+     - 12.61 s
+     -
+     -
+   * - step capped at 10 ns in place of the 2 ns print step
+     - 4.94 s
+     - -1.6 uV
+     - -0.29%
+   * - averages on a uniform 1 ns grid
+     - 4.94 s
+     - +0.8 uV
+     - +0.08%
+   * - 9 settling periods and 1 averaging period
+     - 3.43 s
+     - -0.6 uV
+     - -0.07%
+   * - three phases of 0, 120 and 240 degrees
+     - 2.57 s
+     - -0.5 uV
+     - +0.08%
+   * - one run and one held operating point a sample
+     - 2.45 s
+     - +3.0 uV
+     - -0.09%
+   * - reltol 1e-3 in the transient, 1e-4 at the operating point
+     - 2.03 s
+     - +3.7 uV
+     - -0.27%
+   * - KLU
+     - 1.94 s
+     - +3.7 uV
+     - -0.27%
+   * - the followers' DC gains, which mend the reading (DR5)
+     - 1.97 s
+     - -5.0 uV
+     - -1.68%
+
+The last step is not a cost lever. It carries each follower through its DC gain, which lowers
+the gain by 1.5 to 1.7% at every point, the followers' own gain, and it costs one AC point. With
+it the reading matches a 1 ms transient within 0.005 mV at the input (DR5, below). The new
+reading is 6.4 times cheaper than the old one on the same sample. On the same schematic written
+one device a finger (every grouped instance unrolled, 627 devices), which is the count that the
+layout will extract, one offset run took 130.3 s with the old reading and 22.6 s with the new one,
+one run each on one core without wiring parasitics. That is 3.8 times the 6 s that the CI budget
+allows a sample after extraction, so the re-sizing to about 350 devices and the wiring decide the
+lock-in's CI time once the layout exists.
+
+The other benches cost, one run each on one core: ``ac`` 0.91 s, ``supply`` 3.16 s, ``startup``
+8.42 s (most of it the 1 ms ramp), ``gain`` 1.96 s and ``tone`` 3.09 s. The configuration needs
+about 1130 s of one core, half of it the quad fault's rerun of the offset row, so about
+10 minutes on two cores. ``taskset -c 1-7 signoff run signoff/lockin.toml`` took 6 minutes
+48 seconds and 29 minutes of processor time with the schematic, where CI on eight cores took
+1708 s with the old reading. The primitives' netlists give each group of equal units one instance with m
+and mult, as LVS merges them, and a netlist with one line a unit took ten times as long.
 
 Offset attempts
 ---------------
@@ -412,29 +515,38 @@ Review finding DR5 asks that the fast reading agree with a transient of 5 filter
 within 0.05 mV at the input, on the seed with the largest quad mismatch at ss and -40 C. With
 only the quad mismatched (``python -m jacketcells.blocks.terms --corner ss --temp -40 --term
 "mixer quad"``) seed 35 moved the offset most, by 0.158 mV. ``python -m
-jacketcells.blocks.settled`` ran that sample of the committed design's offset run for 1 ms at
-phase 0. Its output moved by only 0.003 mV at the input over the last 40 us, and it differs from
-the fast reading by -0.064 mV at the input, against 0.05 mV. The second sizing's scratch run gave
-0.17 to 0.32 mV on seeds 1 to 3, at the default reltol and with the grouping fault. The remaining difference is not explained
-yet. A likely cause is the followers' response to the 2 MHz ripple at their inputs, which the
-held-LO operating point does not see. The offset row keeps 0.25 mV to spare at its worst point,
-four times this difference, and the finding stands in the pending list.
+jacketcells.studies.settled`` runs that sample of an offset run for 1 ms at phase 0 and compares the
+output over the last eight periods with the fast reading at phase 0. With the four-phase reading,
+which took the followers' offsets as fixed, the two differed by -0.064 mV at the input. The
+three-phase reading without the followers' gains differed by -0.060 mV. The held operating point
+showed why: a 20 nA probe into OUTA moved OUTP by 0.983 of OUTA's own step (ss, -40 C, seed 1),
+so each follower carries 1.7% of its input's step away from the held state into its output, and
+the mixer output steps by up to about 17 mV between the held state and a phase. With the followers'
+gains in the reading, the settled output differs from the fast reading by -0.0044 mV at the input
+(``signoff sim signoff/lockin.toml offset --schematic --corner ss --at temp=-40 --samples 40``, then
+the settled run on sample 35). The settled output still moved by 0.0039 mV at the input over its
+last 40 us, so about 0.02 mV of the filter's settling was left at 1 ms. The earlier guess, the
+followers' response to the 2 MHz ripple at their inputs, was not needed to explain the difference
+and was not studied.
 
 The own row ``gain_spread`` holds review finding DR6 in CI as a proxy: over 40 seeds at tt and
 -40 C the gain's sigma over its mean must stay under 0.075, so that 2 sigma sits within 15% of the
-mean. It reads 0.057 on the third sizing, against 0.22 on the second with the grouping fault. The finding itself asks
-that no sample within 2 sigma of the offset sit more than 15% above the nominal gain, and one
-misses: of the 37 samples of the gain bench within 2 sigma at tt and -40 C, seed 13 reads 5.90,
-16.5% above the nominal 5.07. Its offset is only 0.09 mV, so the high gain is not the hazard that
+mean. It reads 0.057 on the third sizing, against 0.22 on the second with the grouping fault. The
+finding itself asks that no sample within 2 sigma of the offset sit more than 15% above the
+nominal gain, and one misses: of the 37 samples of the gain bench within 2 sigma at tt and -40 C,
+seed 13 reads 5.80, 16.5% above the nominal 4.98 (5.90 against 5.07 with the four-phase
+reading). Its offset is only 0.09 mV, so the high gain is not the hazard that
 the finding names, an offset that drives the loads out of their linear range. The miss stands in
 the pending list.
 
 The fault ``tests/faults/quad_half_width.patch`` halves the quad device from QA to OUTA. In
-``signoff run signoff/lockin.toml`` it failed the offset row at all six points: the mean moved by
--0.32 to -0.57 mV, the sigma widened from 0.50 to 0.57 mV to 0.66 to 0.75 mV, and the mean and
-3 sigma reached -2.43 to -2.85 mV against 2 mV. On the second sizing the same fault moved the
-offset by only -0.16 to -0.32 mV with mismatch off, and the clean row already failed, so it could
-not be caught. The design was not changed to catch it.
+``signoff run signoff/lockin.toml`` with the three-phase reading it failed the offset row at all
+six points: the mean moved by -0.35 to -0.60 mV, the sigma widened from 0.49 to 0.55 mV to 0.65 to
+0.73 mV, and the mean and 3 sigma reached -2.42 to -2.85 mV against 2 mV (-2.43 to -2.85 mV with
+the four-phase reading). On the second sizing the same fault moved the offset by only -0.16 to
+-0.32 mV with mismatch off, and the clean row already failed, so it could not be caught. The
+design was not changed to catch it.
 
 The fault ``tests/faults/filter_cap_half.patch`` halves each follower's capacitor to 8 units. In
-``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must.
+``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must, at 1557 to
+2582 Hz.

@@ -32,6 +32,64 @@ def test_known_gain_and_offset_come_back(tmp_path, offset, lag):
     assert result["offset_mv"] == pytest.approx(float(offset[:-1]), abs=0.01)
 
 
+@pytest.mark.parametrize("fgain", [0.98, 1.01])
+def test_a_follower_gain_off_unity_is_carried_to_the_output(tmp_path, fgain):
+    # The output at each phase is fgain times the mixer output plus the followers' offset, so the
+    # gain is fgain times the mixer's and the offset is the output's over that gain
+    log = run_deck(tmp_path, offset="2m", lag=60, fgain=fgain)
+    result = lockin.demodulate(lockin.parse(log))
+    output_offset = fgain * (2.5 * 2e-3 - 0.3e-3) + 0.3e-3
+    assert result["conv_gain"] == pytest.approx(2.5 * fgain, rel=0.005)
+    assert result["offset_mv"] == pytest.approx(output_offset / (2.5 * fgain) * 1e3, abs=0.01)
+    assert f"follower_gain_a = {fgain:g}" in log
+
+
+@pytest.mark.parametrize("fgain, passes", [(0.81, True), (0.79, False), (1.19, True), (1.21, False)])
+def test_a_follower_gain_far_from_one_is_solved_again_and_then_fails(tmp_path, fgain, passes):
+    log = run_deck(tmp_path, fgain=fgain)
+    if passes:
+        assert lockin.parse(log)
+        assert "reading_retry" not in log
+    else:
+        assert log.count("reading_retry") == 3
+        with pytest.raises(lockin.ReadingError, match="no operating point leaves both followers at their inputs"):
+            lockin.parse(log)
+
+
+def test_a_probe_that_cannot_move_the_mixer_output_fails(tmp_path):
+    log = run_deck(tmp_path)
+    assert lockin.parse(log)
+    text = (tmp_path / "deck.sp").read_text().replace("Ra source_a outa 100k", "Ra source_a outa 10")
+    (tmp_path / "stiff.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "stiff.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    with pytest.raises(lockin.ReadingError, match="the probe moved a mixer output by under 1 uV"):
+        lockin.parse(done.stdout + done.stderr)
+
+
+# Relative third harmonic of a diode's log voltage for 10 nA of modulation on 99 nA
+DEPTH = 10 / 99
+RATIO = (1 - math.sqrt(1 - DEPTH ** 2)) / DEPTH
+THIRD = RATIO ** 2 / 3
+
+
+@pytest.mark.parametrize("level", [1, 10])
+def test_a_third_harmonic_folds_into_the_offset(tmp_path, level):
+    # Three phases 120 degrees apart see the third harmonic at one LO phase, so it adds a third of
+    # its amplitude to the offset at the input, where four phases would cancel it
+    amplitude = 2.6e-3
+    results = []
+    for third in (0, level * THIRD):
+        folder = tmp_path / f"third_{third:g}"
+        folder.mkdir()
+        log = run_deck(folder, offset="2m", lag=55, amp=amplitude, third=third)
+        results.append(lockin.demodulate(lockin.parse(log)))
+    error_mv = results[1]["offset_mv"] - results[0]["offset_mv"]
+    assert abs(error_mv) == pytest.approx(level * THIRD * amplitude / 3 * 1e3, rel=0.02, abs=0.1e-3)
+    assert results[1]["conv_gain"] == pytest.approx(results[0]["conv_gain"], rel=1e-4)
+    if level == 1:
+        assert abs(error_mv) < 0.02
+
+
 def test_readings_in_either_order_agree(tmp_path):
     log = run_deck(tmp_path, lag=60)
     lines = [line for line in log.splitlines() if lockin.READING.match(line)]
@@ -42,12 +100,13 @@ def test_readings_in_either_order_agree(tmp_path):
 
 def test_a_net_that_the_deck_lacks_fails(tmp_path):
     text = DECK.read_text()
-    assert "Ba outa 0" in text
+    assert "Ra source_a outa 100k" in text
     log = run_deck(tmp_path)
-    (tmp_path / "missing.sp").write_text((tmp_path / "deck.sp").read_text().replace("Ba outa 0", "Ba outx 0"))
+    (tmp_path / "missing.sp").write_text((tmp_path / "deck.sp").read_text().replace("Ra source_a outa 100k", "Ra source_a outx 100k"))
     done = subprocess.run(["ngspice", "-b", "missing.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert lockin.parse(log)
-    with pytest.raises(lockin.ReadingError, match="d0"):
+    assert "d0 = " not in done.stdout
+    with pytest.raises(lockin.ReadingError):
         lockin.parse(done.stdout + done.stderr)
 
 
@@ -134,11 +193,51 @@ def test_a_garbled_or_missing_solution_fails(change, message):
 
 def test_the_synthetic_deck_solution_is_read(tmp_path):
     log = run_deck(tmp_path)
-    assert lockin.solutions(log) == 4
+    assert lockin.solutions(log) == 1
 
 
-FAST = {"d0": 4.0e-3, "d90": -1.0e-3, "d180": -6.0e-3, "d270": -1.0e-3,
-        "a0": 2.0e-3, "a90": 2.0e-3, "a180": 2.0e-3, "a270": 2.0e-3}
+FAST = {"d0": 4.0e-3, "d90": -1.0e-3, "d180": -6.0e-3, "d270": -1.0e-3, "amplitude": 2.0e-3}
+
+
+def three_phases(gain, offset, angle, amplitude=2.0e-3):
+    return {**{f"d{phase}": offset * gain + gain * amplitude * math.cos(math.radians(phase - angle))
+               for phase in (0, 120, 240)}, "amplitude": amplitude}
+
+
+def test_four_phases_give_the_differences_of_opposite_phases():
+    result = lockin.demodulate(FAST)
+    assert result["conv_gain"] == pytest.approx((4.0e-3 + 6.0e-3) / 2 / 2.0e-3)
+    assert result["offset_mv"] == pytest.approx(-1.0e-3 / 2.5 * 1e3)
+    assert result["phase_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("angle", [55.0, -125.0])
+def test_three_phases_return_gain_offset_and_phase_in_either_order(angle):
+    values = three_phases(4.9, 0.6e-3, angle)
+    forward = lockin.demodulate(values)
+    backward = lockin.demodulate(dict(reversed(list(values.items()))))
+    assert forward == backward
+    assert forward["conv_gain"] == pytest.approx(4.9)
+    assert forward["offset_mv"] == pytest.approx(0.6)
+    assert forward["phase_deg"] == pytest.approx(angle)
+
+
+@pytest.mark.parametrize("names, message", [
+    (("d0", "d120"), "found 2 phases"),
+    (("d0", "d100", "d240"), "phases 0, 100, 240 are not spaced equally from 0"),
+    (("d90", "d210", "d330"), "phases 90, 210, 330 are not spaced equally from 0"),
+])
+def test_phases_that_are_too_few_or_unequal_fail(names, message):
+    text = "\n".join(f"{name} = 1e-3" for name in names) + "\namplitude = 2e-3\n"
+    with pytest.raises(lockin.ReadingError, match=message):
+        lockin.parse(text)
+
+
+def test_a_reading_without_its_amplitude_fails():
+    with pytest.raises(lockin.ReadingError, match="no reading amplitude"):
+        lockin.parse("d0 = 1e-3\nd120 = 2e-3\nd240 = 3e-3\n")
+    with pytest.raises(lockin.ReadingError, match="no reading amplitude"):
+        lockin.demodulate({"d0": 1e-3, "d120": 2e-3, "d240": 3e-3})
 
 
 @pytest.mark.parametrize("settled_v, difference", [(4.25e-3, 0.25e-3 / 2.5 * 1e3), (3.75e-3, -0.25e-3 / 2.5 * 1e3)])
@@ -160,8 +259,8 @@ def test_a_settled_run_without_its_readings_fails():
 def test_a_retried_solution_is_left_out():
     good = SOLUTION.read_text()
     railed = good.replace("1.28314", "-13309.4")
-    assert lockin.solutions(railed + "reading_retry = 0\n" + good) == 1
+    assert lockin.solutions(railed + "reading_retry = 1\n" + good) == 1
     with pytest.raises(lockin.ReadingError, match="puts xdut.xfn.sa at -13309.4 V"):
         lockin.solutions(railed + good)
     with pytest.raises(lockin.ReadingError, match="no initial transient solution"):
-        lockin.solutions(railed + "reading_retry = 0\n")
+        lockin.solutions(railed + "reading_retry = 1\n")

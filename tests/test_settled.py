@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jacketcells.blocks import settled
+from jacketcells.studies import settled
 from jacketcells.kit import KitError
 
 ROOT = Path(__file__).resolve().parents[1]

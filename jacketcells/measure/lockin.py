@@ -6,8 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-PHASES = (0, 90, 180, 270)
-READING = re.compile(r"^\s*([ad](?:0|90|180|270)|settled|early)\s*=\s*(.*?)\s*$")
+READING = re.compile(r"^\s*(d\d+|amplitude|settled|early)\s*=\s*(.*?)\s*$")
 BEAT = 200e3
 
 # The tone bench settles for 4 us and then keeps two whole beat periods
@@ -26,7 +25,8 @@ class ReadingError(ValueError):
 
 
 def parse(text, source="run.log"):
-    """The readings d0 .. d270 (output, V) and a0 .. a270 (input amplitude, V) in a bench's log."""
+    """The readings dN (output, V) at each LO phase N, in degrees, and the input amplitude (V) in a
+    bench's log."""
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         if line.strip().startswith("reading_error"):
@@ -41,10 +41,21 @@ def parse(text, source="run.log"):
             raise ReadingError(f"{source}: line {number}: {name} = {value!r} is not a number") from None
         if not math.isfinite(values[name]):
             raise ReadingError(f"{source}: line {number}: {name} = {value} is not a finite number")
-    missing = [f"{kind}{phase}" for kind in "da" for phase in PHASES if f"{kind}{phase}" not in values]
-    if missing:
-        raise ReadingError(f"{source}: no reading {', '.join(missing)}")
+    phases(values, source)
+    if "amplitude" not in values:
+        raise ReadingError(f"{source}: no reading amplitude")
     return values
+
+
+def phases(values, source="run.log"):
+    """The LO phases of a reading, in degrees, which must be three or more, spaced equally from 0."""
+    found = sorted(int(name[1:]) for name in values if name[0] == "d" and name[1:].isdigit())
+    if len(found) < 3:
+        raise ReadingError(f"{source}: no reading d0, d120, d240 (found {len(found)} phases)")
+    expected = [round(360 * index / len(found)) for index in range(len(found))]
+    if found != expected:
+        raise ReadingError(f"{source}: phases {', '.join(map(str, found))} are not spaced equally from 0")
+    return found
 
 
 def solutions(text, source="run.log"):
@@ -106,17 +117,26 @@ def settled(values, result):
 
 
 def demodulate(values):
-    """Gain, offset referred through that gain (mV) and phase (degrees) of one sample's four readings."""
-    in_phase = (values["d0"] - values["d180"]) / 2
-    quadrature = (values["d90"] - values["d270"]) / 2
-    amplitude = sum(values[f"a{phase}"] for phase in PHASES) / len(PHASES)
+    """Gain, offset referred through that gain (mV) and phase (degrees) of one sample's readings.
+
+    The readings at N equally spaced LO phases average to the offset, and their first Fourier
+    coefficient gives I and Q, which for 0, 90, 180 and 270 degrees are (D0 - D180)/2 and
+    (D90 - D270)/2.
+    """
+    angles = phases(values, "the readings")
+    count = len(angles)
+    in_phase = 2 / count * sum(values[f"d{phase}"] * math.cos(math.radians(phase)) for phase in angles)
+    quadrature = 2 / count * sum(values[f"d{phase}"] * math.sin(math.radians(phase)) for phase in angles)
+    amplitude = values.get("amplitude")
+    if amplitude is None:
+        raise ReadingError("no reading amplitude")
     if amplitude <= 0:
         raise ReadingError(f"the input amplitude reads {amplitude:g} V, not positive")
     magnitude = math.hypot(in_phase, quadrature)
     if magnitude <= 0:
-        raise ReadingError("the four readings give no gain")
+        raise ReadingError("the readings give no gain")
     gain = magnitude / amplitude
-    offset = sum(values[f"d{phase}"] for phase in PHASES) / len(PHASES)
+    offset = sum(values[f"d{phase}"] for phase in angles) / count
     return {"conv_gain": gain, "offset_mv": offset / gain * 1e3, "output_v": magnitude,
             "phase_deg": math.degrees(math.atan2(quadrature, in_phase))}
 

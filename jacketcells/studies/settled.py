@@ -37,7 +37,7 @@ def deck(run_text, bench_text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jacketcells.blocks.settled",
+    parser = argparse.ArgumentParser(prog="python -m jacketcells.studies.settled",
                                      description="one sample of an offset run against a 1 ms transient at LO phase 0")
     parser.add_argument("sample", help="a sample folder of signoff sim ... offset, such as "
                                        "build/dr5/spec/offset/ss_temp_-40.0_sample_35")

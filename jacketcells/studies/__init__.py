@@ -1,0 +1,1 @@
+"""Design studies run outside CI"""

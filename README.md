@@ -40,9 +40,11 @@ and the second runs the tests.
 Both create a virtual environment in `.venv` and install the package into it. `make test` runs
 pytest, rebuilds every layout and netlist from source, runs `signoff run signoff/prims.toml`
 (which also plants the deleted ring segment fault and runs `make check-rings` on it) and
-`signoff run signoff/capdac.toml` and `signoff run signoff/lockin.toml`, prints the wall time of
-each, runs `make check-rings` on the clean layouts and prints the pending list. It fails when
-the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`, or when a ring is open. CI runs the same command through `.ci/run`.
+`signoff run signoff/capdac.toml` and `signoff run signoff/lockin.toml`, prints the number of
+cores that it may use (`nproc`) and the wall time of each run, runs `make check-rings` on the
+clean layouts and prints the pending list. It fails when the verdict is `SIGNOFF FAIL` or
+`SIGNOFF ERROR`, or when a ring is open. CI runs the same command through `.ci/run`, and must end
+within 60 minutes on two cores.
 
 ## The matched pair
 
@@ -139,7 +141,7 @@ supply and start-up rows on the schematic until the layout exists, and `doc/lock
 the circuit and its figures. Two studies run outside CI, each through `signoff sim`:
 
     .venv/bin/python -m jacketcells.blocks.terms --corner tt --temp -40 --out build/terms
-    .venv/bin/python -m jacketcells.blocks.settled build/dr5/spec/offset/ss_temp_-40.0_sample_35
+    .venv/bin/python -m jacketcells.studies.settled build/dr5/spec/offset/ss_temp_-40.0_sample_35
 
 The first measures the offset with one group of devices mismatched at a time (about 20 minutes on
 eight cores). The second takes one sample folder of an offset run, such as one made by
