@@ -21,7 +21,10 @@ array = jacketcells.caparray(dev="cap_mim_m3_1", bits=8, unit="4x4", centroid=Tr
 ```
 
 The lock-in block exists as a schematic, and its layout and the commands `jc size`, `jc build` and
-`jc datasheet` are not built yet. `signoff/pending` lists everything that is still open.
+`jc datasheet` are not built yet. Its three stretch rows (output noise, I/Q phase error and total
+area) are not measured yet, and the next release (the SAR comparator and logic around the DAC, the
+pnp_05v5-based bias and the 2x2 pixel tile) is not started. `signoff/pending` lists everything
+that is still open.
 
 ## Setting up
 
