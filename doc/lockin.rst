@@ -247,10 +247,10 @@ The followers are not run to their settled state, because their time constant is
 follower's output is carried from the held operating point to each phase through its own DC gain,
 OUTP = OUTP(held) + gA (OUTA - OUTA(held)), and likewise OUTN through gB. The reading takes gA and gB
 from a small-signal probe current into OUTA and OUTB at 1 mHz, far below the followers'
-open-loop pole. They are 0.98 to 0.99 (a follower's DC loop gain is about 60), so a reading that
-took the followers' offsets as fixed, as the first reading did, was wrong by about 2% of each
-mixer output's step from the held state. That was the cause of review finding DR5 (see Offset
-attempts). ``jacketcells.measure.lockin`` then forms I and Q as the first Fourier coefficients of
+open-loop pole. They are 0.982 to 0.987 over the six points and their samples (a loop gain of
+55 to 75), so a reading that took the followers' offsets as fixed, as the first reading did, was
+wrong by about 1.5% of each mixer output's step from the held state. That was the cause of review
+finding DR5 (see Offset attempts). ``jacketcells.measure.lockin`` then forms I and Q as the first Fourier coefficients of
 the readings, I = (2/N) sum D cos(phase) and Q = (2/N) sum D sin(phase) over the N phases, which
 for four phases are (D0 - D180)/2 and (D90 - D270)/2. The gain is sqrt(I^2 + Q^2) over the
 amplitude, and the offset is the mean of the readings over that gain, because the front end lags
@@ -292,9 +292,9 @@ attempt. Each attempt sets its method after ``reset``, which restores the deck's
 second operating point with a DC probe current of 50 nA in place of the small-signal probe jumped
 to the false root in at least two samples of one run of the offset and gain rows, although the
 first point was good, so the gains are read by ``ac``, which solves the same circuit as the held
-operating point. ``jacketcells.measure.lockin``
-also refuses a run whose accepted initial solution puts any node more than 0.5 V beyond either
-rail.
+operating point. A follower gain more than 0.2 from 1 is taken as a false root too, because a
+follower stuck at VDD has a gain near 0. ``jacketcells.measure.lockin`` also refuses a run whose
+accepted initial solution puts any node more than 0.5 V beyond either rail.
 
 The ``settled`` deck (``benches/lockin_settled.sp``) takes the same reading and then runs the LO at
 phase 0 for 1 ms, over five filter time constants at ss and -40 C, and averages the output over the
