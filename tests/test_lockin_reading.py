@@ -56,14 +56,19 @@ def test_a_follower_gain_far_from_one_is_solved_again_and_then_fails(tmp_path, f
             lockin.parse(log)
 
 
-def test_a_probe_that_cannot_move_the_mixer_output_fails(tmp_path):
+@pytest.mark.parametrize("resistance, passes", [("1.1k", True), ("0.9k", False), ("10", False)])
+def test_a_probe_that_cannot_move_the_mixer_output_fails(tmp_path, resistance, passes):
+    # The 1 nA probe must move each mixer output by 1 uV or more, so 1 kohm is the limit
     log = run_deck(tmp_path)
     assert lockin.parse(log)
-    text = (tmp_path / "deck.sp").read_text().replace("Ra source_a outa 100k", "Ra source_a outa 10")
+    text = (tmp_path / "deck.sp").read_text().replace("Ra source_a outa 100k", f"Ra source_a outa {resistance}")
     (tmp_path / "stiff.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "stiff.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    with pytest.raises(lockin.ReadingError, match="the probe moved a mixer output by under 1 uV"):
-        lockin.parse(done.stdout + done.stderr)
+    if passes:
+        assert lockin.parse(done.stdout + done.stderr)
+    else:
+        with pytest.raises(lockin.ReadingError, match="the probe moved a mixer output by under 1 uV"):
+            lockin.parse(done.stdout + done.stderr)
 
 
 # Relative third harmonic of a diode's log voltage for 10 nA of modulation on 99 nA
