@@ -1,5 +1,5 @@
 Synthetic lock-in with a known gain, offset and input lag
-* A behavioural mixer and ideal followers stand in for the block, so the reading can be checked
+* A behavioural mixer and behavioural followers stand in for the block, so the reading can be checked
 * against exact figures. The mixer multiplies the input by the LO as a signed square wave, and its
 * outputs have 100 kohm of source resistance. Each follower has a DC gain of fgain about the
 * mixer's common mode of 0.5 V. The input may carry a third harmonic of relative size third, in the
