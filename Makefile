@@ -10,11 +10,12 @@ JC := $(VENV)/bin/python -m jacketcells.cli
 PAIR := --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 --ring p
 MIXER_PAIR := --dev pfet_01v8_lvt --w 5 --l 2 --fingers 8 --pattern ABBA --dummies 2 --ring n --rows 2
 MIRROR := --dev pfet_01v8 --ratio 1:16 --l 4 --ring n
+DIVISION := --dev nfet_01v8 --ratio 49:1 --series 7 --w 4 --l 16 --ring p
 CAPDAC := --dev cap_mim_m3_1 --bits 8 --unit 4x4 --centroid --name capdac
 
 # Cells in a guard ring, as signed off in prims
 RING_CELLS := pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp pair_pfet_01v8_lvt_w5_l2_f8_abba_rows2_d2_rn \
-	mirror_pfet_01v8_r1x16_w3_l4_d2_rn
+	mirror_pfet_01v8_r1x16_w3_l4_d2_rn mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp
 
 .PHONY: install pytest build views check-rings signoff pending test clean
 
@@ -34,6 +35,7 @@ build: install
 	$(JC) pair $(PAIR) --out build/cells --layout build/layout
 	$(JC) pair $(MIXER_PAIR) --out build/cells --layout build/layout
 	$(JC) mirror $(MIRROR) --out build/cells --layout build/layout
+	$(JC) mirror $(DIVISION) --out build/cells --layout build/layout
 	$(JC) caparray $(CAPDAC) --out build/cells --layout build/layout
 	$(VENV)/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out build/cells
 

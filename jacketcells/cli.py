@@ -62,6 +62,7 @@ def build_parser():
     ratioed.add_argument("--w", type=_length, default=float(DEFAULT_W), help="width of one unit in um")
     ratioed.add_argument("--l", type=_length, default=4.0, help="gate length in um")
     ratioed.add_argument("--dummies", type=_whole, default=2, help="dummy units at each row end")
+    ratioed.add_argument("--series", type=_whole, help="k units in series against k in parallel, for a ratio of k^2")
     ratioed.add_argument("--ring", default="n", help="p: p+ taps in the substrate, n: n+ taps in an n-well")
     ratioed.add_argument("--pitch", type=_length, help="ring contact pitch in um (default: the kit's minimum)")
     _outputs(ratioed)
@@ -81,7 +82,8 @@ def _make(arguments):
                         name=arguments.name, kit_name=arguments.kit)
     if arguments.command == "mirror":
         return mirror(dev=arguments.dev, ratio=arguments.ratio, l=arguments.l, ring=arguments.ring, w=arguments.w,
-                      dummies=arguments.dummies, name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch)
+                      dummies=arguments.dummies, name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch,
+                      series=arguments.series)
     return pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                 pattern=arguments.pattern, dummies=arguments.dummies, ring=arguments.ring,
                 name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch, rows=arguments.rows,

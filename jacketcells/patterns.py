@@ -31,3 +31,22 @@ def centroid(reference, output):
     spots = {int((index + 0.5) * half / share) for index in range(share)}
     side = "".join("R" if index in spots else "O" for index in range(half))
     return side[::-1] + middle + side
+
+
+def stack_centroid(units):
+    """A row of units R and units O with one centroid, for a series-parallel mirror.
+
+    Units go out from the middle in mirrored pairs, each pair to one side in the order ABBA, which
+    keeps the two sides' second moments close. Two odd groups have no common centroid in a row of
+    their own, so a dummy D then takes the middle and the three places on either side of it are
+    split, R R O against O O R.
+    """
+    if units < 2:
+        raise KitError(f"--series: {units} is under the minimum of 2")
+    odd = units % 2
+    right, left = (["R", "R", "O"], ["O", "O", "R"]) if odd else ([], [])
+    for index in range(units - 3 if odd else units):
+        letter = "RO"[index % 4 in (1, 2)]
+        right.append(letter)
+        left.append(letter)
+    return "".join(reversed(left)) + ("D" if odd else "") + "".join(right)

@@ -33,6 +33,12 @@ def test_mirror_as_typed_writes_the_views(tmp_path, capsys):
     assert "done in" in capsys.readouterr().out
 
 
+def test_series_parallel_mirror_as_typed(tmp_path):
+    command = "mirror --dev nfet_01v8 --ratio 1:49 --series 7 --l 16 --ring p".split()
+    assert run(command + ["--out", str(tmp_path)]) == 0
+    assert (tmp_path / "mirror_nfet_01v8_r1x49_s7_w3_l16_d2_rp.tcl").is_file()
+
+
 CAPARRAY = "caparray --dev cap_mim_m3_1 --bits 8 --unit 4x4 --centroid".split()
 
 
@@ -67,6 +73,9 @@ BAD_MIRROR = [
     (["--ring", "p"], "--ring"),
     (["--w", "1.2"], "--w"),
     (["--l", "0.1"], "--l"),
+    (["--series", "3"], "--ratio"),
+    (["--series", "1", "--ratio", "1:1"], "--series"),
+    (["--series", "four"], "--series"),
 ]
 
 

@@ -1,3 +1,4 @@
+import itertools
 import json
 import re
 import tomllib
@@ -7,9 +8,9 @@ import pytest
 
 import jacketcells
 from jacketcells.kit import KitError
-from jacketcells.patterns import centroid
+from jacketcells.patterns import centroid, stack_centroid
 from jacketcells.primitives import mirror as mirror_module
-from jacketcells.primitives.units import RAIL
+from jacketcells.primitives.units import RAIL, TRACK_SPACE
 
 EXAMPLE = dict(dev="pfet_01v8", ratio="1:16", l=4, ring="n")
 NAME = "mirror_pfet_01v8_r1x16_w3_l4_d2_rn"
@@ -136,3 +137,84 @@ def test_division_ratio_puts_the_output_in_the_middle():
     layout = mirror_module.plan(**{**EXAMPLE, "ratio": "46:1", "dev": "nfet_01v8", "ring": "p"})
     order = layout.units[0].strip("D")
     assert order.count("R") == 46 and order.count("O") == 1 and order[len(order) // 2] == "O"
+
+
+DIVISION = dict(dev="nfet_01v8", ratio="49:1", series=7, w=4, l=16, ring="p")
+
+
+@pytest.mark.parametrize("units", range(2, 10))
+def test_stack_order_shares_one_centroid(units):
+    order = stack_centroid(units)
+    middle = (len(order) - 1) / 2
+    assert order.count("R") == units and order.count("O") == units
+    assert order.count("D") == units % 2 and (units % 2 == 0 or order[len(order) // 2] == "D")
+    for letter in "RO":
+        places = [index for index, found in enumerate(order) if found == letter]
+        assert sum(places) / len(places) == middle
+
+
+def test_stack_order_keeps_second_moments_close():
+    order = stack_centroid(7)
+    moments = {letter: sum((index - 7) ** 2 for index, found in enumerate(order) if found == letter)
+               for letter in "RO"}
+    assert order == "ROORROODRROROOR" and moments == {"R": 144, "O": 136}
+
+
+def _chain(cell, letter):
+    """The stack's units as (drain, source) pairs, top first."""
+    return [(words[1], words[3]) for words in _devices(cell) if words[0].startswith(f"X{letter}")]
+
+
+def test_division_stack_is_one_chain_from_the_output():
+    cell = jacketcells.mirror(**DIVISION)
+    assert cell.name == "mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp"
+    nodes = ["OUT"] + [f"N{index}" for index in range(1, 7)] + ["S"]
+    assert _chain(cell, "O") == list(zip(nodes, nodes[1:]))
+    assert _units(cell) == {**{("IN", "IN", "S", "B"): 7, ("B", "B", "B", "B"): 5},
+                                **{(drain, "IN", source, "B"): 1 for drain, source in zip(nodes, nodes[1:])}}
+    assert "--series 7" in cell.netlist.splitlines()[0]
+
+
+def test_multiplying_stack_is_the_diode_side():
+    cell = jacketcells.mirror(**{**DIVISION, "ratio": "1:9", "series": 3})
+    nodes = ["IN", "N1", "N2", "S"]
+    assert _chain(cell, "R") == list(zip(nodes, nodes[1:]))
+    assert _units(cell)[("OUT", "IN", "S", "B")] == 3
+
+
+def test_stack_tracks_join_two_strips_each_and_never_touch():
+    layout = mirror_module.plan(**DIVISION)
+    runs = layout.stack_runs()
+    assert sorted(net for net, *_ in runs) == [f"N{index}" for index in range(1, 7)]
+    for net, track, points, drops in runs:
+        assert len(points) == 2 and len(drops) == 2
+        assert all(track.x1 < x < track.x2 and track.y1 < y < track.y2 for x, y in points)
+    for (_, first, *_), (_, second, *_) in itertools.combinations(runs, 2):
+        if first.y1 == second.y1:
+            assert first.x2 + TRACK_SPACE <= second.x1 or \
+                second.x2 + TRACK_SPACE <= first.x1
+        else:
+            assert first.y2 <= second.y1 or second.y2 <= first.y1
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(ratio="50:1"), r"^--ratio: 50:1 is not 49:1 or 1:49, which --series 7 gives"),
+    (dict(ratio="1:48"), r"^--ratio: 1:48 is not 49:1 or 1:49"),
+    (dict(ratio="7:1"), r"^--ratio: 7:1 is not 49:1"),
+    (dict(ratio="1:1", series=1), "^--series: 1 is under the minimum of 2"),
+    (dict(ratio="1:1", series=0), "^--series: 0 is under the minimum of 2"),
+    (dict(series=7.0), "^--series: 7.0 is not a whole number"),
+    (dict(series=True), "^--series: True is not a whole number"),
+    (dict(ratio="841:1", series=29, dummies=3), "^--series: 841:1 needs 65 units with its dummies, over the 64"),
+    (dict(w=0.415), "^--w: 0.415 um is under the kit's minimum"),
+])
+def test_bad_series_arguments_are_refused(change, message):
+    with pytest.raises(KitError, match=message):
+        jacketcells.mirror(**{**DIVISION, **change})
+
+
+def test_stack_row_limit_is_counted_with_the_middle_dummy():
+    jacketcells.mirror(**{**DIVISION, "ratio": "900:1", "series": 30})
+    jacketcells.mirror(**{**DIVISION, "ratio": "841:1", "series": 29})
+    with pytest.raises(KitError, match="needs 66 units"):
+        jacketcells.mirror(**{**DIVISION, "ratio": "900:1", "series": 30, "dummies": 3})

@@ -1,5 +1,6 @@
 """Ratioed current mirror"""
 
+import dataclasses
 import re
 
 from .. import kit, patterns
@@ -20,7 +21,6 @@ MAX_UNITS = 64
 
 WIRING = Wiring(
     rails={"upper": "IN", "middle": "S", "lower": "OUT", "above": "G"},
-    drains={"R": "IN", "O": "OUT"},
     gates={"R": "G", "O": "G"},
     flipped=frozenset(),
     ports=PORTS,
@@ -28,6 +28,9 @@ WIRING = Wiring(
     nets={"R": ("IN", "IN", "S", "B"), "O": ("OUT", "IN", "S", "B"), "D": ("B", "B", "B", "B")},
     ties=(("G", "IN"),),
 )
+
+# A series-parallel mirror chains one side's units into a stack, the small side of the ratio
+SERIES_WIRING = {letter: dataclasses.replace(WIRING, series=letter) for letter in "RO"}
 
 
 def parse_ratio(ratio):
@@ -43,25 +46,42 @@ def parse_ratio(ratio):
     return reference, output
 
 
-def default_name(dev, reference, output, w, l, dummies, ring):
+def default_name(dev, reference, output, w, l, dummies, ring, series=None):
     def text(value):
         return f"{value:g}".replace(".", "p")
-    return f"mirror_{dev}_r{reference}x{output}_w{text(w)}_l{text(l)}_d{dummies}_r{ring}"
+    stack = f"_s{series}" if series else ""
+    return f"mirror_{dev}_r{reference}x{output}{stack}_w{text(w)}_l{text(l)}_d{dummies}_r{ring}"
+
+
+def check_series(series, reference, output):
+    """The stack height k of a series-parallel mirror, whose ratio must be 1:k^2 or k^2:1."""
+    if isinstance(series, bool) or not isinstance(series, int):
+        raise KitError(f"--series: {series} is not a whole number")
+    if series < 2:
+        raise KitError(f"--series: {series} is under the minimum of 2")
+    square = series * series
+    if (reference, output) not in ((1, square), (square, 1)):
+        raise KitError(f"--ratio: {reference}:{output} is not {square}:1 or 1:{square}, which --series {series} gives")
 
 
 def mirror(dev="pfet_01v8", ratio="1:16", l=4, ring="n", w=DEFAULT_W, dummies=2, name=None, kit_name=kit.KIT,
-           pitch=None):
-    """A diode-connected reference and its output units in one row, with end dummies and a guard ring."""
-    return plan(dev, ratio, l, ring, w, dummies, name, kit_name, pitch).cell()
+           pitch=None, series=None):
+    """A diode-connected reference and its output units in one row, with end dummies and a guard ring.
+
+    With series=k the small side of a 1:k^2 or k^2:1 ratio is k units in series against k in parallel.
+    """
+    return plan(dev, ratio, l, ring, w, dummies, name, kit_name, pitch, series).cell()
 
 
 def plan(dev="pfet_01v8", ratio="1:16", l=4, ring="n", w=DEFAULT_W, dummies=2, name=None, kit_name=kit.KIT,
-         pitch=None):
+         pitch=None, series=None):
     """The checked arguments laid out as units and rails, before any view is written."""
     kit.check_kit(kit_name)
     device = kit.device(dev)
     rings.check_kind(ring)
     reference, output = parse_ratio(ratio)
+    if series is not None:
+        check_series(series, reference, output)
     if isinstance(dummies, bool) or not isinstance(dummies, int):
         raise KitError(f"--dummies: {dummies} is not a whole number")
     if dummies < 0:
@@ -70,8 +90,9 @@ def plan(dev="pfet_01v8", ratio="1:16", l=4, ring="n", w=DEFAULT_W, dummies=2, n
     if ring != well:
         raise KitError(f"--ring: a {device.name} mirror needs ring {well}, which ties its bulk")
 
-    # Two odd groups have no common centroid in one row, so each unit is drawn as two half-width fingers
-    fingers = 2 if reference % 2 and output % 2 else 1
+    # Two odd groups have no common centroid in one row, so each unit is drawn as two half-width fingers.
+    # A stack keeps whole units and takes a middle dummy instead.
+    fingers = 2 if reference % 2 and output % 2 and series is None else 1
     width, length = kit.nm(w, "--w"), kit.nm(l, "--l")
     if length < kit.nm(device.lmin, "--l"):
         raise KitError(f"--l: {l:g} um is under the kit's minimum of {device.lmin} um for {device.name}")
@@ -87,16 +108,22 @@ def plan(dev="pfet_01v8", ratio="1:16", l=4, ring="n", w=DEFAULT_W, dummies=2, n
         least = least_width(footprint) * fingers / 1000
         raise KitError(f"--w: {w:g} um is too narrow for the mirror's rails; use at least {least:g} um")
 
-    order = patterns.centroid(reference * fingers, output * fingers)
+    if series is None:
+        order, wiring, argument = patterns.centroid(reference * fingers, output * fingers), WIRING, "--ratio"
+    else:
+        order, argument = patterns.stack_centroid(series), "--series"
+        wiring = SERIES_WIRING["O" if reference > output else "R"]
     count = len(order) + 2 * dummies
     if count > MAX_UNITS:
-        raise KitError(f"--ratio: {reference}:{output} needs {count} units with its dummies, over the {MAX_UNITS} "
+        raise KitError(f"{argument}: {reference}:{output} needs {count} units with its dummies, over the {MAX_UNITS} "
                        "that one row holds")
     contact_pitch = rings.pitch(pitch)
 
-    name = name or default_name(device.name, reference, output, w, l, dummies, ring)
-    command = (f"jc mirror --dev {device.name} --ratio {reference}:{output} --l {l:g} --ring {ring} --w {w:g} "
-               f"--dummies {dummies}" + (f" --pitch {pitch:g}" if pitch is not None else ""))
+    name = name or default_name(device.name, reference, output, w, l, dummies, ring, series)
+    command = (f"jc mirror --dev {device.name} --ratio {reference}:{output}"
+               + (f" --series {series}" if series is not None else "")
+               + f" --l {l:g} --ring {ring} --w {w:g} --dummies {dummies}"
+               + (f" --pitch {pitch:g}" if pitch is not None else ""))
     header = f"{name}: generated by jacketcells ({command}); edit the generator, not this file"
     units = ["D" * dummies + order + "D" * dummies]
-    return Layout(name, header, command, device, footprint, units, ring, contact_pitch, WIRING)
+    return Layout(name, header, command, device, footprint, units, ring, contact_pitch, wiring)

@@ -14,7 +14,6 @@ STRAPS_RIGHT = ("S", "D2", "D1", "G2", "G1")
 
 WIRING = Wiring(
     rails={"upper": "D1", "middle": "S", "lower": "D2", "above": "G1", "below": "G2"},
-    drains={"A": "D1", "B": "D2"},
     gates={"A": "G1", "B": "G2"},
     flipped=frozenset("B"),
     ports=PORTS,
@@ -27,14 +26,12 @@ WIRING = Wiring(
 # Split sources give each device its own source rail, for degeneration between split tails
 SPLIT_WIRING = Wiring(
     rails={"top": "D1", "upper_middle": "S1", "lower_middle": "S2", "bottom": "D2", "above": "G1", "below": "G2"},
-    drains={"A": "D1", "B": "D2"},
     gates={"A": "G1", "B": "G2"},
     flipped=frozenset("B"),
     ports=("D1", "D2", "G1", "G2", "S1", "S2", "B"),
     directions={"D1": "output", "D2": "output", "G1": "input", "G2": "input", "S1": "inout", "S2": "inout",
                 "B": "inout"},
     nets={"A": ("D1", "G1", "S1", "B"), "B": ("D2", "G2", "S2", "B"), "D": ("B", "B", "B", "B")},
-    sources={"A": "S1", "B": "S2"},
     straps_left=("S1", "S2", "D1", "D2", "G1", "G2"),
     straps_right=("S2", "S1", "D2", "D1", "G2", "G1"),
 )

@@ -19,22 +19,25 @@ STRAP_END = 100
 ROW_GAP = 500
 RING_CLEARANCE = 500
 
+# Stack tracks end this far past their vias, and two on one level keep this gap
+TRACK_END = 50
+TRACK_SPACE = 300
+
 
 @dataclasses.dataclass(frozen=True)
 class Wiring:
     """How the units of one cell meet its rails and ports."""
 
     rails: dict
-    drains: dict
     gates: dict
     flipped: frozenset
     ports: tuple
     directions: dict
     nets: dict
-    sources: dict = None
     ties: tuple = ()
     straps_left: tuple = ()
     straps_right: tuple = ()
+    series: str = None
 
 
 def least_width(footprint, split=False):
@@ -86,6 +89,15 @@ class Layout:
                 self.placed.append(_Unit(letter, f"X{letter}{counts[letter]}", index * self.step,
                                          row * self.row_pitch, letter in wiring.flipped or top_dummy, row,
                                          (index - start) % 2 == 0))
+        self.nets = {unit.instance: wiring.nets[unit.letter] for unit in self.placed}
+
+        # Chain the stack's units from left to right, from the drain rail down to the source rail
+        if wiring.series:
+            stack = [unit for unit in self.placed if unit.letter == wiring.series]
+            drain, gate, source, bulk = wiring.nets[wiring.series]
+            nodes = [drain] + [f"N{index}" for index in range(1, len(stack))] + [source]
+            for index, unit in enumerate(stack):
+                self.nets[unit.instance] = (nodes[index], gate, nodes[index + 1], bulk)
 
     def _slots(self, base):
         """Rail positions of the row whose diffusion starts at base: three or four over it, one above, one below."""
@@ -154,6 +166,52 @@ class Layout:
                     found.append(Rect(x, low.y1, x + RAIL, high.y2))
         return found
 
+    def _terminals(self, unit):
+        """The unit's source and drain strips in place, with the net that each must reach."""
+        left, right = (self._shape(unit, strip) for strip in self.footprint.strips())
+        source, drain = (left, right) if unit.source_left else (right, left)
+        drain_net, _, source_net, _ = self.nets[unit.instance]
+        return [(source, source_net), (drain, drain_net)]
+
+    def stack_runs(self):
+        """Metal2 tracks under the row that join the stack's units, packed onto as few levels as fit.
+
+        Each run is (net, track, via centres, metal1 drops from the strips down to the track).
+        """
+        if not self.wiring.series:
+            return []
+        ends = {}
+        for unit in self.placed:
+            if unit.letter == self.wiring.series:
+                for strip, net in self._terminals(unit):
+                    if net not in self.wiring.rails.values():
+                        ends.setdefault(net, []).append(strip)
+        reach = VIA // 2 + TRACK_END
+        spans = []
+        for net, strips in ends.items():
+            centres = [(strip.x1 + strip.x2) // 2 for strip in strips]
+            spans.append((min(centres) - reach, max(centres) + reach, net))
+        spans.sort()
+
+        # Fill the levels downward from just under the diffusion, first fit
+        slots = self._slots(0)
+        top = slots["below"] if "below" not in self.wiring.rails else slots["below"].moved(0, -(RAIL + RAIL_GAP))
+        levels, found = [], []
+        for start, end, net in spans:
+            level = next((index for index, last in enumerate(levels) if last + TRACK_SPACE <= start), len(levels))
+            if level == len(levels):
+                levels.append(end)
+            levels[level] = end
+            track = Rect(start, top.y1, end, top.y2).moved(0, -level * (RAIL + RAIL_GAP))
+            middle = (track.y1 + track.y2) // 2
+            points, drops = [], []
+            for strip in ends[net]:
+                x = (strip.x1 + strip.x2) // 2
+                points.append((x, middle))
+                drops.append(Rect(strip.x1, middle, strip.x2, strip.y1 + RAIL))
+            found.append((net, track, points, drops))
+        return found
+
     def cell(self):
         footprint = self.footprint
         wiring = self.wiring
@@ -161,8 +219,11 @@ class Layout:
 
         # Ring around units, rails and straps
         region = next(iter(rails[0].values()))
+        stack = self.stack_runs()
         for rail in (rail for row_rails in rails for rail in row_rails.values()):
             region = region.union(rail)
+        for _, track, points, _ in stack:
+            region = region.union(track.grown(0, (VIA + 60 - RAIL) // 2))
         for unit in self.placed:
             region = region.union(self._box(unit))
         guard = rings.Ring(self.ring_kind, region, RING_CLEARANCE, self.contact_pitch)
@@ -191,16 +252,14 @@ class Layout:
                 script.paint("metal2", moved(tie))
 
         script.comment("drop the drains, sources and gates onto their rails")
-        left, right = footprint.strips()
         for unit in self.placed:
             if unit.letter == "D":
                 continue
             row_rails = rails[unit.row]
-            drain = row_rails[wiring.drains[unit.letter]]
-            source_strip, drain_strip = (left, right) if unit.source_left else (right, left)
-            source = row_rails[wiring.sources[unit.letter] if wiring.sources else "S"]
-            for strip, rail in ((source_strip, source), (drain_strip, drain)):
-                strip = self._shape(unit, strip)
+            for strip, net in self._terminals(unit):
+                if net not in row_rails:
+                    continue
+                rail = row_rails[net]
                 via = Rect.centred((strip.x1 + strip.x2) // 2, (rail.y1 + rail.y2) // 2, VIA, VIA)
                 script.paint("metal1", moved(via.grown(0, 30)))
                 script.paint("via1", moved(via))
@@ -209,6 +268,17 @@ class Layout:
             via = Rect.centred((gate.x1 + gate.x2) // 2, (rail.y1 + rail.y2) // 2, VIA, VIA)
             script.paint("metal1", moved(via.grown(30, 0)))
             script.paint("via1", moved(via))
+
+        if stack:
+            script.comment("chain the stack on tracks under the row")
+            for _, track, points, drops in stack:
+                script.paint("metal2", moved(track))
+                for drop in drops:
+                    script.paint("metal1", moved(drop))
+                for x, y in points:
+                    via = Rect.centred(x, y, VIA, VIA)
+                    script.paint("metal1", moved(via.grown(0, 30)))
+                    script.paint("via1", moved(via))
 
         if self.straps:
             script.comment("join the rows with straps at both ends")
@@ -250,7 +320,7 @@ class Layout:
             script.port(port, layer, rect, index, wiring.directions[port])
             pins.append(Pin(port, wiring.directions[port], {"metal1": "met1", "metal2": "met2"}[layer], rect))
 
-        devices = [(unit.instance[1:], wiring.nets[unit.letter], self.device.model, footprint.w, footprint.l)
+        devices = [(unit.instance[1:], self.nets[unit.instance], self.device.model, footprint.w, footprint.l)
                    for unit in self.placed]
         spice = netlist.subckt(self.name, wiring.ports, devices, self.header, grouped=True)
         return Cell(self.name, self.command, spice, script.text(), pins)

@@ -98,6 +98,30 @@ each row end. A row holds at most 64 units, dummies included. The kit sets no li
 length, so this cap is the project's own, and a larger ratio is refused. A ratio with a side of
 zero, one that is not two whole numbers, and one whose sides do not divide are refused too.
 
+### The series-parallel mirror
+
+A large division ratio takes fewer units as a series-parallel mirror. With `--series k` the
+ratio must be k^2:1 or 1:k^2, and the small side is k units chained in series with one gate,
+against k units in parallel on the other side. Every unit keeps the same W and L.
+
+    jc mirror --dev nfet_01v8 --ratio 49:1 --series 7 --w 4 --l 16 --ring p
+
+The two sides share one centroid in one row. When k is odd no such row exists, so a dummy unit
+takes the middle of the row. The stack's inner nodes (N1 to N(k-1) in the netlist) run on metal2
+tracks under the row, so the ports are the plain mirror's.
+
+| Port | Direction | Layer | Use |
+|---|---|---|---|
+| IN | input | met2 | reference current in, the diode side's drain and every gate |
+| OUT | output | met2 | drain of the output side (the top of the stack for k^2:1) |
+| S | inout | met2 | common source (the bottom of the stack) |
+| B | inout | met1 | bulk, the guard ring |
+
+A k of 1 or less, a ratio other than k^2:1 or 1:k^2, and a row of more than 64 units with its
+dummies are refused with one line. Note that in the kit's models a stack does not behave quite
+like one device of k times the length, so a 49:1 mirror divides by less than 49. `doc/mirror.rst`
+gives the simulated ratio.
+
 ## Guard ring check
 
 `make check-rings` reads the GDS of every cell signed off in `signoff/prims.toml` with the
