@@ -45,7 +45,8 @@ def build_parser():
 
     matched = commands.add_parser("pair", help="a matched differential pair in a guard ring")
     matched.add_argument("--dev", default="nfet_01v8", help="device, for example nfet_01v8 or pfet_01v8_lvt")
-    matched.add_argument("--w", type=_length, default=4.0, help="width of one finger in um")
+    matched.add_argument("--w", type=_length, nargs="+", default=[4.0],
+                         help="width of one finger in um, or two widths for A and B")
     matched.add_argument("--l", type=_length, default=0.5, help="gate length in um")
     matched.add_argument("--fingers", type=_whole, default=8, help="fingers of each device")
     matched.add_argument("--pattern", default="ABBA", help="unit order, for example ABBA or ABAB")
@@ -82,7 +83,7 @@ def _make(arguments):
     if arguments.command == "mirror":
         return mirror(dev=arguments.dev, ratio=arguments.ratio, l=arguments.l, ring=arguments.ring, w=arguments.w,
                       dummies=arguments.dummies, name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch)
-    return pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
+    return pair(dev=arguments.dev, w=tuple(arguments.w), l=arguments.l, fingers=arguments.fingers,
                 pattern=arguments.pattern, dummies=arguments.dummies, ring=arguments.ring,
                 name=arguments.name, kit_name=arguments.kit, pitch=arguments.pitch, rows=arguments.rows,
                 split=arguments.split)

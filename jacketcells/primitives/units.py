@@ -57,11 +57,20 @@ class _Unit:
 
 
 class Layout:
-    """One or two rows of units with their rails, straps, dummy ties and ring, in nm."""
+    """One or two rows of units with their rails, straps, dummy ties and ring, in nm.
 
-    def __init__(self, name, header, command, device, footprint, units, ring_kind, contact_pitch, wiring):
+    footprint is the widest unit's, which the dummies take and the rails are placed from. A letter
+    given its own footprint in footprints has its units drawn at that width, with every unit's
+    diffusion centred on its row's middle line.
+    """
+
+    def __init__(self, name, header, command, device, footprint, units, ring_kind, contact_pitch, wiring,
+                 footprints=None):
         self.name, self.header, self.command = name, header, command
         self.device, self.footprint = device, footprint
+        self.footprints = footprints or {}
+        if any(own.w > footprint.w or own.l != footprint.l for own in self.footprints.values()):
+            raise ValueError(f"{name}: a unit is wider or longer than the row's footprint")
         self.units, self.ring_kind, self.contact_pitch = units, ring_kind, contact_pitch
         self.wiring = wiring
         self.step = footprint.diff_width + kit.RULES["diff_space"]
@@ -70,8 +79,9 @@ class Layout:
         reach = RAIL + (len(wiring.straps_left) * (STRAP + STRAP_SPACE) if self.straps else 0)
         self.rail_x = (-reach, self.row_width + reach)
 
-        # Stack the rows with their diffusion bands a row pitch apart
-        first = self._slots(0)
+        # Stack the rows as if every unit had the widest width, so that wide units in neighbouring rows
+        # keep the gap of an equal-width cell whichever device is narrower
+        first = self._slots(0, (footprint.w, footprint.w))
         self.row_pitch = first["above"].y2 - first["below"].y1 + ROW_GAP
         self.placed = []
         counts = {}
@@ -83,16 +93,34 @@ class Layout:
 
                 # Alternate source and drain strips, so neighbours face drain to drain or source to source
                 # and both row ends show a source
+                inset = (footprint.w - self.unit_footprint(letter).w) // 2
                 self.placed.append(_Unit(letter, f"X{letter}{counts[letter]}", index * self.step,
-                                         row * self.row_pitch, letter in wiring.flipped or top_dummy, row,
+                                         row * self.row_pitch + inset, letter in wiring.flipped or top_dummy, row,
                                          (index - start) % 2 == 0))
 
-    def _slots(self, base):
-        """Rail positions of the row whose diffusion starts at base: three or four over it, one above, one below."""
+    def unit_footprint(self, letter):
+        return self.footprints.get(letter, self.footprint)
+
+    def gate_widths(self):
+        """Widths of the units whose gate pads the rail above and the rail below reach."""
+        found = []
+        for flipped in (False, True):
+            widths = {self.unit_footprint(letter).w for letter in self.wiring.gates
+                      if (letter in self.wiring.flipped) == flipped}
+            if len(widths) > 1:
+                raise ValueError(f"{self.name}: units of several widths share one gate rail")
+            found.append(widths.pop() if widths else self.footprint.w)
+        return tuple(found)
+
+    def _slots(self, base, gate_widths=None):
+        """Rail positions of the row whose widest diffusion starts at base: three or four over it, one
+        above, one below."""
         width = self.footprint.w
         middle = base + width // 2
         offset = RAIL + RAIL_GAP
-        gate = self.footprint.pad().y1 - self.footprint.diff_y + VIA // 2
+        rise = self.footprint.pad().y1 - self.footprint.diff_y - width + VIA // 2
+        upper, lower = gate_widths or self.gate_widths()
+        above, below = middle + upper // 2 + rise, middle - lower // 2 - rise
         x1, x2 = self.rail_x
         wide, near = offset * 3 // 2, offset // 2
         return {
@@ -103,8 +131,8 @@ class Layout:
             "upper": Rect(x1, middle + offset - RAIL // 2, x2, middle + offset + RAIL // 2),
             "middle": Rect(x1, middle - RAIL // 2, x2, middle + RAIL // 2),
             "lower": Rect(x1, middle - offset - RAIL // 2, x2, middle - offset + RAIL // 2),
-            "above": Rect(x1, base + gate - RAIL // 2, x2, base + gate + RAIL // 2),
-            "below": Rect(x1, base + width - gate - RAIL // 2, x2, base + width - gate + RAIL // 2),
+            "above": Rect(x1, above - RAIL // 2, x2, above + RAIL // 2),
+            "below": Rect(x1, below - RAIL // 2, x2, below + RAIL // 2),
         }
 
     def _rails(self, base):
@@ -113,7 +141,7 @@ class Layout:
 
     def _box(self, unit):
         """The unit's bounding box, placed so that its diffusion sits at x .. x + L + 0.58, y .. y + w."""
-        footprint = self.footprint
+        footprint = self.unit_footprint(unit.letter)
         x = unit.x - footprint.diff_x
         y = unit.y - (footprint.height - footprint.diff_y - footprint.w if unit.flip else footprint.diff_y)
         return Rect(x, y, x + footprint.width, y + footprint.height)
@@ -121,8 +149,9 @@ class Layout:
     def _shape(self, unit, rect):
         """A shape given in the generator cell's own frame, moved (and flipped) onto the unit."""
         box = self._box(unit)
+        height = self.unit_footprint(unit.letter).height
         if unit.flip:
-            rect = Rect(rect.x1, self.footprint.height - rect.y2, rect.x2, self.footprint.height - rect.y1)
+            rect = Rect(rect.x1, height - rect.y2, rect.x2, height - rect.y1)
         return rect.moved(box.x1, box.y1)
 
     def strap_runs(self):
@@ -171,15 +200,23 @@ class Layout:
         def moved(rect):
             return rect.moved(*shift)
 
+        # Name one generator cell a width: unit alone, else unit_a, unit_b, with the dummies on the widest
+        variables = {}
+        if set(self.footprints.values()) - {footprint}:
+            for letter, own in sorted(self.footprints.items()):
+                variables.setdefault(own, f"unit_{letter.lower()}")
+        variables.setdefault(footprint, "unit")
+
         script = Script(self.name, self.header)
-        script.comment("make the unit device")
-        script.raw(f"set unit [{footprint.generator_call()}]")
+        script.comment("make the unit device" if len(variables) == 1 else "make a unit device for each width")
+        for own, variable in variables.items():
+            script.raw(f"set {variable} [{own.generator_call()}]")
         script.raw(f"load {self.name}")
         for row, text in enumerate(self.units):
             script.comment(f"place row {row + 1} in the order {text}")
             for unit in (unit for unit in self.placed if unit.row == row):
                 box = moved(self._box(unit))
-                script.place("unit", unit.instance, box.x1, box.y1, unit.flip)
+                script.place(variables[self.unit_footprint(unit.letter)], unit.instance, box.x1, box.y1, unit.flip)
 
         script.comment("draw the rails")
         for row_rails in rails:
@@ -191,10 +228,11 @@ class Layout:
                 script.paint("metal2", moved(tie))
 
         script.comment("drop the drains, sources and gates onto their rails")
-        left, right = footprint.strips()
         for unit in self.placed:
             if unit.letter == "D":
                 continue
+            own = self.unit_footprint(unit.letter)
+            left, right = own.strips()
             row_rails = rails[unit.row]
             drain = row_rails[wiring.drains[unit.letter]]
             source_strip, drain_strip = (left, right) if unit.source_left else (right, left)
@@ -204,7 +242,7 @@ class Layout:
                 via = Rect.centred((strip.x1 + strip.x2) // 2, (rail.y1 + rail.y2) // 2, VIA, VIA)
                 script.paint("metal1", moved(via.grown(0, 30)))
                 script.paint("via1", moved(via))
-            gate = self._shape(unit, footprint.pad())
+            gate = self._shape(unit, own.pad())
             rail = row_rails[wiring.gates[unit.letter]]
             via = Rect.centred((gate.x1 + gate.x2) // 2, (rail.y1 + rail.y2) // 2, VIA, VIA)
             script.paint("metal1", moved(via.grown(30, 0)))
@@ -225,8 +263,9 @@ class Layout:
         for unit in self.placed:
             if unit.letter != "D":
                 continue
-            strip_left, strip_right = (self._shape(unit, strip) for strip in footprint.strips())
-            gate = self._shape(unit, footprint.pad())
+            own = self.unit_footprint(unit.letter)
+            strip_left, strip_right = (self._shape(unit, strip) for strip in own.strips())
+            gate = self._shape(unit, own.pad())
             if unit.flip:
                 script.paint("metal1", moved(Rect(strip_left.x1, gate.y1, strip_right.x2, strip_left.y1 + 100)))
             else:
@@ -250,7 +289,7 @@ class Layout:
             script.port(port, layer, rect, index, wiring.directions[port])
             pins.append(Pin(port, wiring.directions[port], {"metal1": "met1", "metal2": "met2"}[layer], rect))
 
-        devices = [(unit.instance[1:], wiring.nets[unit.letter], self.device.model, footprint.w, footprint.l)
-                   for unit in self.placed]
+        devices = [(unit.instance[1:], wiring.nets[unit.letter], self.device.model,
+                    self.unit_footprint(unit.letter).w, footprint.l) for unit in self.placed]
         spice = netlist.subckt(self.name, wiring.ports, devices, self.header, grouped=True)
         return Cell(self.name, self.command, spice, script.text(), pins)
