@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from jacketcells.blocks import lockin
+from jacketcells.blocks import lockin, mixer
+from jacketcells.blocks.design import load
 from jacketcells.kit import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,12 +57,18 @@ def test_unreadable_design_fails(tmp_path):
     assert lockin.main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "out")]) == 2
 
 
-def test_unequal_quad_widths_give_four_devices(tmp_path):
-    design = tmp_path / "lockin.toml"
-    design.write_text(DESIGN.read_text().replace("w = [5, 5, 5, 5]", "w = [2.5, 5, 5, 5]"))
-    mixer = lockin.cells(design)["lockin_mixer"]
-    assert "XQ1 OUTA LOP QA VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 mult=2 m=2" in mixer
-    assert "XQ4 OUTB LOP QB VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 mult=2 m=2" in mixer
+def test_a_half_width_quad_device_is_still_a_pair_cell():
+    design = load(DESIGN)
+    quad = {**design["mixer"]["quad"], "w": [2.5, 5, 5, 5]}
+    text, primitives = mixer.cell({**design, "mixer": {**design["mixer"], "quad": quad}}, "mixer")
+    faulted, clean = "pair_pfet_01v8_lvt_w2p5x5_l0p5_f2_abba_d2_rn", "pair_pfet_01v8_lvt_w5_l0p5_f2_abba_d2_rn"
+    assert f"XQA OUTA OUTB LOP LON QA VDD {faulted}" in text
+    assert f"XQB OUTA OUTB LON LOP QB VDD {clean}" in text
+    assert "sky130_fd_pr__pfet_01v8_lvt w=2.5" not in text
+    cells = {cell.name: cell for cell in primitives}
+    assert "XA1 D1 G1 S B sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 mult=2 m=2" in cells[faulted].netlist
+    assert "XB1 D2 G2 S B sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 mult=2 m=2" in cells[faulted].netlist
+    assert [pin.name for pin in cells[faulted].pins] == ["D1", "D2", "G1", "G2", "S", "B"]
 
 
 def test_quad_needs_four_widths(tmp_path):

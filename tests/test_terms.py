@@ -37,10 +37,11 @@ def test_every_term_names_files_that_exist(tmp_path):
         assert (folder / "cells/lockin.spice").is_file()
 
 
-def test_an_unequal_quad_is_found_in_the_mixer():
+def test_an_unequal_quad_is_found_in_its_two_pair_cells():
     quad = {**DESIGN["mixer"]["quad"], "w": [2.5, 5, 5, 5]}
     table = terms.terms({**DESIGN, "mixer": {**DESIGN["mixer"], "quad": quad}})
-    assert table["mixer quad"] == [("cells/lockin_mixer.spice", ["XQ1", "XQ2", "XQ3", "XQ4"])]
+    assert table["mixer quad"] == [("cells/pair_pfet_01v8_lvt_w2p5x5_l0p5_f2_abba_d2_rn.spice", []),
+                                   ("cells/pair_pfet_01v8_lvt_w5_l0p5_f2_abba_d2_rn.spice", [])]
 
 
 def test_an_unknown_term_fails(tmp_path):

@@ -1,7 +1,7 @@
 """PMOS Gilbert mixer"""
 
 from ..kit import KitError
-from .design import capacitors, device, mirror_cell, pair_cell, subckt, unit
+from .design import capacitors, mirror_cell, pair_cell, subckt, unit
 
 NAME = "lockin_mixer"
 PORTS = ("INP", "INN", "LOP", "LON", "OUTA", "OUTB", "PG", "VDD", "VSS")
@@ -37,16 +37,11 @@ def cell(design, header):
 
 
 def quad_lines(spec):
-    """The quad's netlist lines and the cells they place: two pairs when its four widths are equal,
-    else four devices."""
+    """The quad's netlist lines and the cells they place: two pair cells, XQA from QA and XQB from QB,
+    each with its A device on OUTA."""
     widths = spec["w"]
     if len(widths) != 4:
         raise KitError(f"mixer quad: {len(widths)} widths given, one for each of the four devices needed")
-    if len(set(widths)) == 1:
-        quad = pair_cell({**spec, "w": widths[0]}, "n")
-        return [f"XQA OUTA OUTB LOP LON QA VDD {quad.name}", f"XQB OUTA OUTB LON LOP QB VDD {quad.name}"], [quad]
-    nets = [("OUTA", "LOP", "QA", "VDD"), ("OUTB", "LON", "QA", "VDD"), ("OUTA", "LON", "QB", "VDD"),
-            ("OUTB", "LOP", "QB", "VDD")]
-    lines = [device(f"Q{index}", net, spec["dev"], width, spec["l"], spec["fingers"])
-             for index, (net, width) in enumerate(zip(nets, widths), start=1)]
-    return lines, []
+    first, second = (pair_cell({**spec, "w": tuple(widths[half:half + 2])}, "n") for half in (0, 2))
+    lines = [f"XQA OUTA OUTB LOP LON QA VDD {first.name}", f"XQB OUTA OUTB LON LOP QB VDD {second.name}"]
+    return lines, [first] if first.name == second.name else [first, second]

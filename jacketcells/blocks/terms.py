@@ -12,17 +12,14 @@ from pathlib import Path
 
 from ..kit import KitError
 from .design import load, mirror_cell, pair_cell
+from .mixer import quad_lines
 
 
 def terms(design):
     """The devices of each mismatch term, as (file, instance names); no names means every device of the file."""
     mixer, filters = design["mixer"], design["filter"]
     cell = lambda made: f"cells/{made.name}.spice"
-    widths = mixer["quad"]["w"]
-    if len(set(widths)) == 1:
-        quad = [(cell(pair_cell({**mixer["quad"], "w": widths[0]}, "n")), [])]
-    else:
-        quad = [("cells/lockin_mixer.spice", [f"XQ{index}" for index in range(1, len(widths) + 1)])]
+    quad = [(cell(made), []) for made in quad_lines(mixer["quad"])[1]]
     return {
         "front-end diodes": [("benches/lockin_stimulus.inc", ["XDP", "XDN"])],
         "mixer input pair": [(cell(pair_cell(mixer["input_pair"], "n")), [])],
