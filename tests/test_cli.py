@@ -23,6 +23,11 @@ def test_two_rows_from_the_command_line(tmp_path):
     assert (tmp_path / "pair_nfet_01v8_w4_l0p5_f8_abba_rows2_d2_rp.spice").is_file()
 
 
+def test_two_widths_from_the_command_line(tmp_path):
+    assert run(COMMAND + ["--w", "5", "2.5", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "pair_nfet_01v8_w5x2p5_l0p5_f8_abba_d2_rp.spice").is_file()
+
+
 MIRROR = "mirror --dev pfet_01v8 --ratio 1:16 --l 4 --ring n".split()
 
 
@@ -55,6 +60,8 @@ BAD_PAIR = [
     (["--rows", "2", "--fingers", "7", "--pattern", "AB"], "--rows"),
     (["--fingers", "two"], "--fingers"),
     (["--w", "wide"], "--w"),
+    (["--w", "5", "0.4"], "--w"),
+    (["--w", "5", "2.5", "4"], "--w"),
 ]
 BAD_MIRROR = [
     (["--ratio", "1:0"], "--ratio"),
