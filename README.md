@@ -70,9 +70,15 @@ source rail, so extraction sees the same wiring on both sides.
 
 The ring is `p` (p+ taps in the substrate) for an nfet pair and `n` (n+ taps in an n-well that
 also holds the devices) for a pfet pair. Its contacts sit at a pitch computed from the kit's
-contact rules (0.36 um, set by mcon), and `--pitch` can only raise it. A finger must be at least
-1.32 um wide to hold the three rails. Bad input is refused with one line that names the argument,
-and nothing is written.
+contact rules (0.36 um, set by mcon), and `--pitch` can only raise it. A finger of either device
+must be at least 1.32 um wide to hold the three rails. Bad input is refused with one line that
+names the argument, and nothing is written.
+
+`--w` also takes two widths, A's and then B's (`jc pair --w 5 2.5 ...`, or `w=(5, 2.5)` in
+Python), and the cell name then carries both (`w5x2p5`). Every unit is centred on the row's middle
+line, so the source and drain rails cross both devices, while the gate rail above the row follows
+A's gate contacts and the one below follows B's. The dummies take the wider width, and two equal
+widths give exactly the cell of one width.
 
 Supported devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt.
 
