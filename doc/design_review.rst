@@ -9,9 +9,10 @@ Findings
 --------
 
 Rows R2.1 to R2.3 come from a second review of the plan, which found its
-cases by reading only. Their results are from the runs described below. Row
-R3.4 comes from a third review, of the layout plan and the CI budget, whose
-other findings belong to the layout steps and are not in this table yet. Where
+cases by reading only. Their results are from the runs described below. Rows
+R3.1, R3.4, R3.5 and R3.6 come from a third review, of the layout plan and the
+CI budget, whose other findings belong to the layout steps and are not in this
+table yet. Where
 a covering test belongs to later work, the table names the step of the
 architecture's order of work that brings it.
 
@@ -67,7 +68,7 @@ architecture's order of work that brings it.
        0.50 to 0.57 mV sigma over the six points (``signoff run
        signoff/lockin.toml``), and the row is met on the schematic with a
        worst mean and 3 sigma of -1.75 mV at ff and -40 C. The study by
-       term at tt and -40 C (``python -m jacketcells.blocks.terms``) is set
+       term at tt and -40 C (``python -m jacketcells.studies.terms``) is set
        beside the budget in the lock-in design document. The 300-sample resampling is
        not run yet.
    * - DR3
@@ -131,7 +132,7 @@ architecture's order of work that brings it.
        the fast reading must match a 5-tau transient within 0.05 mV referred
        to the input. Seed 35 has the largest quad mismatch of the 40 at ss
        and -40 C (0.158 mV with only the quad mismatched, from ``python -m
-       jacketcells.blocks.terms --corner ss --term "mixer quad"``). On it
+       jacketcells.studies.terms --corner ss --term "mixer quad"``). On it
        ``python -m jacketcells.studies.settled`` ran it for 1 ms at phase 0.
        With the four-phase reading the settled output differed from the
        fast reading by -0.064 mV at the input. The cause was the followers'
@@ -257,13 +258,53 @@ architecture's order of work that brings it.
        device a finger, without wiring. The device count and the cost
        after extraction belong to the re-sizing and the layout, and stay
        open.
+   * - R3.1
+     - Wide fingers on a ratioed mirror move its ratio.
+     - The 50-unit diode side of each division mirror drawn as two 100/16
+       fingers sits 2.3 to 7.4 mV below the unit devices at 0.17 uA, so the
+       4/16 output carries 0.80 to 0.95 of its current, and the cutoff falls
+       to 655 Hz at ss and -40 C.
+     - high
+     - Every side of a ratioed mirror keeps equal unit fingers. Only groups
+       that are neither matched pairs nor ratioed mirrors are drawn wide.
+     - Step 5. The series-parallel mirror keeps every unit at one W and L
+       (``tests/test_mirror.py``). The ``ac`` bench at all six points on the
+       regrouped schematic, and after extraction, belongs to the re-sizing
+       and the layout, and stays open.
+   * - R3.5
+     - The quad fault rebuilt a different layout.
+     - With unequal widths the mixer wrote four bare devices and no pair
+       cell, so the faulted copy lost its dummies, ring and pin view.
+     - high
+     - The pair primitive takes a width for each device, so the faulted quad
+       is the same pair cell with one narrower device.
+     - Step 5. ``jc pair --w 2.5 5`` builds one cell, and the mixer always
+       writes the quad as two pair cells (``tests/test_pair.py``,
+       ``tests/test_lockin.py``). The faulted quad pair was clean in a
+       scratch ``signoff run --only drc,lvs``. The catch after extraction
+       belongs to the mixer layout and stays open.
+   * - R3.6
+     - The device target of about 300 could not be met under R3.1.
+     - The four 50:1 division mirrors keep 220 unit devices, so the block
+       cannot go below about 490, where an extracted sample costs about
+       35 s.
+     - high
+     - The division mirrors become series-parallel mirrors of equal units,
+       7 in series against 7 in parallel, 14 units each and 5 dummies.
+     - Step 5. The series-parallel mirror is signed off in prims at the
+       division's sizes, 19 devices against 55, with rows of its own for the
+       ratio with mismatch off and over 40 seeds (the mirror design
+       document). The block's re-sizing on it, its device count and the
+       cutoff at all six points belong to the next step, and stay open.
 
 The first review also found that a half-width quad device
 moves the output by only about 0.1 mV against a hard-switched quad. The plan
-keeps the hard switching and measures that fault. On the committed sizing
-the fault fails the offset row at all six points, with a mean and 3 sigma of
--2.42 to -2.85 mV against 2 mV, because the clean row now holds with 14% to
-spare and the fault moves the mean by -0.35 to -0.60 mV at the input.
+keeps the hard switching and measures that fault. With the quad pair drawn
+as one pair cell of two widths (R3.5), the fault moves the mean by -0.17 to
+-0.40 mV at the input and fails the offset row at one point of six, ff and
+85 C, with a mean and 3 sigma of -2.15 mV against 2 mV. The catch is thin,
+and the lock-in design document says why the earlier one at all six points
+overstated it.
 
 The third offset sizing changed device types and one connection within the
 plan's topology: the mixer loads became nfet_01v8_lvt devices near strong

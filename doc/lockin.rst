@@ -128,7 +128,7 @@ The same command sums the offset budget term by term at the row's coldest point,
 it to the mixer input through the hand gain, or through a simulated gain given with ``--gain``.
 The table sets each term, referred through the simulated 5.06, beside the offset that the
 schematic's offset bench measured at tt and -40 C with only that term's devices mismatched
-(``python -m jacketcells.blocks.terms``, 40 samples each). The study keeps each device's mismatch
+(``python -m jacketcells.studies.terms``, 40 samples each). The study keeps each device's mismatch
 by giving every other device a mult of 10^8, which scales the kit's mismatch draw and nothing
 else.
 
@@ -496,7 +496,7 @@ Every grouped line now carries mult as well as m. With that mended, the second s
      - 0.551 mV, and 0.50 to 0.57 mV at the six points
      - 4.4 to 5.2
 
-The study by term (``python -m jacketcells.blocks.terms``) on the second sizing found that the
+The study by term (``python -m jacketcells.studies.terms``) on the second sizing found that the
 budget had missed three things. The bias units that feed the bleed sinks were not in it, and
 gave 1.30 mV at the input, second only to the sinks' own 1.61 mV. The budget took the mirrors'
 weak-inversion slope at 27 C and a factor of 1.3, where the row is coldest at -40 C and the kit's
@@ -513,7 +513,7 @@ was the false root of the operating point described under Benches, since the run
 
 Review finding DR5 asks that the fast reading agree with a transient of 5 filter time constants
 within 0.05 mV at the input, on the seed with the largest quad mismatch at ss and -40 C. With
-only the quad mismatched (``python -m jacketcells.blocks.terms --corner ss --temp -40 --term
+only the quad mismatched (``python -m jacketcells.studies.terms --corner ss --temp -40 --term
 "mixer quad"``) seed 35 moved the offset most, by 0.158 mV. ``python -m
 jacketcells.studies.settled`` runs that sample of an offset run for 1 ms at phase 0 and compares the
 output over the last eight periods with the fast reading at phase 0. With the four-phase reading,
@@ -539,13 +539,16 @@ reading). Its offset is only 0.09 mV, so the high gain is not the hazard that
 the finding names, an offset that drives the loads out of their linear range. The miss stands in
 the pending list.
 
-The fault ``tests/faults/quad_half_width.patch`` halves the quad device from QA to OUTA. In
-``signoff run signoff/lockin.toml`` with the three-phase reading it failed the offset row at all
-six points: the mean moved by -0.35 to -0.60 mV, the sigma widened from 0.49 to 0.55 mV to 0.65 to
-0.73 mV, and the mean and 3 sigma reached -2.42 to -2.85 mV against 2 mV (-2.43 to -2.85 mV with
-the four-phase reading). On the second sizing the same fault moved the offset by only -0.16 to
--0.32 mV with mismatch off, and the clean row already failed, so it could not be caught. The
-design was not changed to catch it.
+The fault ``tests/faults/quad_half_width.patch`` halves the quad device from QA to OUTA, and
+the quad pair that holds it becomes a pair cell of two widths with the same dummies, ring and
+pins. In ``signoff run signoff/lockin.toml --only faults`` it moved the mean by -0.17 to -0.40 mV
+and left the sigma as it is without the fault (0.50 to 0.56 mV), and it failed the offset row at
+one point of six, ff and 85 C, with a mean and 3 sigma of -2.15 mV against 2 mV. The catch is
+therefore thin, and a fresh draw of the mismatch (any change to the netlist's devices) can lose
+it. When the quad was written as four bare devices, the faulted netlist also drew every sample's
+mismatch afresh. That widened the sigma to 0.65 to 0.73 mV and failed the row at all six points
+(-2.42 to -2.85 mV), so that catch came mostly from the redraw and not from the fault. The design
+was not changed to catch it.
 
 The fault ``tests/faults/filter_cap_half.patch`` halves each follower's capacitor to 8 units. In
 ``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must, at 1557 to

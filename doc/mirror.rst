@@ -107,6 +107,133 @@ to -1.57% against the 2% limit. The lock-in block's tail has little more headroo
 that crossing, so the block's own benches must hold their rows there. The mirror contains no
 passive device, so the crossing of passives against transistors does not apply.
 
+Series-parallel mirror
+----------------------
+
+A large division ratio drawn as a plain mirror takes one unit for each step of the ratio, and the
+follower's four 50:1 mirrors alone would be 220 of the lock-in's devices. With ``--series k`` the
+small side of a k^2:1 or 1:k^2 ratio is k units chained in series with one gate, against k units
+in parallel on the other side. In theory a stack of k units with common gate and bulk behaves as
+one device k times as long, so the ratio is k^2 with 2k units. Every unit keeps the same W and L,
+because a wide diode side sits several mV below its unit devices in weak inversion and moves the
+ratio.
+
+Both sides share one centroid in one row. Units go out from the middle in mirrored pairs, each
+pair to one side in the order ABBA. When k is odd, no row of the two groups alone has a common
+centroid, so a dummy takes the middle of the row and the three places on either side of it are
+split (R R O against O O R). The stack is chained from left to right, from the drain rail (OUT
+for k^2:1, IN for 1:k^2) down to S, and its inner nodes run on metal2 tracks under the row, packed
+onto as few levels as fit. The other units drop onto the plain mirror's rails, so the ports are
+the same.
+
+Example division mirror
+-----------------------
+
+The series-parallel mirror signed off in ``signoff/prims.toml`` is the follower's division at its
+sizes, ``jc mirror --dev nfet_01v8 --ratio 49:1 --series 7 --w 4 --l 16 --ring p``. It holds 19
+devices (seven in parallel, seven in series and five dummies) in 2421 um2. The plain 50:1 mirror
+of the same units holds 55 devices in 6302 um2 (from scratch runs of ``signoff run --only lvs``).
+Its bench, ``benches/division_ratio.sp``, draws 0.17 uA into IN and holds OUT at 0.65 V, as in the
+follower, and prints the reference current over the output current.
+
+The kit's models do not give a stack the current of one device seven times as long. The ratio is
+41 to 43 instead of 49, and it falls by 4.6% from -40 to 85 C where the plain mirror's moves by
+0.6%, so the follower's cutoff must be centred on the simulated ratio and its temperature budget
+must carry the drift. The schematic figures are from ``signoff sim`` of the bench with
+``--schematic --corner tt,ss,ff --at temp=-40,27,85 --samples 0``, on the series-parallel mirror
+and on ``mirror_nfet_01v8_r50x1_w4_l16_d2_rp``. The extracted ones are from ``signoff run
+signoff/prims.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 49:1 series-parallel, -40 C
+     - 27 C
+     - 85 C
+     - plain 50:1, -40 C
+     - 27 C
+     - 85 C
+   * - tt
+     - 43.24
+     - 42.23
+     - 41.33
+     - 48.95
+     - 48.78
+     - 48.67
+   * - ss
+     - 43.31
+     - 42.30
+     - 41.40
+     - 49.06
+     - 48.87
+     - 48.75
+   * - ff
+     - 43.17
+     - 42.16
+     - 41.27
+     - 48.85
+     - 48.69
+     - 48.59
+   * - tt, extracted
+     - 43.25
+     -
+     - 41.26
+     -
+     -
+     -
+
+After extraction the ratio is 41.19 (ff, 85 C) to 43.32 (ss, -40 C), within 0.2% of the
+schematic at every point. The project's two rows hold it at 40.5 to 44.2 with mismatch off, and
+at 40 to 45 for the mean and 3 sigma of 40 seeds.
+
+The stack could not be compared with one device of 112 um, because the kit's nfet_01v8 models end
+at L = 20.2 um and ngspice finds no model for a longer one. It was compared instead in the only
+case where the stack's units and the long device fall in one length bin: a reference of two 4/10
+units in parallel against an output of two 4/10 units in series, or of one 4/20 device, which
+should both give 4. The runs were scratch decks at tt with the devices written out, and the
+reference current was set to 77.7 nA, which gives the reference the gate voltage and gm/I of the
+division mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - -40 C
+     - 27 C
+     - 85 C
+   * - two 4/10 in series
+     - 3.753
+     - 3.698
+     - 3.652
+   * - one 4/20
+     - 3.817
+     - 3.830
+     - 3.841
+
+The stack carries 1.7%, 3.6% and 5.2% more current than the long device, which has the same sign
+and the same trend with temperature as the 49:1 mirror's shortfall. At 0.17 uA the same pair gave
+0.1% to 2.0%. Stacks of five and seven shorter units against one device of 20 um were also run,
+but their units and the long device fall in different length bins, so those runs show the models'
+length dependence and not the stacking.
+
+The random ratio error is compared with a hand calculation. Each side has seven 4/16 units. The
+Vth coefficient of nfet_01v8 is 3.356 mV um and the kit's size factor at 4/16 is 1.022, so one
+unit has 0.429 mV sigma, the seven in parallel 0.162 mV, the stack (which averages its units) as
+much, and the two sides differ by 0.229 mV. The bench's gm/I of 28.0 /V at -40 C and 19.7 /V at
+85 C turn that into 0.64% and 0.45% of the ratio. Forty seeds on the schematic gave 0.77% and
+0.53% at every corner (``signoff sim ... --schematic --corner tt,ss,ff --at temp=-40,85 --samples
+40``), 1.2 times the hand figure, and 200 seeds at tt and -40 C gave 0.69%, 1.07 times. The units
+of the stack do not weigh equally. In a scratch deck that moved each unit's gate by 1 mV in turn,
+the output current's relative change was 4.74 /V for the unit at the drain end against 3.41 /V at
+the source end. These sum to the output's own gm/I of 27.1 /V and give a hand figure of 0.62%. After extraction, the 40 seeds of ``signoff run
+signoff/prims.toml`` gave 0.75% at tt and -40 C and 0.51% at tt and 85 C. The plain 50:1 mirror
+gave 1.35% at tt and -40 C (hand 1.34%), so the series-parallel mirror's sigma is 1.74 times
+smaller, because its small side has seven times the area of one unit.
+
+One run of the bench on the RC-extracted netlist takes 0.81 s of one core (median of five runs of
+signoff's deck at tt, -40 C, sample 1), so the two rows' 246 runs take about 200 core-seconds.
+
 Ring continuity check
 ---------------------
 

@@ -25,6 +25,45 @@ has its own five rails, and metal3 straps join each net's rails at both row ends
 D1 and D2 (and for G1 and G2) are placed in the opposite order at the two ends, so that each net's
 straps are equally far from the row in total.
 
+Two widths
+----------
+
+``--w`` takes one width for both devices, or two, for A and then B (``--w 2.5 5``). The cell
+keeps the same order, dummies, rails and ring. Every unit's diffusion is centred on its row's
+middle line, so the rails, which are placed from the wider width, cross both devices' strips at
+the same heights. The gate rail above the row follows A's gate contacts and the one below follows
+B's, the dummies take the wider width, and in two rows the rows are spaced as if both devices had
+the wider width. Each width must meet the kit's minimum and hold the rails. A cell with two
+widths is named with both (``pair_pfet_01v8_lvt_w2p5x5_l0p5_f2_abba_d2_rn``).
+
+A matched pair is never drawn this way in the lock-in. The form exists so that the quad fault
+(one switching-quad device at half width) narrows one device of the same pair cell and keeps its
+dummies, ring and pins. In a scratch ``signoff run --only drc,lvs``, the faulted quad pair and six
+more pairs of two widths (one and two rows, split sources, 1.32 against 10 um at L = 0.15 um) were
+clean in DRC and LVS, and so were the random draws of the study below.
+
+Random draw
+-----------
+
+``python -m jacketcells.studies.draw`` draws four series-parallel mirrors and four pairs of two
+widths with a fixed seed (14), builds their views and layouts in ``build/draw``, and runs
+``signoff run --only drc,lvs`` on them. It prints each cell's verdicts and a score, and gates
+nothing. The draw takes the device, the sizes, the pattern, the rows and the dummies at random,
+and the mirrors' stack height from 2 to 8 in either sense.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cells
+     - Clean in DRC and LVS
+   * - ``python -m jacketcells.studies.draw``
+     - 8
+     - 8
+   * - ``python -m jacketcells.studies.draw --seed 15 --count 12``
+     - 24
+     - 24
+
 Guard ring
 ----------
 

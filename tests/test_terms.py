@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from jacketcells.blocks import terms
+from jacketcells.studies import terms
 from jacketcells.kit import KitError
 
 LINES = """* cell

@@ -11,8 +11,8 @@ import sys
 from pathlib import Path
 
 from ..kit import KitError
-from .design import load, mirror_cell, pair_cell
-from .mixer import quad_lines
+from ..blocks.design import load, mirror_cell, pair_cell
+from ..blocks.mixer import quad_lines
 
 
 def terms(design):
@@ -131,7 +131,7 @@ def summary(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jacketcells.blocks.terms",
+    parser = argparse.ArgumentParser(prog="python -m jacketcells.studies.terms",
                                      description="offset sigma of the lock-in with one term's mismatch at a time")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="-40")

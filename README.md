@@ -128,6 +128,12 @@ dummies are refused with one line. Note that in the kit's models a stack does no
 like one device of k times the length, so a 49:1 mirror divides by less than 49. `doc/mirror.rst`
 gives the simulated ratio.
 
+A random draw of series-parallel mirrors and pairs of two widths, with a fixed seed, is built and
+run through `signoff run --only drc,lvs` by a study outside CI. It prints a score and gates
+nothing (`doc/pair.rst` gives its results):
+
+    .venv/bin/python -m jacketcells.studies.draw
+
 ## Guard ring check
 
 `make check-rings` reads the GDS of every cell signed off in `signoff/prims.toml` with the
@@ -173,7 +179,7 @@ budget through the simulated gain). `signoff/lockin.toml` judges the offset, gai
 supply and start-up rows on the schematic until the layout exists, and `doc/lockin.rst` describes
 the circuit and its figures. Two studies run outside CI, each through `signoff sim`:
 
-    .venv/bin/python -m jacketcells.blocks.terms --corner tt --temp -40 --out build/terms
+    .venv/bin/python -m jacketcells.studies.terms --corner tt --temp -40 --out build/terms
     .venv/bin/python -m jacketcells.studies.settled build/dr5/spec/offset/ss_temp_-40.0_sample_35
 
 The first measures the offset with one group of devices mismatched at a time (about 20 minutes on
