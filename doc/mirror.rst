@@ -234,6 +234,14 @@ smaller, because its small side has seven times the area of one unit.
 One run of the bench on the RC-extracted netlist takes 0.81 s of one core (median of five runs of
 signoff's deck at tt, -40 C, sample 1), so the two rows' 246 runs take about 200 core-seconds.
 
+Outside CI the bench was run on the extracted netlist at the crossings of slow and fast
+transistors with a supply 10% low, ``signoff sim signoff/prims.toml division --corner ss,ff --at
+vdd=1.62 --at temp=-40,85 --samples 0``. The ratio was 41.19 to 43.32, as at 1.8 V, because the
+output is held and the supply only feeds the reference current. The division mirror contains no
+passive device. Its output moves with the follower's input, so the ratio was also read at tt with
+the output at 0.4 and 0.9 V (``--at vout=0.4,0.65,0.9 --at temp=-40,85``). It moved by 0.5% either
+side of its value at 0.65 V, to 43.48 and 43.03 at -40 C and to 41.43 and 41.10 at 85 C.
+
 Ring continuity check
 ---------------------
 
