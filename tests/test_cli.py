@@ -83,6 +83,7 @@ BAD_MIRROR = [
     (["--series", "3"], "--ratio"),
     (["--series", "1", "--ratio", "1:1"], "--series"),
     (["--series", "four"], "--series"),
+    (["--series", "30", "--ratio", "900:1", "--dummies", "3"], "--series"),
 ]
 
 

@@ -296,6 +296,8 @@ class Layout:
             row_rails = rails[unit.row]
             for strip, net in self._terminals(unit):
                 if net not in row_rails:
+                    if unit.letter != wiring.series:
+                        raise ValueError(f"{self.name}: {unit.instance} has no rail for {net}")
                     continue
                 rail = row_rails[net]
                 via = Rect.centred((strip.x1 + strip.x2) // 2, (rail.y1 + rail.y2) // 2, VIA, VIA)
