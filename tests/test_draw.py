@@ -42,3 +42,21 @@ def test_drawn_pairs_build_with_two_widths():
         if kind == "pair":
             cell = jacketcells.pair(**arguments)
             assert "x" in cell.name.split("_w")[1].split("_")[0]
+
+
+def test_judge_fails_without_signoff(tmp_path, monkeypatch):
+    report = tmp_path / "report.json"
+    report.write_text('{"checks": {"drc": {"items": []}, "lvs": {"items": []}}}')
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ValueError, match="signoff is not installed"):
+        draw.judge(tmp_path / "draw.toml", report)
+    assert not report.exists()
+
+
+def test_judge_fails_on_a_garbled_report(tmp_path, monkeypatch):
+    fake = tmp_path / "signoff"
+    fake.write_text(f"#!/bin/sh\necho '{{not json' > {tmp_path / 'report.json'}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ValueError, match="no usable report"):
+        draw.judge(tmp_path / "draw.toml", tmp_path / "report.json")

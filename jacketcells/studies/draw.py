@@ -122,6 +122,20 @@ def score(report):
     return found
 
 
+def judge(config, report_path):
+    """Run signoff's DRC and LVS on the scratch configuration and return each cell's verdicts."""
+    report_path.unlink(missing_ok=True)
+    print(f"draw: signoff run {config} --only drc,lvs")
+    try:
+        subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs"], check=False)
+    except FileNotFoundError:
+        raise ValueError("signoff is not installed or not on PATH") from None
+    try:
+        return score(json.loads(report_path.read_text()))
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise ValueError(f"no usable report in {report_path}: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jacketcells.studies.draw")
     parser.add_argument("--seed", type=int, default=SEED)
@@ -139,13 +153,10 @@ def main(argv=None):
     # Judge it with signoff, DRC and LVS only
     config = arguments.out / "draw.toml"
     config.write_text(CONFIG.format(cells=", ".join(f'"{name}"' for name in built), folder=arguments.out))
-    print(f"draw: signoff run {config} --only drc,lvs")
-    subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs"], check=False)
-    report_path = Path("build/signoff/draw/report.json")
     try:
-        found = score(json.loads(report_path.read_text()))
-    except (OSError, ValueError, KeyError) as error:
-        print(f"draw: no usable report in {report_path}: {error}", file=sys.stderr)
+        found = judge(config, Path("build/signoff/draw/report.json"))
+    except ValueError as error:
+        print(f"draw: {error}", file=sys.stderr)
         return 1
 
     # Print the score
