@@ -25,8 +25,23 @@ alterparam lo_delay_2 = 1
 alterparam lo_delay_3 = 1
 reset
 option reltol=1e-4
+if $attempt eq 0
+  optran 1 1 1 0 0 0
+end
+if $attempt eq 1
+  optran 1 0 1 0 0 0
+end
+if $attempt eq 2
+  optran 0 0 1 0 0 0
+end
 save v(outp) v(outn)
 tran 2n $duration
+
+* Refuse a run that does not start from the held operating point
+if (abs(v(outp)[0] - $held_p) gt 1m) or (abs(v(outn)[0] - $held_n) gt 1m)
+  echo "reading_error = the settled transient does not start from the held operating point"
+  quit 1
+end
 
 let output = v(outp) - v(outn)
 meas tran late_avg avg output from=$late_start to=$duration

@@ -10,10 +10,8 @@ Findings
 
 Rows R2.1 to R2.3 come from a second review of the plan, which found its
 cases by reading only. Their results are from the runs described below. Rows
-R3.1, R3.4, R3.5 and R3.6 come from a third review, of the layout plan and the
-CI budget, whose other findings belong to the layout steps and are not in this
-table yet. Where
-a covering test belongs to later work, the table names the step of the
+R3.1 to R3.7 come from a third review, of the layout plan and the CI budget.
+Where a covering test belongs to later work, the table names the step of the
 architecture's order of work that brings it.
 
 .. list-table::

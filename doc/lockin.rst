@@ -42,19 +42,25 @@ Cells
    * - ``lockin_mixer``
      - 8 uA tail (a bias unit, a 1:3 NMOS mirror and the 1:16 PMOS mirror), the 40/2 lvt input
        pair in two rows, the lvt switching quad as two pairs, the nfet_01v8_lvt diode loads (two
-       1.32/20 fingers a side) as a pair, two 1:18 bleed sinks on one reference fed by two bias
-       units, and 2.5 pF of MiM across the outputs
+       1.32/20 fingers a side) as a pair, two 1:18 bleed sinks of 8/16 units on one reference fed
+       by two bias units, and six MiM units of 0.5 pF across the outputs in anti-parallel pairs
    * - ``lockin_filter``
      - two bias units as split tails, the degeneration resistor between them, the 60/5 lvt input
-       pair with split sources and its wells on VDD, two 48:1 NMOS division mirrors of 4/16 units,
-       a 1:1 PMOS mirror of 16/16 units that folds side B onto the output, and 16 MiM units of
-       0.5 pF
+       pair with split sources and its wells on VDD, two 49:1 series-parallel NMOS division
+       mirrors of 4/16 units (seven in parallel against seven in series), a 1:1 PMOS mirror of
+       16/16 units that folds side B onto the output, and 16 MiM units of 0.57 pF
    * - ``lockin``
      - the bias, the mixer and two followers
 
 Pairs and mirrors are the pair and mirror primitives' own cells, so the layout can place the same
-cells. Every PMOS bias unit is the filter's input device (twelve 5/5 fingers) at the bias
-current, so the reference runs at the filter pair's current density.
+cells. Every PMOS bias unit has the W/L and gate area of the filter's input device (twelve 5/5
+fingers) at the bias current, so the reference runs at the filter pair's current density. A unit
+is drawn as two 30/5 fingers, because the bias units are neither a matched pair nor a ratioed
+mirror, and every drawn finger is a device after extraction.
+
+The capacitor across the mixer outputs is drawn as pairs of units, one with its top plate on OUTA
+and one on OUTB, so that both outputs carry the same plate parasitic to the substrate. An odd unit
+count is refused.
 
 Bias
 ----
@@ -94,11 +100,12 @@ coefficients and the resistors' typical sheet values). For the committed design 
      - 0.44
      - R of the filter is 0.64 of the bias's
    * - Gm of a follower
-     - 49.0 nS
-     - 2 pi x 975 Hz x 8.0 pF
+     - 56.3 nS
+     - 2 pi x 975 Hz x 9.19 pF
    * - division M + 1
-     - 52.9
-     - 51 is used, set by the simulated cutoff
+     - 46.0
+     - the 49:1 series-parallel mirror gives 41.3 to 43.2, and the capacitor is set by the
+       simulated cutoff
    * - mixer tail, bleed
      - 8.16 uA, 3.06 uA a side
      - bleed share 0.75
@@ -107,10 +114,19 @@ coefficients and the resistors' typical sheet values). For the committed design 
      - (2/pi) times the tail half over the load current, for loads in weak inversion
    * - MiM across the mixer outputs
      - 1.41 pF (3 units)
-     - 5 units are used
+     - 6 units are used
+   * - devices
+     - 364
+     - every finger, dummy, resistor and MiM unit, flattened
 
-The hand M + 1 is 4% above the 51 that centres the simulated cutoff, because the units run in
-moderate inversion, where gm R of the core is about 1.2 rather than ln 4. The hand gain takes the
+The hand M + 1 is 8% above the ratio that the division mirror gives in the circuit, because the
+units run in moderate inversion, where gm R of the core is about 1.2 rather than ln 4. The
+division mirror is the series-parallel form, seven 4/16 units in parallel on the diode side and
+seven in series on the output. At the follower's 0.17 uA it divides by 43.2 at -40 C, 42.2 at
+27 C and 41.3 at 85 C (the mirror design document), not 49, so the follower capacitor was sized
+on the simulated cutoff instead: 16 units of 16.8 um square put the cutoff window's geometric
+centre at 990 Hz. The ratio's fall with temperature raises the cutoff at 85 C against -40 C by
+about 4%, which works against the bias resistor's residual fall. The hand gain takes the
 loads in weak inversion. The loads are nfet_01v8_lvt devices of 1.32/20 um a finger, which at
 1 uA run near strong inversion, with gm/I of 8.9 per volt against 23.5 for a 2/2 nfet_01v8 (one
 device at -40 C and tt in ngspice), so the simulated gain is 4.4 to 5.2. The mixer outputs sit
@@ -118,8 +134,9 @@ about 60 mV higher with these loads, and the stack keeps its headroom: at ss and
 device still has 0.15 V across it and the input pair 0.55 V. The capacitor across the mixer
 outputs follows review case R2.1. The input pair and the front-end diodes give 2.93 mV sigma of chopped offset, which would
 swing weak-inversion loads by 0.67 at 3 sigma and -40 C. An attenuation of 1.35 at 2 MHz brings
-that to 0.5, which needs 1.41 pF across the outputs, and 2.5 pF are drawn. The loads near strong
-inversion have a wider linear range than that rule assumes.
+that to 0.5, which needs 1.41 pF across the outputs, and 3.0 pF are drawn, six units in three
+anti-parallel pairs. The loads near strong inversion have a wider linear range than that rule
+assumes.
 
 Offset budget
 -------------
@@ -285,16 +302,30 @@ voltage coefficient that turns the resistance negative some hundreds of volts ac
 solver can settle where the split sources sit at -13 kV and the follower's output at VDD. ngspice
 then runs on from that root without an error. Direct Newton iteration, gmin stepping and source
 stepping each settled there for some sample, and no one method was free of it. The stimulus
-therefore sets OUTP and OUTN near 0.65 V as a first guess and leaves gmin stepping out. The
-reading solves the operating point again, by source stepping alone and then by gmin stepping,
-when a follower's output starts more than 0.1 V from its input, and it fails after the third
-attempt. Each attempt sets its method after ``reset``, which restores the deck's options. A
-second operating point with a DC probe current of 50 nA in place of the small-signal probe jumped
-to the false root in at least two samples of one run of the offset and gain rows, although the
-first point was good, so the gains are read by ``ac``, which solves the same circuit as the held
-operating point. A follower gain more than 0.2 from 1 is taken as a false root too, because a
-follower stuck at VDD has a gain near 0. ``jacketcells.measure.lockin`` also refuses a run whose
-accepted initial solution puts any node more than 0.5 V beyond either rail.
+therefore sets OUTP and OUTN near 0.65 V as a first guess. The reading solves the held operating
+point once, as the operating point of the ``ac`` analysis that reads the followers' gains
+(``keepopinfo``), and takes the held values from it. It tries direct iteration, gmin stepping and
+source stepping in turn, then the same without gmin stepping, then source stepping alone, and it
+fails after the third attempt. An attempt is refused when a follower's output sits more than
+0.1 V from its input or its gain more than 0.2 from 1, because a follower stuck at VDD has a gain
+near 0. Each attempt sets its methods after ``reset``, which restores the deck's options.
+
+The series-parallel division mirrors made the operating point harder to find. Their stacks carry a
+few nA, and direct iteration needed over 500 steps in some samples at reltol 1e-4, so the reading
+allows 2000. ngspice's own last resort, a transient of 10 us from a dead circuit, is turned off
+(``optran 1 1 1 0 0 0``), because it stops long before the stacks settle and keeps that state as
+the operating point. With it on, one sample of the term study read -8.3 mV where its neighbours
+read under 0.002 mV, and its followers passed the 0.1 V test. A second ``op`` after the ``ac``
+failed in some samples where the first had converged, which is why the held point is taken from
+the ``ac`` analysis itself.
+
+The transient solves its own operating point at reltol 1e-3, and in one sample of the quad fault's
+run it took the false root where the held point had not. The reading therefore checks that the
+transient starts within 1 mV of the held point at both outputs and both mixer outputs, and runs it
+again at reltol 1e-4 with the methods that solved the held point, which repeat the same solution.
+The ``tone`` bench makes the same check on its own transient, because a follower on the false root
+carries no beat and would read as a high rejection. ``jacketcells.measure.lockin`` also refuses a
+run whose accepted initial solution puts any node more than 0.5 V beyond either rail.
 
 The ``settled`` deck (``benches/lockin_settled.sp``) takes the same reading and then runs the LO at
 phase 0 for 1 ms, over five filter time constants at ss and -40 C, and averages the output over the

@@ -37,9 +37,38 @@ def test_filter_uses_split_sources_with_wells_on_vdd(cells):
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 16
 
 
-def test_every_bias_unit_is_the_filter_input_device(cells):
-    units = [line for text in cells.values() for line in text.splitlines() if line.startswith("XU")]
-    assert units and all(line.endswith("sky130_fd_pr__pfet_01v8_lvt w=5 l=5 mult=12 m=12") for line in units)
+def test_every_bias_unit_has_the_filter_input_device_size(cells):
+    # Two 30/5 fingers a unit against twelve 5/5 fingers a filter input device
+    design = load(DESIGN)
+    unit, device = design["unit"], design["filter"]["input_pair"]
+    assert unit["w"] * unit["fingers"] == device["w"] * device["fingers"] and unit["l"] == device["l"]
+    groups = [line.split()[0] + line.split("sky130_fd_pr__pfet_01v8_lvt")[1] for text in cells.values()
+              for line in text.splitlines() if "sky130_fd_pr__pfet_01v8_lvt w=30 " in line]
+    assert groups == ["XM1 w=30 l=5 mult=2 m=2", "XM2 w=30 l=5 mult=8 m=8", "XUT w=30 l=5 mult=2 m=2",
+                      "XUA w=30 l=5 mult=2 m=2", "XUB w=30 l=5 mult=2 m=2",
+                      "XUA w=30 l=5 mult=2 m=2", "XUB w=30 l=5 mult=2 m=2"]
+
+
+def test_division_mirrors_are_series_parallel(cells):
+    text = cells["lockin_filter"]
+    assert "XDA DA OUT VSS VSS mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp" in text
+    assert "XDB DB OB VSS VSS mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp" in text
+
+
+def test_mixer_capacitor_is_anti_parallel_pairs(cells):
+    lines = [line.split()[1:3] for line in cells["lockin_mixer"].splitlines() if line.startswith("XCX")]
+    assert len(lines) % 2 == 0 and len(lines) >= 2
+    assert lines.count(["OUTA", "OUTB"]) == lines.count(["OUTB", "OUTA"]) == len(lines) // 2
+
+
+@pytest.mark.parametrize("units", [5, 1, 0, 7.0])
+def test_mixer_capacitor_of_no_even_count_fails(tmp_path, units):
+    design = tmp_path / "lockin.toml"
+    text = DESIGN.read_text()
+    assert "cap = { w = 15.66, l = 15.66, units = 6 }" in text
+    design.write_text(text.replace("units = 6 }", f"units = {units} }}"))
+    with pytest.raises(KitError, match=f"capacitor CX: {units} units given, an even number of at least 2 needed"):
+        lockin.cells(design)
 
 
 def test_design_without_a_section_fails(tmp_path):

@@ -55,13 +55,26 @@ def capacitors(instance, top, bottom, spec):
             f"l={number(spec['l'])}" for index in range(1, spec["units"] + 1)]
 
 
+def cross_capacitors(instance, first, second, spec):
+    """MiM units across two nets in anti-parallel pairs, so that each net carries half the top plates.
+
+    The top plate is the first terminal. Both nets then see the same plate parasitic to the substrate.
+    """
+    units = spec["units"]
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
+        raise KitError(f"capacitor {instance}: {units} units given, an even number of at least 2 needed")
+    lines = capacitors(instance, first, second, spec)
+    return [line.replace(f" {first} {second} ", f" {second} {first} ", 1) if index % 2 else line
+            for index, line in enumerate(lines)]
+
+
 def pair_cell(spec, ring, split=False):
     return pair(dev=spec["dev"], w=spec["w"], l=spec["l"], fingers=spec["fingers"], pattern="ABBA", dummies=2,
                 ring=ring, rows=spec.get("rows", 1), split=split)
 
 
 def mirror_cell(spec, ring):
-    return mirror(dev=spec["dev"], ratio=spec["ratio"], l=spec["l"], w=spec["w"], ring=ring)
+    return mirror(dev=spec["dev"], ratio=spec["ratio"], l=spec["l"], w=spec["w"], ring=ring, series=spec.get("series"))
 
 
 def subckt(name, ports, lines, header):

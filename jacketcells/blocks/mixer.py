@@ -1,7 +1,7 @@
 """PMOS Gilbert mixer"""
 
 from ..kit import KitError
-from .design import capacitors, mirror_cell, pair_cell, subckt, unit
+from .design import cross_capacitors, mirror_cell, pair_cell, subckt, unit
 
 NAME = "lockin_mixer"
 PORTS = ("INP", "INN", "LOP", "LON", "OUTA", "OUTB", "PG", "VDD", "VSS")
@@ -31,7 +31,7 @@ def cell(design, header):
         f"XBA BR OUTA VSS VSS {bleed.name}",
         f"XBB BR OUTB VSS VSS {bleed.name}",
         "* capacitor across the outputs against the chopped input offset",
-        *capacitors("CX", "OUTA", "OUTB", spec["cap"]),
+        *cross_capacitors("CX", "OUTA", "OUTB", spec["cap"]),
     ]
     return subckt(NAME, PORTS, lines, header), [inputs, *primitives, load, tail, reference, bleed]
 

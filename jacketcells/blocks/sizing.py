@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .. import kit
 from ..kit import KitError
+from . import lockin
 from .design import load
 
 MODELS = "libs.tech/combined/continuous/models_global.spice"
@@ -118,6 +119,58 @@ def ratio(text):
     return output / reference
 
 
+def division_units(spec):
+    """Unit areas on the reference and output sides of a division mirror.
+
+    A series-parallel mirror of k units in series against k in parallel has k units of area on each side.
+    """
+    series = spec.get("series")
+    if series is not None:
+        return series, series
+    return sides(spec["ratio"])
+
+
+DEVICE = re.compile(r"^X\S+((?:\s+[^\s=]+)+?)((?:\s+\w+=\S+)*)\s*$")
+
+
+def devices(cells, top):
+    """The flattened device count of a cell: every finger, dummy, resistor and MiM unit is one device.
+
+    cells maps each cell's name to its netlist, whose instances carry m as their finger count.
+    """
+    bodies = {}
+    for name, text in cells.items():
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b", text, re.M | re.S)
+        if not match:
+            raise KitError(f"cell {name}: no .subckt {name}")
+        bodies[name] = match.group(0).splitlines()[1:-1]
+
+    def count(name, path):
+        if name in path:
+            raise KitError(f"cell {name} places itself through {' > '.join(path)}")
+        if name not in bodies:
+            raise KitError(f"cell {path[-1]}: no cell {name}")
+        total = 0
+        for line in bodies[name]:
+            if not line.strip() or line.startswith("*"):
+                continue
+            match = DEVICE.match(line)
+            if not match:
+                raise KitError(f"cell {name}: unparsed line {line!r}")
+            target = match.group(1).split()[-1]
+            parameters = dict(word.split("=", 1) for word in match.group(2).split())
+            try:
+                fingers = int(parameters.get("m", "1"))
+            except ValueError:
+                raise KitError(f"cell {name}: m={parameters['m']} is not a whole number") from None
+            if fingers < 1:
+                raise KitError(f"cell {name}: m={fingers} is under 1")
+            total += fingers * (1 if target.startswith("sky130_fd_pr__") else count(target, (*path, name)))
+        return total
+
+    return count(top, ())
+
+
 def plan(design, table, sheet, referred=None):
     """Hand sizing of one design point and its offset budget, referred to the mixer input.
 
@@ -163,14 +216,14 @@ def plan(design, table, sheet, referred=None):
     divide = filters["division"]
     top = filters["top_mirror"]
     sink = mixer["bleed"]
-    references = sides(divide["ratio"])[0]
+    reference_units, output_units = division_units(divide)
     outputs = sides(sink["ratio"])[1]
     per_volt = current / gm_effective * 1e3
     slope = lambda spec: MIRROR_SLOPE.get(spec["dev"], SLOPE) * THERMAL * COLD / 300.15 * 1e3
     each = {
         "filter input pairs": pair_sigma(table, filters["input_pair"]),
         "filter tails": degeneration * math.sqrt(2) * vth_sigma(table, unit["dev"], unit_area),
-        "filter division mirrors": math.sqrt(2 * (1 + 1 / references))
+        "filter division mirrors": math.sqrt(2 * (1 / output_units + 1 / reference_units))
                                    * vth_sigma(table, divide["dev"], divide["w"] * divide["l"]) / slope(divide) * per_volt,
         "filter top mirrors": math.sqrt(2) * vth_sigma(table, top["dev"], top["w"] * top["l"]) / slope(top) * per_volt,
     }
@@ -203,6 +256,7 @@ def main(argv=None):
         return 2
     try:
         result = plan(load(Path(args.design)), coefficients(), sheets(), args.gain)
+        count = devices(lockin.cells(Path(args.design)), lockin.NAME)
     except KitError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
@@ -216,6 +270,7 @@ def main(argv=None):
     for name, value in result["terms"].items():
         print(f"offset {name}: {value:.3f} mV sigma at the mixer input")
     print(f"offset_total_mv = {result['total_mv']:.3f}")
+    print(f"devices = {count}, every finger, dummy, resistor and MiM unit flattened")
     return 0
 
 
