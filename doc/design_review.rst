@@ -61,11 +61,11 @@ architecture's order of work that brings it.
        is held against the schematic offset bench in ``signoff sim`` with
        40 samples at ss, -40 C and at ff, 85 C. A 300-sample run resampled in
        sets of 40 is a study outside CI. The budget in code
-       (``python -m jacketcells.blocks.sizing --gain 5.06``) gives
-       0.58 mV sigma for the committed sizing. The offset bench measured
-       0.50 to 0.57 mV sigma over the six points (``signoff run
+       (``python -m jacketcells.blocks.sizing --gain 5.03``) gives
+       0.46 mV sigma for the committed sizing. The offset bench measured
+       0.42 to 0.46 mV sigma over the six points (``signoff run
        signoff/lockin.toml``), and the row is met on the schematic with a
-       worst mean and 3 sigma of -1.75 mV at ff and -40 C. The study by
+       worst mean and 3 sigma of 1.40 mV at ff and 85 C. The study by
        term at tt and -40 C (``python -m jacketcells.studies.terms``) is set
        beside the budget in the lock-in design document. The 300-sample resampling is
        not run yet.
@@ -84,8 +84,8 @@ architecture's order of work that brings it.
      - The ``ac`` bench at all six corner and temperature points, on the
        schematic in step 4 and after extraction in step 5. The highest over
        the lowest cutoff must stay clearly under 2.0. On the schematic
-       (``signoff run signoff/lockin.toml``) the cutoff spans 774 to 1287 Hz,
-       a ratio of 1.66, with no trim.
+       (``signoff run signoff/lockin.toml``) the cutoff spans 773 to 1277 Hz,
+       a ratio of 1.65, with no trim.
    * - DR4
      - CI could not finish the lock-in rows.
      - 720 offset transients, 720 more under the quad fault and 3,840 for the
@@ -115,8 +115,9 @@ architecture's order of work that brings it.
        12.61 s for the old one on the same sample, and lockin needs about
        1130 s of one core, about 10 minutes on two. The lever table is in
        the lock-in design document (Cost of the benches). After extraction
-       the budget is open again: one device a finger, a sample costs
-       22.6 s without wiring, against 6 s (R3.4).
+       the budget is open again: one device a finger, a sample cost
+       22.6 s without wiring, against 6 s, and 7.65 s on the re-sized
+       block of 364 devices (R3.4).
    * - DR5
      - Extrapolating the filter output from its slope depended on the time
        constant, and a mid-rail LO starved the quad.
@@ -238,9 +239,48 @@ architecture's order of work that brings it.
      - Step 4, the gain, offset and tone benches. DR1's post-processing test
        is run again with an input lag of 60 degrees, and must return the true
        gain and offset.
+   * - R3.1
+     - Wide fingers on a ratioed mirror move its ratio.
+     - The 50-unit diode side of each division mirror drawn as two 100/16
+       fingers sits 2.3 to 7.4 mV below the unit devices at 0.17 uA, so the
+       4/16 output carries 0.80 to 0.95 of its current, and the cutoff falls
+       to 655 Hz at ss and -40 C.
+     - high
+     - Every side of a ratioed mirror keeps equal unit fingers. Only groups
+       that are neither matched pairs nor ratioed mirrors are drawn wide.
+     - Step 5. The series-parallel mirror keeps every unit at one W and L
+       (``tests/test_mirror.py``). On the re-sized schematic only the bias
+       units are drawn wide (two 30/5 fingers a unit), and the ``ac`` bench
+       at all six points gives 773 to 1277 Hz (``signoff run
+       signoff/lockin.toml``). The same bench after extraction belongs to
+       the layout, and stays open.
+   * - R3.2
+     - The mixer's mirror rule was not a symmetry of the circuit.
+     - XQA holds QA to OUTA under LOP and QA to OUTB under LON. Swapping all
+       four net pairs gives devices that XQB does not hold, so no placement
+       meets the rule, and about 1 fF more LO coupling on QA than on QB
+       spends the 0.1 mV of ``offset_systematic``.
+     - high
+     - INP and INN, QA and QB, OUTA and OUTB are drawn as mirror images,
+       while LOP and LON are each symmetric about the axis.
+     - Step 5, the mixer layout: ``offset_systematic`` at every point after
+       extraction, and the extracted QA and QB, OUTA and OUTB capacitances
+       compared in the mixer's design document. Not built yet.
+   * - R3.3
+     - Every netlist change draws a fresh set of 40 offset samples.
+     - The kit draws mismatch in device order. At ff and -40 C (0.567 mV
+       sigma) a fresh draw failed the offset row 12% of the time, 17% with
+       the 0.1 mV layout allowance.
+     - high
+     - The block is sized for 0.49 mV sigma or less at every point before
+       the layout, about 1% failures.
+     - Step 5. On the re-sized schematic the offset row gives a sigma of
+       0.42 to 0.46 mV at the six points, and a worst mean and 3 sigma of
+       1.40 mV at ff and 85 C (``signoff run signoff/lockin.toml``). The
+       draw is a fresh one, since the netlist's devices changed. The
+       300-sample study resampled in sets of 40 is not made yet.
    * - R3.4
-     - The named levers did not reach a 6 s sample (third review of the
-       layout plan and the CI budget).
+     - The named levers did not reach a 6 s sample.
      - One reading phase at tt and -40 C took 3.5 s grouped, 36.4 s one
        device a finger (627), 14.8 s with the planned groups drawn wide,
        4.8 s with KLU and a 10 ns step. About 10 s a sample before wiring
@@ -252,23 +292,13 @@ architecture's order of work that brings it.
      - Step 5. The levers are built as one run a sample with 9 + 1 periods
        a phase, each checked on seed 1 at the six points against the old
        reading, within 0.004 mV and 0.3% (the lock-in design document,
-       Cost of the benches). A sample costs 1.97 s grouped and 22.6 s one
-       device a finger, without wiring. The device count and the cost
-       after extraction belong to the re-sizing and the layout, and stay
-       open.
-   * - R3.1
-     - Wide fingers on a ratioed mirror move its ratio.
-     - The 50-unit diode side of each division mirror drawn as two 100/16
-       fingers sits 2.3 to 7.4 mV below the unit devices at 0.17 uA, so the
-       4/16 output carries 0.80 to 0.95 of its current, and the cutoff falls
-       to 655 Hz at ss and -40 C.
-     - high
-     - Every side of a ratioed mirror keeps equal unit fingers. Only groups
-       that are neither matched pairs nor ratioed mirrors are drawn wide.
-     - Step 5. The series-parallel mirror keeps every unit at one W and L
-       (``tests/test_mirror.py``). The ``ac`` bench at all six points on the
-       regrouped schematic, and after extraction, belongs to the re-sizing
-       and the layout, and stays open.
+       Cost of the benches). On the re-sized schematic (364 devices) one
+       offset sample costs 2.19 s grouped and 7.65 s one device a finger,
+       without wiring (``python -m jacketcells.studies.cost``), and the
+       signed-off mirror's RC netlist costs 2.3 times its unrolled
+       schematic. From these the lock-in design document estimates lockin
+       after extraction at about 27 to 43 minutes on two cores, against
+       the plan's 30. The time itself belongs to the layout.
    * - R3.5
      - The quad fault rebuilt a different layout.
      - With unequal widths the mixer wrote four bare devices and no pair
@@ -279,8 +309,9 @@ architecture's order of work that brings it.
      - Step 5. ``jc pair --w 2.5 5`` builds one cell, and the mixer always
        writes the quad as two pair cells (``tests/test_pair.py``,
        ``tests/test_lockin.py``). The faulted quad pair was clean in a
-       scratch ``signoff run --only drc,lvs``. The catch after extraction
-       belongs to the mixer layout and stays open.
+       scratch ``signoff run --only drc,lvs``. The fault itself is not
+       caught on the re-sized schematic and is listed as pending (below).
+       Its catch after extraction belongs to the mixer layout.
    * - R3.6
      - The device target of about 300 could not be met under R3.1.
      - The four 50:1 division mirrors keep 220 unit devices, so the block
@@ -290,24 +321,39 @@ architecture's order of work that brings it.
      - The division mirrors become series-parallel mirrors of equal units,
        7 in series against 7 in parallel, 14 units each and 5 dummies.
      - Step 5. The series-parallel mirror is signed off in prims at the
-       division's sizes, 19 devices against 55, with rows of its own for the
-       ratio with mismatch off and over 40 seeds (the mirror design
-       document). The block's re-sizing on it, its device count and the
-       cutoff at all six points belong to the next step, and stay open.
+       division's sizes (the mirror design document). The re-sized block
+       uses it for all four division mirrors and has 364 devices, printed
+       by ``python -m jacketcells.blocks.sizing`` and held by
+       ``tests/test_sizing.py``. The cutoff at all six points is in R3.1.
+   * - R3.7
+     - The mirror-image rule for cells on the axis was stricter than the
+       circuit needs and broke the pair cells' common centroid.
+     - The mixer's load pair is one ABBA cell, which a left-right flip maps
+       onto itself, and the follower's split pair is ABBA over BAAB, so
+       splitting them loses the common centroid and the ring around each.
+     - medium
+     - A pair cell on the axis either flips onto itself with its halves
+       exchanged (ABAB over BABA) or balances its halves inside itself.
+     - Step 5, the follower and mixer layouts: the half-to-half capacitance
+       tables of both, and ``offset_systematic``. Not built yet.
 
 The first review also found that a half-width quad device
 moves the output by only about 0.1 mV against a hard-switched quad. The plan
 keeps the hard switching and measures that fault. With the quad pair drawn
-as one pair cell of two widths (R3.5), the fault moves the mean by -0.17 to
--0.40 mV at the input and fails the offset row at one point of six, ff and
-85 C, with a mean and 3 sigma of -2.15 mV against 2 mV. The catch is thin,
-and the lock-in design document says why the earlier one at all six points
-overstated it.
+as one pair cell of two widths (R3.5), the fault moved the mean by -0.17 to
+-0.40 mV at the input on the third sizing and failed the offset row at one
+point of six. On the re-sized schematic it moves the mean by -0.15 to
+-0.39 mV and fails no point, the worst mean and 3 sigma being -1.81 mV at ff
+and 85 C against 2 mV, because the sigma fell to 0.42 to 0.47 mV. The fault
+is a listed miss in ``signoff/pending``, as the plan foresaw, and the design
+was not weakened to catch it.
 
 The third offset sizing changed device types and one connection within the
 plan's topology: the mixer loads became nfet_01v8_lvt devices near strong
 inversion, and the two bleed sinks share one reference. It was not sent to
-a second review.
+a second review. Neither was the re-sizing for the layout, which kept the
+topology and changed unit shapes, the division mirrors' form and the bleed
+sinks' unit size.
 
 Second review runs
 ------------------

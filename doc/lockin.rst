@@ -138,16 +138,55 @@ that to 0.5, which needs 1.41 pF across the outputs, and 3.0 pF are drawn, six u
 anti-parallel pairs. The loads near strong inversion have a wider linear range than that rule
 assumes.
 
+Device count
+------------
+
+Magic extracts one device for every drawn finger, and the kit gives each its own mismatch and its
+own model evaluation, so the simulation after extraction costs about as much as the drawn device
+count. The netlist is written one instance a drawn device group, with m and mult equal to its
+finger count, so that the schematic holds the devices that the extraction will. ``python -m
+jacketcells.blocks.sizing`` prints the flattened count of the block, every finger, dummy,
+resistor and MiM unit one device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Third sizing
+     - Re-sized
+     - Drawn as
+   * - bias units (nine groups, twelve units)
+     - 144
+     - 24
+     - two 30/5 fingers a unit in place of twelve 5/5
+   * - division mirrors (four)
+     - 220
+     - 76
+     - 49:1 series-parallel mirrors, 19 devices each with their dummies, in place of 50:1
+       mirrors of 55
+   * - pairs, other mirrors, start-up, resistors, MiM units and dummies
+     - 263
+     - 264
+     - as before, with a sixth MiM unit across the mixer outputs
+   * - lockin
+     - 627
+     - 364
+     -
+
+The bias units are neither a matched pair nor a ratioed mirror, so they may be drawn wide. The
+division mirrors are ratioed, so every unit keeps its 4/16 size (review finding R3.1), and the
+series-parallel form gives the ratio with 14 units in place of 51.
+
 Offset budget
 -------------
 
 The same command sums the offset budget term by term at the row's coldest point, -40 C, and refers
 it to the mixer input through the hand gain, or through a simulated gain given with ``--gain``.
-The table sets each term, referred through the simulated 5.06, beside the offset that the
+The table sets each term, referred through the simulated 5.03, beside the offset that the
 schematic's offset bench measured at tt and -40 C with only that term's devices mismatched
-(``python -m jacketcells.studies.terms``, 40 samples each). The study keeps each device's mismatch
-by giving every other device a mult of 10^8, which scales the kit's mismatch draw and nothing
-else.
+(``python -m jacketcells.studies.terms``, 40 samples each), on the re-sized block and on the third
+sizing. The study keeps each device's mismatch by giving every other device a mult of 10^8, which
+scales the kit's mismatch draw and nothing else.
 
 .. list-table::
    :header-rows: 1
@@ -155,45 +194,66 @@ else.
    * - Term
      - Budget, mV sigma
      - Measured, mV sigma
+     - Measured on the third sizing
    * - filter input pairs
-     - 0.249
+     - 0.250
+     - 0.229
      - 0.224
    * - filter tails
      - 0.111
+     - 0.113
      - 0.112
    * - filter division mirrors
-     - 0.348
+     - 0.185
+     - 0.170
      - 0.368
    * - filter top mirrors
-     - 0.200
+     - 0.201
+     - 0.198
      - 0.186
    * - mixer loads
-     - 0.210
+     - 0.211
+     - 0.215
      - 0.212
    * - mixer bleed sinks
-     - 0.233
+     - 0.116
+     - 0.141
      - 0.286
    * - mixer bleed units
      - 0, on one reference
      - 0.0001
+     - 0.0001
    * - front-end diodes
      - 0, chopped
+     - 0.0013
      - 0.079
    * - mixer input pair
      - 0, chopped
+     - 0.0008
      - 0.043
    * - mixer quad
      - 0, chopped
      - 0.046
+     - 0.046
    * - mixer tail, bias, filter resistors
      - 0, common to both sides
      - under 0.001
+     - under 0.001
    * - root sum of squares
-     - 0.578
+     - 0.456
+     - 0.449
      - 0.608
    * - all mismatched at once
      - not summed
+     - 0.423
      - 0.551
+
+The re-sizing changed two terms on purpose. The division mirrors' small side is now seven units in
+series, seven times the area of the single output unit it replaced, and their term fell from 0.368
+to 0.170 mV, against the 1.9 times that the areas alone give. The bleed sinks' units grew from 4/8
+to 8/16, four times the area, and their term fell from 0.286 to 0.141 mV. The chopped terms of the
+front-end diodes and the mixer's input pair read about 0.001 mV now, against 0.079 and 0.043 mV
+on the third sizing. The cause was not studied, and both were already far under the other terms.
 
 A follower refers an error of its output mirrors through I/gm of its degenerated pair, about
 65 mV, so each mirror's Vth mismatch appears at its input multiplied by 65 mV over the mirror's
@@ -205,14 +265,14 @@ two bleed sinks share one reference, so only their two output groups of 18 units
 error moves its load current, and the input pair must match it with pi/2 times its own I/gm, so
 the bleed term does not depend on the gain. The chopped terms (the front-end diodes, the mixer's
 input pair and quad), the tail and the bias are common to both sides or averaged by the LO, and
-measured under 0.08 mV each.
+measured under 0.05 mV each.
 
 Every term that the budget counts is within 11% of its measurement, the spread of a 40-sample
-sigma, except the bleed sinks, which measure 23% more. The budget takes the input pair's I/gm as
+sigma, except the bleed sinks, which measure 22% more. The budget takes the input pair's I/gm as
 n Vt. The second sizing, with weak-inversion loads, gave 0.8 of the hand gain, which puts the pair
-in moderate inversion, where I/gm is about 1.25 times larger. The terms added one at a time come to 0.608 mV,
-within 10% of the 0.551 mV that the offset bench measured with everything mismatched. The study
-took about 40 minutes on eight cores beside other runs.
+in moderate inversion, where I/gm is about 1.25 times larger. The terms added one at a time come
+to 0.449 mV, within 6% of the 0.423 mV that the offset bench measured with everything mismatched.
+The study took 4 minutes 18 seconds on eight cores.
 
 Benches
 -------
@@ -337,9 +397,9 @@ from the fast reading at phase 0, referred to the input.
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff run signoff/lockin.toml`` with the three-phase reading,
-which holds every row on the schematic until the layout exists. The offset is the mean and
-3 sigma of 40 seeds at each point, and its sigma is given below it.
+The figures below are from ``signoff run signoff/lockin.toml`` on the re-sized schematic (364
+devices), which holds every row on the schematic until the layout exists. The offset is the mean
+and 3 sigma of 40 seeds at each point, and its sigma is given below it.
 
 .. list-table::
    :header-rows: 1
@@ -353,73 +413,75 @@ which holds every row on the schematic until the layout exists. The offset is th
      - ff, 85 C
      - Limit
    * - cutoff
-     - 1024 Hz
-     - 946 Hz
-     - 823 Hz
-     - 774 Hz
-     - 1287 Hz
-     - 1176 Hz
+     - 1015 Hz
+     - 941 Hz
+     - 816 Hz
+     - 773 Hz
+     - 1277 Hz
+     - 1163 Hz
      - 700 to 1400 Hz
    * - supply
-     - 11.4 uA
-     - 12.3 uA
+     - 11.5 uA
+     - 12.4 uA
      - 10.4 uA
      - 11.3 uA
-     - 12.5 uA
+     - 12.7 uA
      - 13.6 uA
      - 60 uA
    * - gain
-     - 4.98
-     - 4.70
-     - 5.07
-     - 4.90
-     - 4.80
-     - 4.31
+     - 5.03
+     - 4.72
+     - 5.12
+     - 4.92
+     - 4.85
+     - 4.33
      - 0.5 V/V
    * - tone
-     - 61.2 dB
-     - 51.9 dB
-     - 63.6 dB
-     - 54.3 dB
-     - 58.6 dB
-     - 49.4 dB
+     - 56.9 dB
+     - 52.0 dB
+     - 59.9 dB
+     - 54.7 dB
+     - 53.9 dB
+     - 49.1 dB
      - 40 dB
    * - offset, mean and 3 sigma
-     - -1.66 to 1.55 mV
-     - -1.57 to 1.47 mV
-     - -1.63 to 1.53 mV
-     - -1.52 to 1.43 mV
-     - -1.71 to 1.59 mV
-     - -1.68 to 1.57 mV
+     - -1.25 to 1.28 mV
+     - -1.28 to 1.30 mV
+     - -1.24 to 1.27 mV
+     - -1.23 to 1.27 mV
+     - -1.29 to 1.31 mV
+     - -1.38 to 1.40 mV
      - 2 mV
    * - offset sigma
-     - 0.535 mV
-     - 0.507 mV
-     - 0.526 mV
-     - 0.492 mV
-     - 0.551 mV
-     - 0.542 mV
+     - 0.423 mV
+     - 0.430 mV
+     - 0.418 mV
+     - 0.417 mV
+     - 0.434 mV
+     - 0.463 mV
      -
 
-The offset row holds at every point with 14% to spare at ff and -40 C, and the mean stays within
-0.06 mV of zero. The gain is 1.5 to 1.8% lower than with the four-phase reading, because it now
-includes the followers' DC gain, and every offset is referred through it. The cutoff spans 774 to
-1287 Hz, a ratio of 1.66, with 10.6% to spare at the low end and 8.8% at the high end. The supply
-current is under a quarter of its limit. After a 1 us and a 1 ms supply ramp from a dead circuit
-the block drew 10.4 to 13.6 uA at ss and ff, -40 and 85 C, the same as its operating point, so the
-reference started every time. The gain meets its 0.5 V/V more than eight times over. The tone row
-holds with 9.4 dB to spare. At tt and 27 C, in the first sizing, the mixer's own beat was 7.3 mV
+The offset row holds at every point with 30% to spare at ff and 85 C, and the sigma is under the
+0.49 mV that a fresh draw of the layout's extraction needs (review finding R3.3). The mean stays
+within 0.02 mV of zero. The cutoff spans 773 to 1277 Hz, a ratio of 1.65, with 10.5% to spare at
+the low end and 9.6% at the high end. The supply current is under a quarter of its limit. After a
+1 us and a 1 ms supply ramp from a dead circuit the block drew 10.4 to 13.6 uA at ss and ff, -40
+and 85 C, the same as its operating point, so the reference started every time. The gain meets its
+0.5 V/V more than eight times over, and its spread over 40 seeds at tt and -40 C is 0.054 of its
+mean against 0.075. The tone row holds with 9.1 dB to spare. It is about 4 dB lower than on the third
+sizing at -40 C and the same at 85 C, which was not studied further. At tt and 27 C, in the first sizing, the mixer's own beat was 7.3 mV
 against a 9.2 mV output for the same input at 2 MHz, and the follower took it down by 51 dB more,
 5 dB more than a single pole at its cutoff would. In 1 of the 240 offset runs the reading solved
-the operating point again because the first was the false root.
+the operating point twice more, because the first two attempts found the false root.
 
 Outside CI, the ``ac`` and ``supply`` benches were run once at the crossings that the
-specification's ranges allow, on the schematic of the third offset sizing. With ``--corner ss,ff
---at vdd=1.62 --at temp=-40,85`` the cutoff spanned 739 to 1206 Hz and the supply current 9.4 to
-12.8 uA. With two more corners in a scratch configuration, slow transistors with low R and C and
-fast transistors with high R and C, at -40 and 85 C, the cutoff spanned 738 to 1335 Hz. Every
-point held its row. The low supply lowers the cutoff by about 5% at ss, because the core's current
-moves with the supply, and slow transistors with low R and C at -40 C leave 4.6% at the high end.
+specification's ranges allow, on the re-sized schematic. With ``--corner ss,ff --at vdd=1.62 --at
+temp=-40,85`` the cutoff spanned 745 to 1211 Hz and the supply current 9.4 to 12.8 uA. With two
+more corners in a scratch configuration, slow transistors with low R and C and fast transistors
+with high R and C, at -40 and 85 C, the cutoff spanned 738 to 1320 Hz. Every point held its row.
+The low supply lowers the cutoff by about 5% at ss, because the core's current moves with the
+supply. Fast transistors with high R and C at 85 C leave 5.4% at the low end, and slow
+transistors with low R and C at -40 C leave 6.1% at the high end.
 
 Cost of the benches
 -------------------
@@ -484,22 +546,116 @@ it the reading matches a 1 ms transient within 0.005 mV at the input (DR5, below
 reading is 6.4 times cheaper than the old one on the same sample. On the same schematic written
 one device a finger (every grouped instance unrolled, 627 devices), which is the count that the
 layout will extract, one offset run took 130.3 s with the old reading and 22.6 s with the new one,
-one run each on one core without wiring parasitics. That is 3.8 times the 6 s that the CI budget
-allows a sample after extraction, so the re-sizing to about 350 devices and the wiring decide the
-lock-in's CI time once the layout exists.
+one run each on one core without wiring parasitics. That was 3.8 times the 6 s that the CI budget
+then allowed a sample after extraction, which led to the re-sizing to 364 devices (Device count)
+and to the merged netlist for the Monte Carlo rows (Cost after extraction). The lever table and
+these times are from the third sizing. The re-sized reading also takes the held point from the
+AC analysis, which drops one operating point a sample.
 
-The other benches cost, one run each on one core: ``ac`` 0.91 s, ``supply`` 3.16 s, ``startup``
-8.42 s (most of it the 1 ms ramp), ``gain`` 1.96 s and ``tone`` 3.09 s. The configuration needs
-about 1130 s of one core, half of it the quad fault's rerun of the offset row, so about
-10 minutes on two cores. ``taskset -c 1-7 signoff run signoff/lockin.toml`` took 6 minutes
-48 seconds and 29 minutes of processor time with the schematic, where CI on eight cores took
-1708 s with the old reading. The primitives' netlists give each group of equal units one instance with m
-and mult, as LVS merges them, and a netlist with one line a unit took ten times as long.
+On the third sizing the other benches cost, one run each on one core: ``ac`` 0.91 s,
+``supply`` 3.16 s, ``startup`` 8.42 s (most of it the 1 ms ramp), ``gain`` 1.96 s and ``tone``
+3.09 s. The configuration needed about 1130 s of one core, half of it the quad fault's rerun of
+the offset row, so about 10 minutes on two cores. On the re-sized schematic ``signoff run
+signoff/lockin.toml`` took 6 minutes 45 seconds on eight cores and 35 minutes of processor time,
+with nothing else running. The primitives' netlists give each group of equal units one instance
+with m and mult, as LVS merges them, and a netlist with one line a unit took ten times as long.
+
+Cost after extraction
+---------------------
+
+The layout will be signed off on its extraction, where every drawn finger is a device and the
+wiring adds its resistors and capacitors. ``python -m jacketcells.studies.cost`` measures both
+parts of that cost on the re-sized design. It times one offset sample (tt, -40 C, seed 1) on the
+grouped schematic and on the same schematic written one device a finger, and a 400 us transient
+of the signed-off division mirror (``benches/mirror_transient.sp``) on its unrolled schematic and
+on the RC netlist that ``signoff run signoff/prims.toml`` extracted. The runs alternate, one
+ngspice thread each, and the table gives the median of five. It was run with ``taskset -c 2,3``
+on an otherwise idle machine and took 2 minutes 52 seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Devices
+     - Instances
+     - R and C
+     - One run
+     - Ratio
+   * - lock-in offset sample, grouped
+     - 364
+     - 133
+     - 0
+     - 2.19 s
+     - 1
+   * - lock-in offset sample, one device a finger
+     - 364
+     - 364
+     - 0
+     - 7.65 s
+     - 3.50
+   * - division mirror, one device a finger
+     - 19
+     - 19
+     - 0
+     - 6.43 s
+     - 1
+   * - division mirror, RC extraction
+     - 19
+     - 19
+     - 830
+     - 14.61 s
+     - 2.27
+
+The fingers cost 3.5 times the grouped instances, and the wiring about 2.3 times the fingers, with
+KLU. The mirror's times include about 0.7 s of model loading, so its wiring alone costs 2.4
+times. Each other bench was timed the same way, on the deck that ``signoff run
+signoff/lockin.toml`` wrote, three runs on one core with a script outside the repository: ``ac``
+0.51 and 1.20 s, ``supply`` 2.02 and 7.85 s, ``startup`` 10.6 and 37.6 s, ``gain`` 2.99 and
+7.28 s and ``tone`` 3.57 and 13.85 s, grouped and one device a finger.
+
+The plan runs the nominal benches on signoff's RC netlist and the Monte Carlo rows (240 offset
+runs and the 40 of ``gain_spread``) on the merged netlist, which holds about the grouped
+instances plus their coupling capacitors. The estimate below takes the RC netlist at 2.3 times the
+fingers, and the merged netlist between the grouped schematic (no cost for its capacitors) and
+2.3 times it (as costly as the mirror's whole RC network).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - One core
+     - Two cores
+     - Eight cores
+   * - main run: nominal benches on the RC netlist (760 s of one core) and Monte Carlo rows on
+       the merged netlist (580 to 1340 s)
+     - 1340 to 2100 s
+     - 670 to 1050 s
+     - 170 to 260 s
+   * - quad fault, 240 offset runs on the merged netlist
+     - 460 to 1070 s
+     - 460 to 1070 s, on one core
+     - 120 to 270 s, on four cores
+   * - DRC, LVS, both extractions and the fault's rebuild
+     - not measured
+     - about 8 minutes in the plan
+     - about 8 minutes in the plan
+   * - lockin
+     -
+     - about 27 to 43 minutes
+     - about 13 to 17 minutes
+
+Against the plan's 30 minutes for lockin on two cores, the estimate fits only if the merged
+netlist's coupling capacitors cost under about a third of the grouped sample, which is the 2.5 s
+that review finding R4.1 allows a merged sample. The ``startup`` bench is the largest nominal item
+(four runs of 37.6 s one device a finger, about 350 s of one core on the RC netlist), because its
+1 ms supply ramp runs the whole block for 1 ms. The merged netlist's sample cost is measured on
+the first drawn cells (the bias cell and the signed-off mirror) in a later step, and the lockin
+time itself on the layout.
 
 Offset attempts
 ---------------
 
-The offset row took three sizings. The first two were measured with a netlist fault: the
+The offset row took three sizings, and a fourth re-sized the block for its layout. The first two were measured with a netlist fault: the
 primitives then gave a group of equal units one instance with m only, and the kit scales each
 instance's mismatch draw by 1/sqrt(w l mult), so a group of 12 units drew the mismatch of one.
 Every grouped line now carries mult as well as m. With that mended, the second sizing measured
@@ -521,11 +677,17 @@ Every grouped line now carries mult as well as m. With that mended, the second s
        reference 4/8, division units 4/8, top mirror 8/8, loads 2/2 nfet_01v8
      - 6 to 7 mV with the grouping fault, 3.07 mV without
      - 1.8 to 2.1
-   * - 3 (committed)
+   * - 3
      - loads 1.32/20 nfet_01v8_lvt near strong inversion, both sinks on one reference,
        division units 4/16 at 50:1, top mirror 16/16
      - 0.551 mV, and 0.50 to 0.57 mV at the six points
      - 4.4 to 5.2
+   * - 4 (committed)
+     - re-sized for the layout: bias units as two 30/5 fingers, 49:1 series-parallel division
+       mirrors, bleed sink units 8/16, six anti-parallel MiM units across the mixer outputs,
+       follower MiM units of 16.8 um
+     - 0.423 mV, and 0.42 to 0.46 mV at the six points
+     - 4.3 to 5.1
 
 The study by term (``python -m jacketcells.studies.terms``) on the second sizing found that the
 budget had missed three things. The bias units that feed the bleed sinks were not in it, and
@@ -536,6 +698,15 @@ instead of gm R/2, three times too high. The third sizing follows from that stud
 sinks on one reference makes the bias units and the reference common to both sides. Loads near
 strong inversion raise the gain without more bleed, so every term after the mixer is divided by
 2.5 more, and larger mirror units take the rest.
+
+The fourth sizing was reached in steps, each run as the offset row at the six points with
+``signoff sim ... offset --schematic`` on a scratch copy of the project. Wide bias-unit fingers and
+the series-parallel division mirrors alone gave 0.49 to 0.53 mV, about the budget's 0.50 mV and
+over the 0.49 mV target. Bleed sink units of 4/16
+in place of 4/8 gave 0.44 to 0.48 mV. Units of 8/16 gave 0.42 to 0.46 mV at no cost in devices
+and without moving the gain or the cutoff, and were kept. A 2:2 top mirror beside 4/16 sinks gave
+0.42 to 0.46 mV as well, but it added four devices and raised the cutoff by 4%, because it doubles
+the capacitance on the mirror's gate, so it was not kept.
 
 In the first attempt the loads kept only 0.5 uA each, and a sample's gain moved with its offset,
 which is the hazard of review finding DR6. The third keeps the loads at 1 uA. A trial of the second
@@ -572,15 +743,20 @@ the pending list.
 
 The fault ``tests/faults/quad_half_width.patch`` halves the quad device from QA to OUTA, and
 the quad pair that holds it becomes a pair cell of two widths with the same dummies, ring and
-pins. In ``signoff run signoff/lockin.toml --only faults`` it moved the mean by -0.17 to -0.40 mV
-and left the sigma as it is without the fault (0.50 to 0.56 mV), and it failed the offset row at
-one point of six, ff and 85 C, with a mean and 3 sigma of -2.15 mV against 2 mV. The catch is
-therefore thin, and a fresh draw of the mismatch (any change to the netlist's devices) can lose
-it. When the quad was written as four bare devices, the faulted netlist also drew every sample's
-mismatch afresh. That widened the sigma to 0.65 to 0.73 mV and failed the row at all six points
-(-2.42 to -2.85 mV), so that catch came mostly from the redraw and not from the fault. The design
-was not changed to catch it.
+pins. On the third sizing it moved the mean by -0.17 to -0.40 mV, left the sigma at 0.50 to
+0.56 mV, and failed the offset row at one point of six, ff and 85 C, with a mean and 3 sigma of
+-2.15 mV against 2 mV. On the re-sized schematic (``signoff run signoff/lockin.toml``) it moves
+the mean by -0.15 to -0.39 mV and leaves the sigma at 0.42 to 0.47 mV, so it fails no point, the
+worst being -1.81 mV at ff and 85 C. This is the weak fault that the plan foresaw: a half-width
+switch moves only its crossover on a hard-switched quad. It stands as a listed miss in
+``signoff/pending`` with these figures, and the design was not weakened to catch it. When the quad
+was written as four bare devices, the faulted netlist also drew every sample's mismatch afresh,
+which widened the sigma to 0.65 to 0.73 mV and failed the row at all six points (-2.42 to
+-2.85 mV), so that catch came mostly from the redraw and not from the fault. With mismatch off
+(``signoff sim signoff/lockin.toml offset --schematic --samples 0``) the fault reads -0.16 to
+-0.40 mV at the input and the clean schematic under 0.01 mV, so the planned ``offset_systematic``
+row, 0.1 mV with mismatch off after extraction, would see it at every point.
 
 The fault ``tests/faults/filter_cap_half.patch`` halves each follower's capacitor to 8 units. In
-``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must, at 1557 to
-2582 Hz.
+``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must, at 1631 to
+2726 Hz.
