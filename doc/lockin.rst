@@ -729,7 +729,11 @@ gains in the reading, the settled output differs from the fast reading by -0.004
 the settled run on sample 35). The settled output still moved by 0.0039 mV at the input over its
 last 40 us, so about 0.02 mV of the filter's settling was left at 1 ms. The earlier guess, the
 followers' response to the 2 MHz ripple at their inputs, was not needed to explain the difference
-and was not studied.
+and was not studied. On the re-sized schematic, with the held point taken from the AC analysis,
+the settled run on sample 35 of the offset row at ss and -40 C (``signoff run
+signoff/lockin.toml``) differs from the fast reading by +0.013 mV at the input, and drifted by
+-0.003 mV over its last 40 us. Sample 35 was not chosen again for the largest quad mismatch of the
+new draw.
 
 The own row ``gain_spread`` holds review finding DR6 in CI as a proxy: over 40 seeds at tt and
 -40 C the gain's sigma over its mean must stay under 0.075, so that 2 sigma sits within 15% of the
