@@ -42,7 +42,8 @@ while $railed gt 0
 
   * Turn off ngspice's transient fallback, because it stops long before the division stacks
   * settle and keeps that state as the solution. The first three flags set direct iteration, gmin
-  * stepping and source stepping, and gmin stepping solved every sample where the other two failed.
+  * stepping and source stepping, and gmin stepping solved each sample looked at where the other two
+  * failed.
   if $attempt eq 0
     optran 1 1 1 0 0 0
   end
