@@ -45,14 +45,15 @@ while $railed gt 0
   * stepping and source stepping, and gmin stepping solved each sample looked at where the other two
   * failed.
   if $attempt eq 0
-    optran 1 1 1 0 0 0
+    set methods = ( 1 1 1 )
   end
   if $attempt eq 1
-    optran 1 0 1 0 0 0
+    set methods = ( 1 0 1 )
   end
   if $attempt eq 2
-    optran 0 0 1 0 0 0
+    set methods = ( 0 0 1 )
   end
+  optran $methods 0 0 0
 
   * Read each follower's DC gain at 1 mHz, far below its open-loop pole, because a follower gain
   * of 0.98 moves a reading by 2% of the mixer output's own step from the held state. A second
@@ -108,7 +109,7 @@ while $railed gt 0
 end
 
 * Keep the gains as printed and the rest as one small constant, so that the reading loses no
-* digits to the printed text, and keep the held outputs to check the transient's start
+* digits to the printed text, and keep the held outputs, which the transient's start is compared with
 let constant = v(outp) - v(outn) - $gain_a * v(xdut.outa) + $gain_b * v(xdut.outb)
 set constant = "$&constant"
 let held = v(outp)
@@ -155,15 +156,7 @@ while $started eq 0
     echo "reading_retry = transient"
     set tolerance = 1e-4
     reset
-    if $attempt eq 0
-      optran 1 1 1 0 0 0
-    end
-    if $attempt eq 1
-      optran 1 0 1 0 0 0
-    end
-    if $attempt eq 2
-      optran 0 0 1 0 0 0
-    end
+    optran $methods 0 0 0
   end
 end
 echo "follower_gain_a = $gain_a"

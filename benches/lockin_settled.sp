@@ -25,15 +25,7 @@ alterparam lo_delay_2 = 1
 alterparam lo_delay_3 = 1
 reset
 option reltol=1e-4
-if $attempt eq 0
-  optran 1 1 1 0 0 0
-end
-if $attempt eq 1
-  optran 1 0 1 0 0 0
-end
-if $attempt eq 2
-  optran 0 0 1 0 0 0
-end
+optran $methods 0 0 0
 save v(outp) v(outn)
 tran 2n $duration
 

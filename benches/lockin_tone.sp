@@ -20,15 +20,7 @@ set tolerance = 1e-3
 set started = 0
 while $started eq 0
   option reltol=$tolerance
-  if $attempt eq 0
-    optran 1 1 1 0 0 0
-  end
-  if $attempt eq 1
-    optran 1 0 1 0 0 0
-  end
-  if $attempt eq 2
-    optran 0 0 1 0 0 0
-  end
+  optran $methods 0 0 0
   set before = $curplot
   tran 1n 14u 0 10n
   strcmp missed $curplot $before

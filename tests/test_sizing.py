@@ -157,6 +157,11 @@ def test_device_count_refuses_a_garbled_netlist(body, message):
         sizing.devices(_cells(top=body), "top")
 
 
+def test_device_count_refuses_an_absent_top_cell():
+    with pytest.raises(KitError, match="^no cell absent$"):
+        sizing.devices(_cells(top="XA A B sky130_fd_pr__nfet_01v8 w=4 l=8"), "absent")
+
+
 def test_device_count_refuses_a_cell_without_its_subckt():
     with pytest.raises(KitError, match="cell top: no .subckt top"):
         sizing.devices({"top": "* top\nXA A B sky130_fd_pr__nfet_01v8 w=4 l=8\n"}, "top")

@@ -49,23 +49,23 @@ def resistor(instance, top, bottom, body, spec, middle):
             f"l={number(diffusion['l'])}"]
 
 
+def mim(instance, top, bottom, spec):
+    """One MiM unit, its top plate on the first net."""
+    return f"X{instance} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={number(spec['w'])} l={number(spec['l'])}"
+
+
 def capacitors(instance, top, bottom, spec):
     """A bank of MiM units in parallel, one line a unit so that each unit draws its own mismatch."""
-    return [f"X{instance}{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={number(spec['w'])} "
-            f"l={number(spec['l'])}" for index in range(1, spec["units"] + 1)]
+    return [mim(f"{instance}{index}", top, bottom, spec) for index in range(1, spec["units"] + 1)]
 
 
 def cross_capacitors(instance, first, second, spec):
-    """MiM units across two nets in anti-parallel pairs, so that each net carries half the top plates.
-
-    The top plate is the first terminal. Both nets then see the same plate parasitic to the substrate.
-    """
+    """MiM units across two nets in anti-parallel pairs, so that both nets see the same plate parasitic."""
     units = spec["units"]
     if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
         raise KitError(f"capacitor {instance}: {units} units given, an even number of at least 2 needed")
-    lines = capacitors(instance, first, second, spec)
-    return [line.replace(f" {first} {second} ", f" {second} {first} ", 1) if index % 2 else line
-            for index, line in enumerate(lines)]
+    return [mim(f"{instance}{index}", *((first, second) if index % 2 else (second, first)), spec)
+            for index in range(1, units + 1)]
 
 
 def pair_cell(spec, ring, split=False):

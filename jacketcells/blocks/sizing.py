@@ -149,7 +149,7 @@ def devices(cells, top):
         if name in path:
             raise KitError(f"cell {name} places itself through {' > '.join(path)}")
         if name not in bodies:
-            raise KitError(f"cell {path[-1]}: no cell {name}")
+            raise KitError(f"cell {path[-1]}: no cell {name}" if path else f"no cell {name}")
         total = 0
         for line in bodies[name]:
             if not line.strip() or line.startswith("*"):
