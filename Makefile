@@ -37,7 +37,7 @@ build: install
 	$(JC) mirror $(MIRROR) --out build/cells --layout build/layout
 	$(JC) mirror $(DIVISION) --out build/cells --layout build/layout
 	$(JC) caparray $(CAPDAC) --out build/cells --layout build/layout
-	$(VENV)/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out build/cells
+	$(VENV)/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out build/cells --layout build/layout
 
 # Refresh the committed views after a generator change
 views: build

@@ -27,10 +27,13 @@ class Cell:
     netlist: str
     script: str
     pins: list
+    size: tuple = None
 
     def pins_json(self):
-        record = {"generator": self.generator, "cell": self.name, "units": "um",
-                  "pins": [pin.record() for pin in self.pins]}
+        record = {"generator": self.generator, "cell": self.name, "units": "um"}
+        if self.size:
+            record["size"] = [value / 1000 for value in self.size]
+        record["pins"] = [pin.record() for pin in self.pins]
         return json.dumps(record, indent=1) + "\n"
 
     def write(self, folder):

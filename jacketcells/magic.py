@@ -172,9 +172,21 @@ class Script:
         self.lines += [self._box(rect), f"label {name} c {layer}",
                        f"port {name} make {index}", f"port {name} class {direction}", f"port {name} use signal"]
 
+    def ending(self):
+        return ["", "# write the cell and its device cells", "select top cell", "writeall force", f"gds write {self.cell}.gds"]
+
     def text(self):
-        end = ["", "# write the cell and its device cells", "select top cell", "writeall force", f"gds write {self.cell}.gds"]
-        return "\n".join(self.lines + end) + "\n"
+        return "\n".join(self.lines + self.ending()) + "\n"
+
+
+def drawing(cell, text):
+    """A cell's script without its closing writes, to draw it inside another cell's script."""
+    ending = "\n".join(Script(cell, "").ending()) + "\n"
+    if not text.endswith(ending):
+        raise MagicError(f"the script of {cell} does not end by writing {cell}")
+
+    # Remove the cell that an earlier run wrote, which load would otherwise read and draw over
+    return f"file delete -force {cell}.mag\n" + text[:-len(ending)]
 
 
 def run(script, folder, cell, timeout=600):

@@ -40,10 +40,18 @@ def unit(instance, nets, design, count=1):
     return device(instance, nets, spec["dev"], spec["w"], spec["l"], spec["fingers"] * count)
 
 
+# The kit's res_xhigh_po widths, each with a model of its own, which is what Magic extracts
+POLY_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+
 def resistor(instance, top, bottom, body, spec, middle):
     """res_xhigh_po in series with n-diffusion, whose temperature coefficients cancel."""
     poly, diffusion = spec["poly"], spec["diffusion"]
-    return [f"X{instance}P {top} {middle} {body} sky130_fd_pr__res_xhigh_po w={number(poly['w'])} "
+    if poly["w"] not in POLY_WIDTHS:
+        widths = ", ".join(f"{width:g}" for width in POLY_WIDTHS)
+        raise KitError(f"resistor {instance}: res_xhigh_po w = {poly['w']:g} um is none of the kit's widths ({widths})")
+    model = f"sky130_fd_pr__res_xhigh_po_{POLY_WIDTHS[poly['w']]}"
+    return [f"X{instance}P {top} {middle} {body} {model} w={number(poly['w'])} "
             f"l={number(poly['l'])}",
             f"X{instance}N {middle} {bottom} {body} sky130_fd_pr__res_generic_nd w={number(diffusion['w'])} "
             f"l={number(diffusion['l'])}"]

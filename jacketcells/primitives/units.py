@@ -364,4 +364,5 @@ class Layout:
         devices = [(unit.instance[1:], self.nets[unit.instance], self.device.model,
                     self.unit_footprint(unit.letter).w, footprint.l) for unit in self.placed]
         spice = netlist.subckt(self.name, wiring.ports, devices, self.header, grouped=True)
-        return Cell(self.name, self.command, spice, script.text(), pins)
+        extent = placed_ring.extent()
+        return Cell(self.name, self.command, spice, script.text(), pins, (extent.x2, extent.y2))
