@@ -6,7 +6,8 @@ A PMOS Gilbert mixer multiplies the front end's voltage by the square LO, and ea
 is filtered by its own first-order OTA-C follower. A constant-gm bias sets every current and the
 followers' Gm. Every size, unit count and current is in ``designs/lockin.toml``, and
 ``python -m jacketcells.blocks.lockin designs/lockin.toml --out cells`` writes the netlists, one
-cell a file. The block is drawn on the schematic only so far, and the layout follows.
+cell a file. The bias cell is drawn (section Bias layout), and the followers, the mixer and the
+whole block follow.
 
 .. list-table::
    :header-rows: 1
@@ -651,6 +652,161 @@ that review finding R4.1 allows a merged sample. The ``startup`` bench is the la
 1 ms supply ramp runs the whole block for 1 ms. The merged netlist's sample cost is measured on
 the first drawn cells (the bias cell and the signed-off mirror) in a later step, and the lockin
 time itself on the layout.
+
+Bias layout
+-----------
+
+The bias cell is the first sub-block that is drawn. The generator that writes its netlist also
+writes its Magic script and pin view from ``designs/lockin.toml``, so a change of the design file
+changes both views. ``make build`` runs
+``python -m jacketcells.blocks.lockin designs/lockin.toml --out build/cells --layout build/layout``,
+which writes ``lockin_bias.tcl`` and ``lockin_bias.pins.json`` beside the netlists and runs Magic
+on the mirror primitive and then on the bias. ``cells/`` holds the committed copies, and signoff
+holds them equal to fresh ones.
+
+.. figure:: lockin_bias.png
+
+   The bias cell, drawn from ``build/layout/lockin_bias.gds`` by
+   ``python -m jacketcells.studies.picture build/layout/lockin_bias.gds doc/lockin_bias.png``.
+
+The cell has two rows of groups that face one routing channel. The lower row is placed upside
+down, so that the lower sides of its rings face the channel as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Group
+     - Ring
+   * - upper
+     - the core, ten 30/5 fingers in the order 2212222122 (M1's two fingers among M2's eight)
+     - n-tap in an n-well on VDD
+   * - upper
+     - res_xhigh_po, five segments of 17.50 um at 1.41 um
+     - p-tap
+   * - upper
+     - n-diffusion resistor, forty segments of 26.18 um at 0.5 um
+     - p-tap
+   * - lower
+     - the NMOS 1:1 mirror primitive, placed from its own cell
+     - p-tap (its own)
+   * - lower
+     - start-up NMOS, the sense and kick devices
+     - p-tap
+   * - lower
+     - start-up PMOS, the three pull-up devices in series
+     - n-tap in an n-well on VDD
+
+Devices that are not a primitive are drawn one finger each by Magic's generator, with their sources
+and drains run on metal1 to metal2 rails under the row and their gates to rails over it. A tap
+column stands between neighbouring devices, because the middle of a 30 um finger lies more than
+15 um from the ring, which Magic's latch-up rule (LU.3) flagged on the first draw. Each net is one
+metal3 trunk in the channel (0.5 um wide on a 1 um pitch) with metal2 branches (0.4 um on a 0.8 um
+pitch) to its pins. A branch reaches a rail by a stub at the rail's own height from its end, and a
+ring by a via from straight below or above. PG, VDD and VSS are labelled on their trunks.
+
+``signoff run signoff/lockin.toml`` gave these figures for the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 127.9 x 59.3 um, 7608.5 um2
+   * - DRC, Magic's full rules and the KLayout deck
+     - no violation
+   * - LVS
+     - 12 devices and 3 ports match, after parallel fingers are merged and the dummies dropped
+   * - devices after extraction
+     - 25, the same as the flattened schematic (10 core fingers, 8 in the mirror with its 4
+       dummies, 5 start-up devices and the 2 resistors)
+   * - wiring in the RC netlist
+     - 1126 resistors and 88 capacitors
+   * - ``signoff extract signoff/lockin.toml lockin_bias``
+     - 12.4 s wall time
+
+Magic extracts each snaked resistor as one device whose l is the centre line less one w for each
+bend, n L + (n - 1)(s - w) + 2 c, where s is the gap between segments (0.48 um for the poly and
+0.30 um for the diffusion) and c the generator's end clearance (0.52 and 0.22 um). The poly's
+extracted l carries 0.16 um more from Magic's tech file. The segments are sized so that the
+extraction gives the design's l, and the schematic names the model that Magic extracts
+(``sky130_fd_pr__res_xhigh_po_1p41``). Since the generator draws the bends, LVS compares the
+lengths within its 1%.
+
+The resistor sets the unit current and so the cutoff. The table compares the extracted resistors
+with a hand figure from the kit's own values at tt and 27 C, and with ngspice on the two extracted
+lines with 100 nA through them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Extracted l
+     - Hand figure
+     - ngspice
+   * - res_xhigh_po, 1.41 um
+     - 84.98 um
+     - 2000 ohm/sq x 84.98 / 1.41 = 120.539 kohm, plus 232.4 ohm of end contacts:
+       120.771 kohm
+     - 120.770 kohm
+   * - n-diffusion, 0.5 um
+     - 1039.84 um
+     - 120 ohm/sq x 1039.84 / 0.517 (the model widens it by 17 nm) x (1 - 3 x 1.422e-3) (its
+       nominal temperature is 30 C): 240.325 kohm
+     - 240.326 kohm
+   * - in series
+     -
+     - 361.10 kohm
+     - 361.10 kohm
+
+The hand sizing's 370 kohm takes the sheet values alone, without the diffusion's widening.
+
+Two rows of the project's own judge the extracted bias alone (``benches/bias_unit.sp``). The bench
+loads it with one bias unit whose drain is held at 1.2 V, where the followers' tails sit at tt and
+27 C. The cutoff follows the unit current, and the limits are the cutoff window scaled by the
+schematic's current per hertz at the tightest corner, one row at each temperature (the current
+rises with temperature while the cutoff falls). A 10% change of the bias resistor moved the
+cutoff by only 0.45 to 0.58 of the current's change in a scratch run of the ``ac`` bench, so the
+limits are on the safe side. The operating point is solved by Newton's iteration alone with up to
+2000 steps, because on the extracted bias the default 100 steps were not enough at ss and -40 C,
+and ngspice's transient fallback then read -0.94 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit current
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt, extracted
+     - 0.1655 uA
+     - 0.1715 uA
+     - 0.1782 uA
+   * - tt, schematic
+     - 0.1657 uA
+     - 0.1717 uA
+     - 0.1784 uA
+   * - ss, extracted
+     - 0.1500 uA
+     - 0.1562 uA
+     - 0.1632 uA
+   * - ff, extracted
+     - 0.1829 uA
+     - 0.1892 uA
+     - 0.1971 uA
+   * - limits
+     - 0.129 to 0.200 uA
+     -
+     - 0.148 to 0.237 uA
+
+The extracted bias gives 0.1% less current than the schematic at every point (0.17148 against
+0.17166 uA at tt and 27 C, ``signoff sim signoff/lockin.toml bias_unit`` with and without
+``--schematic``). From a dead supply ramped in 1 us and in 1 ms (``benches/bias_startup.sp``), the
+extracted bias reached the same current as its operating point at ss and ff, -40 and 85 C, which
+the start-up rows hold to at least 0.1 uA. With the kick device removed in a scratch copy of the
+schematic, the unit carried about 1e-6 uA after the ramps, so the rows catch a reference that does
+not start.
 
 Offset attempts
 ---------------

@@ -33,3 +33,27 @@ def test_stale_outputs_do_not_count(tmp_path, magic_tool):
     script.write_text("puts nothing\n")
     with pytest.raises(MagicError, match="left no"):
         magic.run(script, tmp_path, "stale")
+
+
+def test_a_drawing_starts_from_an_empty_cell_and_leaves_out_the_writes():
+    cell = jacketcells.pair()
+    text = magic.drawing(cell.name, cell.script)
+    assert text.splitlines()[0] == f"file delete -force {cell.name}.mag"
+    assert "writeall" not in text and "gds write" not in text
+
+
+def test_a_script_that_writes_another_cell_is_not_drawn():
+    cell = jacketcells.pair()
+    with pytest.raises(MagicError, match="the script of other does not end by writing other"):
+        magic.drawing("other", cell.script)
+
+
+def test_a_stale_drawn_cell_is_not_drawn_over(tmp_path, magic_tool):
+    from jacketcells.blocks import lockin
+    from test_lockin import DESIGN
+    cells = lockin.layouts(DESIGN)
+    for cell in cells:
+        cell.layout(tmp_path)
+    first = (tmp_path / "lockin_bias_core.mag").read_text()
+    cells[-1].layout(tmp_path)
+    assert (tmp_path / "lockin_bias_core.mag").read_text().count("use ") == first.count("use ")

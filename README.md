@@ -20,8 +20,9 @@ mirror = jacketcells.mirror(dev="pfet_01v8", ratio="1:16", l=4, ring="n")
 array = jacketcells.caparray(dev="cap_mim_m3_1", bits=8, unit="4x4", centroid=True)
 ```
 
-The lock-in block exists as a schematic, and its layout and the commands `jc size`, `jc build` and
-`jc datasheet` are not built yet. Its three stretch rows (output noise, I/Q phase error and total
+The lock-in block exists as a schematic, and of its layout only the bias cell is drawn so far. The
+followers, the mixer and the whole block, and the commands `jc size`, `jc build` and
+`jc datasheet`, are not built yet. Its three stretch rows (output noise, I/Q phase error and total
 area) are not measured yet, and the next release (the SAR comparator and logic around the DAC, the
 pnp_05v5-based bias and the 2x2 pixel tile) is not started. `signoff/pending` lists everything
 that is still open.
@@ -169,14 +170,23 @@ weights. `doc/capdac.rst` gives its plan and figures.
 ## The lock-in demodulator
 
 `designs/lockin.toml` holds every size, unit count and current of the block. The generator writes
-its netlists, one cell a file, with the primitives it places:
+its netlists, one cell a file, with the primitives it places, and the Magic script and pin view of
+each sub-block that is drawn (so far the bias, `lockin_bias`). With `--layout` it also runs Magic
+on them:
 
-    .venv/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out cells
+    .venv/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out cells --layout build/layout
+
+A drawn sub-block is placed from a floorplan of rows and routed on a track grid by
+`jacketcells.layout`: one metal3 trunk a net in the channel between the rows, and metal2 branches
+to the pins that its cells' pin views give. A net that no track reaches is refused with a message
+that names it. `python -m jacketcells.studies.picture GDS PNG` draws a layout from its GDS with
+the klayout module, as for `doc/lockin_bias.png`.
 
 `.venv/bin/python -m jacketcells.blocks.sizing designs/lockin.toml` prints the hand sizing and
 the offset budget, both computed from the kit's own model files (add `--gain 5.06` to refer the
 budget through the simulated gain). `signoff/lockin.toml` judges the offset, gain, cutoff, tone,
-supply and start-up rows on the schematic until the layout exists, and `doc/lockin.rst` describes
+supply and start-up rows on the schematic until the layout exists, and the drawn bias after
+extraction by its own unit-current and start-up rows, and `doc/lockin.rst` describes
 the circuit and its figures. Two studies run outside CI, each through `signoff sim`:
 
     .venv/bin/python -m jacketcells.studies.terms --corner tt --temp -40 --out build/terms
