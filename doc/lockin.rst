@@ -808,6 +808,10 @@ the start-up rows hold to at least 0.1 uA. With the kick device removed in a scr
 schematic, the unit carried about 1e-6 uA after the ramps, so the rows catch a reference that does
 not start.
 
+On the extracted bias one run of ``bias_unit`` takes 0.49 s and one of ``bias_startup`` 8.8 s of
+one core (median of three, on the decks that ``signoff sim`` wrote at tt and 27 C and at ss and
+-40 C), so the 10 runs of the two rows cost about 38 s of one core in CI.
+
 Offset attempts
 ---------------
 
