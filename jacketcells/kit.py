@@ -1,6 +1,7 @@
 """SKY130 kit facts"""
 
 import dataclasses
+import math
 import os
 from pathlib import Path
 
@@ -9,6 +10,10 @@ PREFIX = "sky130_fd_pr__"
 
 # Magic's internal grid for sky130A is 5 nm; every coordinate here is in nm
 GRID = 5
+
+# The kit's transistor models are binned up to 100 um of width and of length, and ngspice finds no
+# model for a finger past that
+FINGER_MAX = 100
 
 
 class KitError(ValueError):
@@ -78,10 +83,22 @@ def device(name):
 
 def nm(value, argument):
     """A length in um as whole nm on the kit's grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"{argument}: {value!r} is not a length in um")
+    if not math.isfinite(value):
+        raise KitError(f"{argument}: {value} is not a finite length in um")
     scaled = round(value * 1000)
     if abs(scaled - value * 1000) > 1e-6 or scaled % GRID:
         raise KitError(f"{argument}: {value} um is off the kit's {GRID} nm grid")
     return scaled
+
+
+def finger(value, argument):
+    """A transistor finger's width or length in nm, refused past the kit's largest model bin."""
+    size = nm(value, argument)
+    if size > FINGER_MAX * 1000:
+        raise KitError(f"{argument}: {value:g} um is over the {FINGER_MAX} um that the kit's models reach")
+    return size
 
 
 def pdk_root():

@@ -1,11 +1,14 @@
 """Lock-in design file"""
 
+import math
 import tomllib
 from pathlib import Path
 
 from .. import kit
 from ..kit import KitError
+from ..layout.resistor import SEGMENT_MAX, SEGMENTS_MAX, fit
 from ..netlist import multiplier
+from ..primitives.caparray import UNIT_MAX, UNIT_MIN
 from ..primitives.mirror import mirror
 from ..primitives.pair import pair
 
@@ -22,7 +25,61 @@ def load(path):
     missing = [section for section in SECTIONS if section not in design]
     if missing:
         raise KitError(f"{path}: no [{'], ['.join(missing)}] section")
+    check_sizes(design, path)
     return design
+
+
+def _numbers(value, where):
+    """Every number in a nested value, with the keys that lead to it."""
+    if isinstance(value, dict):
+        for key, item in value.items():
+            yield from _numbers(item, where + [str(key)])
+    elif isinstance(value, list):
+        for item in value:
+            yield from _numbers(item, where)
+    elif isinstance(value, (int, float)) and not isinstance(value, bool):
+        yield value, where
+
+
+def check_sizes(design, path):
+    """Refuse a number that is not finite, and a size past the largest that is drawn, naming its key."""
+    for value, where in _numbers(design, []):
+        if not math.isfinite(value):
+            raise KitError(f"{path}: [{where[0]}] {' '.join(where[1:])} = {value} is not a finite number")
+
+    for section, entries in design.items():
+        if not isinstance(entries, dict):
+            continue
+        for name, entry in [(None, entries)] + list(entries.items()):
+            if not isinstance(entry, dict):
+                continue
+            where = f"{path}: [{section}]" + (f" {name}" if name else "")
+            sizes = [(key, item) for key in ("w", "l") if key in entry
+                     for item in (entry[key] if isinstance(entry[key], list) else [entry[key]])]
+
+            # Transistors up to the kit's largest finger, MiM units within the generator's range
+            if "dev" in entry:
+                for key, item in sizes:
+                    kit.finger(item, f"{where} {key}")
+            elif name == "cap":
+                for key, item in sizes:
+                    if not UNIT_MIN <= kit.nm(item, f"{where} {key}") <= UNIT_MAX:
+                        raise KitError(f"{where} {key}: {item:g} um is outside the {UNIT_MIN / 1000:g} to "
+                                       f"{UNIT_MAX / 1000:g} um that Magic's generator draws")
+            elif name in ("poly", "diffusion") and "segments" in entry:
+                if name == "poly" and entry.get("w") not in POLY_WIDTHS:
+                    widths = ", ".join(f"{width:g}" for width in POLY_WIDTHS)
+                    raise KitError(f"{where} w: {entry.get('w')} um is none of the kit's res_xhigh_po widths ({widths})")
+                model = "res_generic_nd" if name == "diffusion" else f"res_xhigh_po_{POLY_WIDTHS[entry['w']]}"
+                try:
+                    fit(model, entry.get("w"), entry.get("l"), entry["segments"])
+                except KitError as error:
+                    raise KitError(f"{where} {error}") from None
+            elif name in ("poly", "diffusion") and "l" in entry:
+                longest = SEGMENT_MAX * SEGMENTS_MAX
+                if kit.nm(entry["l"], f"{where} l") > longest:
+                    raise KitError(f"{where} l: {entry['l']:g} um is over the {longest / 1000:g} um that "
+                                   f"{SEGMENTS_MAX} segments of {SEGMENT_MAX / 1000:g} um draw")
 
 
 def number(value):

@@ -16,6 +16,11 @@ MCON = kit.RULES["mcon_size"]
 DROP = 260
 DROP_END = 60
 
+# The longest segment and the most segments that are drawn. A 100 um segment is already taller than
+# the whole bias cell, and 200 segments of n-diffusion make a cell 160 um wide.
+SEGMENT_MAX = 100000
+SEGMENTS_MAX = 200
+
 # Magic's generator halves a segment's length, so a length off the 10 nm grid misplaces its bends
 # (17.505 um in five segments extracted as 85.89 um, not 85.005 um)
 STEP = 2 * kit.GRID
@@ -174,6 +179,8 @@ def _count(segments):
         raise KitError(f"segments: {segments!r} is not a whole number")
     if segments < 1:
         raise KitError(f"segments: {segments} is under 1")
+    if segments > SEGMENTS_MAX:
+        raise KitError(f"segments: {segments} is over the {SEGMENTS_MAX} that are drawn")
     return segments
 
 
@@ -201,6 +208,9 @@ def fit(name, w, l, segments):
     best = min(candidates, key=lambda footprint: (abs(footprint.extracted - wanted), footprint.segment))
 
     least = least_segment(found, count)
+    if best.segment > SEGMENT_MAX:
+        raise KitError(f"l: {l} um in {count} segments needs {best.segment / 1000:g} um segments, over the "
+                       f"longest of {SEGMENT_MAX / 1000:g} um that is drawn; give more segments")
     if best.segment < least:
         raise KitError(f"l: {l} um in {count} segments needs {best.segment / 1000:g} um segments, "
                        f"under the least of {least / 1000:g} um")

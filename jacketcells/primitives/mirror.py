@@ -93,7 +93,7 @@ def plan(dev="pfet_01v8", ratio="1:16", l=4, ring="n", w=DEFAULT_W, dummies=2, n
     # Two odd groups have no common centroid in one row, so each unit is drawn as two half-width fingers.
     # A stack keeps whole units and takes a middle dummy instead.
     fingers = 2 if reference % 2 and output % 2 and series is None else 1
-    width, length = kit.nm(w, "--w"), kit.nm(l, "--l")
+    width, length = kit.finger(w, "--w"), kit.finger(l, "--l")
     if length < kit.nm(device.lmin, "--l"):
         raise KitError(f"--l: {l:g} um is under the kit's minimum of {device.lmin} um for {device.name}")
     if width < kit.nm(device.wmin, "--w"):

@@ -4,6 +4,7 @@ from .. import kit, patterns
 from ..kit import KitError
 from ..magic import Footprint
 from . import ring as rings
+from .mirror import MAX_UNITS
 from .units import Layout, Wiring, least_width
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
@@ -73,7 +74,7 @@ def plan(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2, ring
     device = kit.device(dev)
     rings.check_kind(ring)
     given = widths(w)
-    sizes, length = [kit.nm(value, "--w") for value in given], kit.nm(l, "--l")
+    sizes, length = [kit.finger(value, "--w") for value in given], kit.finger(l, "--l")
     for value, size in zip(given, sizes):
         if size < kit.nm(device.wmin, "--w"):
             raise KitError(f"--w: {value:g} um is under the kit's minimum of {device.wmin} um for {device.name}")
@@ -94,6 +95,9 @@ def plan(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2, ring
         raise KitError(f"--rows: {rows} rows are not supported (1, or 2 for a two-row common centroid)")
     if fingers % rows:
         raise KitError(f"--rows: {fingers} fingers do not split over {rows} rows")
+    if fingers // rows + 2 * dummies > MAX_UNITS:
+        raise KitError(f"--fingers: {fingers} fingers in {rows} row{'s' if rows > 1 else ''} with {dummies} dummies at "
+                       f"each end need {fingers // rows + 2 * dummies} units a row, over the {MAX_UNITS} that one row holds")
     order = patterns.row(pattern, fingers // rows)
     well = "n" if device.polarity == "p" else "p"
     if ring != well:

@@ -71,9 +71,12 @@ source rail, so extraction sees the same wiring on both sides.
 
 The ring is `p` (p+ taps in the substrate) for an nfet pair and `n` (n+ taps in an n-well that
 also holds the devices) for a pfet pair. Its contacts sit at a pitch computed from the kit's
-contact rules (0.36 um, set by mcon), and `--pitch` can only raise it. A finger of either device
-must be at least 1.32 um wide to hold the three rails. Bad input is refused with one line that
-names the argument, and nothing is written.
+contact rules (0.36 um, set by mcon), and `--pitch` can only raise it, up to the length that still
+leaves one contact between the ring's corners on its shortest side. A finger of either device
+must be at least 1.32 um wide to hold the three rails. A finger's width and length may each be at
+most 100 um, where the kit's model bins end, and a row holds at most 64 units, dummies included, as
+for the mirror. Bad input, a size that is not a finite number among it, is refused with one line
+that names the argument, and nothing is written.
 
 `--w` also takes two widths, A's and then B's (`jc pair --w 5 2.5 ...`, or `w=(5, 2.5)` in
 Python), and the cell name then carries both (`w5x2p5`). Every unit is centred on the row's middle
@@ -100,7 +103,8 @@ end dummies are shorted and tied to the ring, which ties the bulk.
 | S | inout | met2 | common source |
 | B | inout | met1 | bulk, the guard ring |
 
-`--w` is the width of one unit and defaults to 3 um. `--dummies` (default 2) sets the dummies at
+`--w` is the width of one unit and defaults to 3 um. `--w` and `--l` may each be at most 100 um,
+where the kit's model bins end. `--dummies` (default 2) sets the dummies at
 each row end. A row holds at most 64 units, dummies included. The kit sets no limit on a row's
 length, so this cap is the project's own, and a larger ratio is refused. A ratio with a side of
 zero, one that is not two whole numbers, and one whose sides do not divide are refused too.
