@@ -667,7 +667,7 @@ holds them equal to fresh ones.
 .. figure:: lockin_bias.png
 
    The bias cell, drawn from ``build/layout/lockin_bias.gds`` by
-   ``python -m jacketcells.studies.picture build/layout/lockin_bias.gds doc/lockin_bias.png``.
+   ``python -m jacketcells.picture build/layout/lockin_bias.gds doc/lockin_bias.png``.
 
 The cell has two rows of groups that face one routing channel. The lower row is placed upside
 down, so that the lower sides of its rings face the channel as well.

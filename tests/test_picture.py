@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 import pytest
 
-from jacketcells.studies import picture
+from jacketcells import picture
 
 
 def _gds(path):

@@ -11,9 +11,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-from ..kit import KitError, pdk_root
+from .kit import KitError, pdk_root
 
-GENERATOR = "jacketcells.studies.picture"
+GENERATOR = "jacketcells.picture"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 1600
 WIDTHS = range(100, 8001)

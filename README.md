@@ -183,7 +183,7 @@ on them:
 A drawn sub-block is placed from a floorplan of rows and routed on a track grid by
 `jacketcells.layout`: one metal3 trunk a net in the channel between the rows, and metal2 branches
 to the pins that its cells' pin views give. A net that no track reaches is refused with a message
-that names it. `python -m jacketcells.studies.picture GDS PNG` draws a layout from its GDS with
+that names it. `python -m jacketcells.picture GDS PNG` draws a layout from its GDS with
 the klayout module, as for `doc/lockin_bias.png`.
 
 `.venv/bin/python -m jacketcells.blocks.sizing designs/lockin.toml` prints the hand sizing and
