@@ -560,6 +560,8 @@ the offset row, so about 10 minutes on two cores. On the re-sized schematic ``si
 signoff/lockin.toml`` took 6 minutes 45 seconds on eight cores and 35 minutes of processor time,
 with nothing else running. The primitives' netlists give each group of equal units one instance
 with m and mult, as LVS merges them, and a netlist with one line a unit took ten times as long.
+With the bias drawn and its own rows added, ``taskset -c 0,1 bash .ci/run`` on a fresh clone of
+commit eff2cee took 1973 s, of which ``signoff run signoff/lockin.toml`` took 1369 s.
 
 Cost after extraction
 ---------------------
