@@ -97,7 +97,7 @@ def test_fit_takes_the_shorter_segment_on_a_tie():
 def test_one_segment_is_a_straight_device(model, w):
     assert segment_length(model, w, 10, 1) == (10000, 10000)
     made = resistor("res_straight", model, w, 10, 1, "res_straight: test", "test")
-    assert made.footprint.terminal_layer == "metal1"
+    assert fit(model, w, 10, 1).terminal_layer == "metal1"
     assert "mcon" not in made.script.split("# drop the end contacts")[1].split("# draw the p+ tap ring")[0]
 
 
@@ -123,13 +123,12 @@ def bias():
 
 def test_pins_are_rails_and_the_ring(bias):
     assert [(pin.name, pin.layer) for pin in bias.pins] == [("PLUS", "met2"), ("MINUS", "met2"), ("BODY", "met1")]
-    assert bias.size == (bias.box.x2, bias.box.y2) and bias.box.x1 == bias.box.y1 == 0
     rails = [pin.rect for pin in bias.pins[:2]]
     body = bias.pins[2].rect
     assert all(rail.y2 - rail.y1 >= RAIL for rail in rails)
 
     # Rails end the same way inside both sides of the ring, as the primitives' rails do
-    left, right = rings.TAP_WIDTH, bias.box.x2 - rings.TAP_WIDTH
+    left, right = rings.TAP_WIDTH, bias.size[0] - rings.TAP_WIDTH
     for rail in rails:
         assert min(rail.x1 - left, right - rail.x2) >= RING_CLEARANCE
         assert abs((rail.x1 - left) - (right - rail.x2)) <= kit.GRID
@@ -159,7 +158,7 @@ def test_cell_draws_in_magic(tmp_path, magic_tool):
     layout.read(str(gds))
     top = layout.top_cell()
     tap = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).bbox()
-    assert Rect(tap.left, tap.bottom, tap.right, tap.top) == made.box
+    assert Rect(tap.left, tap.bottom, tap.right, tap.top) == Rect(0, 0, *made.size)
 
     # Only the rails are metal2, so a stub can reach either end of a rail
     metal2 = db.Region(top.begin_shapes_rec(layout.layer(69, 20))).merged()

@@ -138,7 +138,7 @@ def edited(tmp_path, old, new):
     ("w = 30\n", "w = 1e9\n", r"\[unit\] w: 1e\+09 um is over the 100 um"),
     ("w = 30\n", "w = 100.01\n", r"\[unit\] w: 100.01 um is over the 100 um"),
     ("l = 16, ratio = \"49:1\"", "l = 100.01, ratio = \"49:1\"", r"\[filter\] division l: 100.01 um is over"),
-    ("cap = { w = 16.8, l = 16.8", "cap = { w = 30.01, l = 16.8", r"\[filter\] cap w: 30.01 um is outside the 2 to 30"),
+    ("cap = { w = 16.8, l = 16.8", "cap = { w = 30.01, l = 16.8", r"\[filter\] cap w: 30.01 um is over the generator's maximum MiM size of 30 um"),
     ("l = 1040, segments = 40", "l = 1040, segments = 201", r"\[bias\] diffusion segments: 201 is over the 200"),
     ("l = 1040, segments = 40", "l = 1040, segments = 10", r"\[bias\] diffusion l: 1040 um in 10 segments needs "
                                                             r"10\d\.\d+ um segments, over the longest of 100 um"),

@@ -8,7 +8,7 @@ from .. import kit
 from ..kit import KitError
 from ..layout.resistor import SEGMENT_MAX, SEGMENTS_MAX, fit
 from ..netlist import multiplier
-from ..primitives.caparray import UNIT_MAX, UNIT_MIN
+from ..primitives.caparray import unit_side
 from ..primitives.mirror import mirror
 from ..primitives.pair import pair
 
@@ -63,9 +63,7 @@ def check_sizes(design, path):
                     kit.finger(item, f"{where} {key}")
             elif name == "cap":
                 for key, item in sizes:
-                    if not UNIT_MIN <= kit.nm(item, f"{where} {key}") <= UNIT_MAX:
-                        raise KitError(f"{where} {key}: {item:g} um is outside the {UNIT_MIN / 1000:g} to "
-                                       f"{UNIT_MAX / 1000:g} um that Magic's generator draws")
+                    unit_side(kit.nm(item, f"{where} {key}"), f"{where} {key}", f"{item:g} um")
             elif name in ("poly", "diffusion") and "segments" in entry:
                 if name == "poly" and entry.get("w") not in POLY_WIDTHS:
                     widths = ", ".join(f"{width:g}" for width in POLY_WIDTHS)

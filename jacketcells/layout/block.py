@@ -1,9 +1,8 @@
 """Block layout scripts"""
 
-from .. import kit
 from ..cell import Cell, Pin
 from ..kit import KitError
-from ..magic import Rect, Script, drawing
+from ..magic import Script, drawing
 from .route import route
 
 LAYERS = {"metal1": "met1", "metal2": "met2", "metal3": "met3"}
@@ -32,10 +31,7 @@ def block(name, header, command, netlist, floorplan, ports, directions, drawn=()
     script.raw(f"load {name}")
     script.comment("place the cells")
     for placed in floorplan.placed:
-        box = placed.box
-        script.raw(Script._box(Rect(box.x1, box.y1, box.x1 + kit.GRID, box.y1 + kit.GRID)))
-        script.raw(f"getcell {placed.instance.cell.name}" + (f" {placed.instance.flip}" if placed.instance.flip else ""))
-        script.raw(f"identify {placed.instance.name}")
+        script.place_cell(placed.instance.cell.name, placed.instance.name, placed.x, placed.y, placed.instance.flip)
 
     for layer in ("metal1", "via1", "metal2", "via2", "metal3"):
         shapes = [shape for shape in routing.shapes if shape.layer == layer]

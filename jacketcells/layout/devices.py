@@ -83,10 +83,6 @@ class Row:
             x += footprint.diff_width + DEVICE_SPACE
         return boxes
 
-    def _diffusion(self, device, boxes):
-        box = boxes[self.devices.index(device)]
-        return self._footprint(device).diff().moved(box.x1, box.y1)
-
     def _terminals(self, boxes):
         """(net, metal1 shape, side) for every source, drain and gate, in place."""
         found = []
@@ -165,8 +161,9 @@ class Row:
         tap, contact = rings.LAYERS[self.ring]
         centre = placed_ring.centre
         script.comment("join the ring's lower and upper sides by tap columns between the devices")
-        for first, second in zip(self.devices, self.devices[1:]):
-            x = (self._diffusion(first, boxes).x2 + self._diffusion(second, boxes).x1) // 2 + shift[0]
+        diffusions = [self._footprint(device).diff().moved(box.x1, box.y1) for device, box in zip(self.devices, boxes)]
+        for first, second in zip(diffusions, diffusions[1:]):
+            x = (first.x2 + second.x1) // 2 + shift[0]
             for layer, width in ((tap, rings.TAP_WIDTH), ("locali", rings.LI_WIDTH), ("metal1", rings.METAL_WIDTH)):
                 script.paint(layer, Rect(x - width // 2, centre.y1, x + width // 2, centre.y2))
             size = kit.RULES["licon_size"]

@@ -167,11 +167,10 @@ class SnakeFootprint:
 
 
 def _length(value, argument):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise KitError(f"{argument}: {value!r} is not a length in um")
-    if value <= 0:
+    length = kit.nm(value, argument)
+    if length <= 0:
         raise KitError(f"{argument}: {value} um is not a positive length")
-    return kit.nm(value, argument)
+    return length
 
 
 def _count(segments):
@@ -223,47 +222,11 @@ def segment_length(name, w, l, segments):
     return found.segment, found.extracted
 
 
-@dataclasses.dataclass
-class ResistorCell:
-    """A resistor cell with its size: box is the guard ring's extent in nm, from the origin."""
-
-    cell: Cell
-    box: Rect
-    footprint: SnakeFootprint
-
-    @property
-    def name(self):
-        return self.cell.name
-
-    @property
-    def pins(self):
-        return self.cell.pins
-
-    @property
-    def netlist(self):
-        return self.cell.netlist
-
-    @property
-    def script(self):
-        return self.cell.script
-
-    @property
-    def size(self):
-        return self.box.x2, self.box.y2
-
-    def write(self, folder):
-        return self.cell.write(folder)
-
-    def layout(self, folder):
-        return self.cell.layout(folder)
-
-
 def resistor(name, model, w, l, segments, header, command):
     """A snaked resistor of model, w and l in um, drawn by Magic's generator in a p-tap ring.
 
     The segments are sized so that Magic extracts l as closely as the grid allows. PLUS (the first
     end contact) and MINUS are metal2 rails across the ring, and BODY is the ring's bottom metal1.
-    Returns a ResistorCell, whose box is the cell's bounding box in nm.
     """
     footprint = fit(model, w, l, segments)
     box = footprint.box()
@@ -332,5 +295,4 @@ def resistor(name, model, w, l, segments, header, command):
     device = ("R", PORTS, footprint.model.name, footprint.model.width, kit.nm(l, "l"))
     spice = netlist.subckt(name, PORTS, [device], header)
     extent = placed_ring.extent()
-    cell = Cell(name, command, spice, script.text(), pins)
-    return ResistorCell(cell, Rect(0, 0, extent.x2, extent.y2), footprint)
+    return Cell(name, command, spice, script.text(), pins, (extent.x2, extent.y2))

@@ -42,7 +42,6 @@ class _Branch:
     pin: object
     x: int
     start: int
-    access: str
     stub: Rect = None
 
 
@@ -144,7 +143,7 @@ class Router:
                     break
                 vertical = self._vertical(x, middle, band)
                 if self._free(net, vertical):
-                    return _Branch(pin, x, middle, "side", stub)
+                    return _Branch(pin, x, middle, stub)
         return None
 
     def _straight(self, net, pin, band):
@@ -160,7 +159,7 @@ class Router:
         candidates.sort(key=lambda x: (abs(x - centre), x))
         for x in candidates:
             if self._free(net, self._vertical(x, middle, band), pin.instance):
-                return _Branch(pin, x, middle, "via1")
+                return _Branch(pin, x, middle)
         return None
 
     def bands(self):

@@ -48,14 +48,18 @@ def parse_unit(text):
     except ValueError:
         raise KitError(f"--unit: {text} is not a unit size such as 4x4") from None
     w, l = (kit.nm(size, "--unit") for size in sizes)
-    for size in (w, l):
-        if size < UNIT_MIN:
-            raise KitError(f"--unit: {text} is under the kit's minimum MiM size of {UNIT_MIN / 1000:g} um a side")
-        if size > UNIT_MAX:
-            raise KitError(f"--unit: {text} is over the generator's maximum MiM size of {UNIT_MAX / 1000:g} um a side")
-        if size % (2 * kit.GRID):
-            raise KitError(f"--unit: {text} is not a multiple of 0.01 um")
-    return w, l
+    return tuple(unit_side(size, "--unit", text) for size in (w, l))
+
+
+def unit_side(size, argument, shown):
+    """One side of a MiM unit, in nm, within the generator's range and on its 0.01 um grid."""
+    if size < UNIT_MIN:
+        raise KitError(f"{argument}: {shown} is under the kit's minimum MiM size of {UNIT_MIN / 1000:g} um a side")
+    if size > UNIT_MAX:
+        raise KitError(f"{argument}: {shown} is over the generator's maximum MiM size of {UNIT_MAX / 1000:g} um a side")
+    if size % (2 * kit.GRID):
+        raise KitError(f"{argument}: {shown} is not a multiple of 0.01 um")
+    return size
 
 
 def label(bit):

@@ -7,17 +7,13 @@ from .. import kit, patterns
 from ..kit import KitError
 from ..magic import Footprint
 from . import ring as rings
-from .units import Layout, Wiring, least_width
+from .units import MAX_UNITS, Layout, Wiring, least_width
 
 PORTS = ("IN", "OUT", "S", "B")
 
 # A 3 um unit at L = 4 um runs 0.5 uA at about 0.2 V of overdrive, and still splits into two
 # fingers that hold the rails when both sides of the ratio are odd
 DEFAULT_W = 3
-
-# The kit sets no limit on a row's length, so this cap is the project's own. Past it the linear
-# gradient that the common centroid cancels no longer describes the row, and the cell should fold.
-MAX_UNITS = 64
 
 WIRING = Wiring(
     rails={"upper": "IN", "middle": "S", "lower": "OUT", "above": "G"},

@@ -4,8 +4,7 @@ from .. import kit, patterns
 from ..kit import KitError
 from ..magic import Footprint
 from . import ring as rings
-from .mirror import MAX_UNITS
-from .units import Layout, Wiring, least_width
+from .units import MAX_UNITS, Layout, Wiring, least_width
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 

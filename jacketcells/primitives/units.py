@@ -19,6 +19,10 @@ STRAP_END = 100
 ROW_GAP = 500
 RING_CLEARANCE = 500
 
+# The kit sets no limit on a row's length, so this cap is the project's own. Past it the linear
+# gradient that the common centroid cancels no longer describes the row, and the cell should fold.
+MAX_UNITS = 64
+
 # Stack tracks end this far past their vias, and two on one level keep this gap
 TRACK_END = 50
 TRACK_SPACE = 300
