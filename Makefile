@@ -17,7 +17,10 @@ CAPDAC := --dev cap_mim_m3_1 --bits 8 --unit 4x4 --centroid --name capdac
 RING_CELLS := pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp pair_pfet_01v8_lvt_w5_l2_f8_abba_rows2_d2_rn \
 	mirror_pfet_01v8_r1x16_w3_l4_d2_rn mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp
 
-.PHONY: install pytest build views check-rings signoff pending test clean
+# Drawn lock-in blocks, every ring of each checked; a built lockin*.gds missing here fails check-rings
+BLOCKS := lockin_bias
+
+.PHONY: install pytest build views check-rings signoff pending test review clean
 
 install: $(VENV)/.installed
 
@@ -44,10 +47,11 @@ views: build
 	cp build/cells/*.spice cells/
 	cp build/cells/*.tcl build/cells/*.pins.json cells/
 
-# Check that every guard ring is one closed loop in tap and metal1
+# Check that every guard ring is one closed loop in tap and metal1 with every device inside one
 check-rings: install
 	@start=$$(date +%s%N); status=0; \
-	$(VENV)/bin/python -m jacketcells.checks.rings $(RING_CELLS:%=build/layout/%.gds) || status=$$?; \
+	$(VENV)/bin/python -m jacketcells.checks.rings --every 'build/layout/lockin*.gds' \
+		$(RING_CELLS:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.gds) || status=$$?; \
 	echo "check-rings: took $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; \
 	exit $$status
 
@@ -71,6 +75,24 @@ test:
 	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# Run the design review decks outside CI, the diode phase deck at each of its points
+REVIEW_POINTS := tt:27 ss:-40 ff:85
+review:
+	@mkdir -p build/review; \
+	for deck in r2_1_chop_swing r2_2_filter_cgs; do \
+		echo "review: $$deck"; \
+		ngspice -b benches/review/$$deck.sp || exit 1; \
+	done; \
+	for point in $(REVIEW_POINTS); do \
+		corner=$${point%%:*}; temp=$${point##*:}; deck=build/review/r2_3_diode_phase_$$corner.sp; \
+		sed -e "s/^\(\.lib .*\) tt$$/\1 $$corner/" -e "s/^\.temp 27$$/.temp $$temp/" \
+			benches/review/r2_3_diode_phase.sp > $$deck; \
+		grep -q "^\.lib .* $$corner$$" $$deck && grep -q "^\.temp $$temp$$" $$deck || \
+			{ echo "review: could not set $$corner and $$temp C in $$deck"; exit 1; }; \
+		echo "review: r2_3_diode_phase at $$corner and $$temp C"; \
+		ngspice -b $$deck || exit 1; \
+	done
 
 clean:
 	rm -rf build

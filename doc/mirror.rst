@@ -247,23 +247,37 @@ Ring continuity check
 
 RC extraction, DRC and LVS cannot see a guard ring with a side deleted, because the rest of the
 ring still ties the bulk. ``make check-rings`` therefore reads the GDS of every cell signed off in
-``signoff/prims.toml`` with the klayout module and checks the ring's tap and its metal1. For each
-layer it takes the bounding box of the layer's shapes, finds the ring width from the first run of
+``signoff/prims.toml`` and of every drawn lock-in block with the klayout module. In each file it
+checks every cell that draws tap itself, which is every primitive and every device group or
+resistor that a block draws in a ring of its own. For the ring's tap and its metal1 it takes the
+bounding box of the cell's own shapes on that layer, finds the ring width from the first run of
 material met inward from the middle of each side, and requires the frame of that width to be
-fully covered, to form one polygon with exactly one hole, and to enclose every gate. The frame is
-needed because the dummies' metal1 ties touch the ring from inside and add holes of their own. A
-gap is reported with the cell, the layer and its corners in um, for example::
+fully covered and to form one polygon with exactly one hole. The frame is needed because the
+dummies' metal1 ties and the tap columns between a group's devices touch the ring from inside and
+add holes of their own (review finding R5.4). The ring must also hold every gate and resistor body
+of its cell, and at least one. A resistor body is poly under the poly resistor marker or
+n-diffusion under the diffusion resistor marker. Last, every gate and resistor body of the whole
+file must lie in the hole of a ring that is closed on both layers, so a group drawn without its
+ring fails as well as a ring with a gap. A gap is reported with the ring's cell, the layer and its
+corners in the cell's own um, for example::
 
     check-rings: mirror_pfet_01v8_r1x16_w3_l4_d2_rn: tap ring open at (103.860, 0.590)-(104.270, 5.580) um
 
-The check fails on an open ring, on a cell with no ring or no devices, on devices outside the
-ring, and on a missing, unreadable or truncated GDS. It assumes that the ring is the outermost
-shape of its layer, and it reports a notch that narrows the ring below its width as a gap.
+A device in no closed ring is reported with the smallest cell that holds it and its place in the
+file's top cell. The check fails on an open ring, on a ring around no device, on devices outside
+their ring or in no closed ring, on a file with no ring or no devices, and on a missing,
+unreadable or truncated GDS. It assumes that the ring is the outermost shape of its layer in its
+cell, and it reports a notch that narrows the ring below its width as a gap. The blocks are listed
+in the Makefile (``BLOCKS``), and a built ``build/layout/lockin*.gds`` that the list leaves out
+fails the target.
 
 The fault ``tests/faults/ring_segment_deleted.patch`` deletes the right side of every ring on
 tap, li1 and metal1 together with the contacts along it. In ``signoff run
 signoff/prims.toml``, signoff's faults check plants it in a copy, rebuilds the layouts with
-``make build`` and runs ``make check-rings``, which reports each of the three cells as open. With
+``make build`` and runs ``make check-rings``, which reports each of the four primitive cells as
+open, and in ``lockin_bias`` each of its six ring cells (its five device and resistor groups and
+the mirror primitive that it places) with the devices inside them. With
 the same patch applied to a copy of the project, ``signoff run signoff/prims.toml --only
 drc,lvs,pex`` passed DRC, LVS and extraction of all three cells. On the three clean cells the
-check takes about 0.4 s, most of it for loading the klayout module.
+check took about 0.4 s, most of it for loading the klayout module. ``make check-rings`` on the
+four primitives and the bias cell took 0.25 s.

@@ -65,7 +65,8 @@ RULES = {
 }
 
 # GDS layer and datatype numbers
-GDS_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "met1": (68, 20)}
+GDS_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "met1": (68, 20),
+              "poly.res": (66, 13), "diff.res": (65, 13)}
 
 
 def check_kit(kit):

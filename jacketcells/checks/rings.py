@@ -1,5 +1,6 @@
 """Guard ring continuity check"""
 
+import glob
 import sys
 from pathlib import Path
 
@@ -9,6 +10,9 @@ from .. import kit
 
 # Ring layers as reported, with their kit layer names
 RING_LAYERS = {"tap": "tap", "metal1": "met1"}
+
+# The kit's device cells draw devices and never a ring
+DEVICE_CELL = "sky130_fd_pr__"
 
 
 class ReadError(Exception):
@@ -37,6 +41,18 @@ def shapes(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*kit.GDS_LAYERS[name])))
 
 
+def own(layout, cell, name):
+    """The shapes of one kit layer that the cell draws itself."""
+    return db.Region(cell.shapes(layout.layer(*kit.GDS_LAYERS[name])))
+
+
+def devices(layout, cell):
+    """Gates and resistor bodies under the cell, flattened, as one region each."""
+    poly, diff = shapes(layout, cell, "poly"), shapes(layout, cell, "diff")
+    bodies = (poly & shapes(layout, cell, "poly.res")) + (diff & shapes(layout, cell, "diff.res"))
+    return poly & diff, bodies.merged()
+
+
 def ring_width(region, box):
     """The shallowest run of material met going inward from the middle of each side of box, 0 if none."""
     middle = box.center()
@@ -49,13 +65,19 @@ def ring_width(region, box):
     return min(depths, default=0)
 
 
-def check_ring(name, region, gates, dbu):
+def place(box, dbu):
+    x1, y1, x2, y2 = (f"{value * dbu:.3f}" for value in (box.left, box.bottom, box.right, box.top))
+    return f"({x1}, {y1})-({x2}, {y2}) um"
+
+
+def check_ring(name, region, dbu):
+    """The ring's problems and the region inside its frame, None where no ring side was found."""
     if region.is_empty():
-        return [f"no ring on {name}"]
+        return [f"no ring on {name}"], None
     box = region.bbox()
     width = ring_width(region, box)
     if not width:
-        return [f"no {name} ring side at the middle of the cell's edges"]
+        return [f"no {name} ring side at the middle of the cell's edges"], None
 
     # Cut a frame one ring width deep inside the bounding box
     outer = db.Region(box)
@@ -65,53 +87,149 @@ def check_ring(name, region, gates, dbu):
     gaps = sorted((gap.bbox() for gap in (frame - region).merged().each()), key=lambda gap: (gap.left, gap.bottom))
 
     # Report each gap, then a frame that is covered but still not one loop
-    problems = []
-    for gap in gaps:
-        x1, y1, x2, y2 = (f"{value * dbu:.3f}" for value in (gap.left, gap.bottom, gap.right, gap.top))
-        problems.append(f"{name} ring open at ({x1}, {y1})-({x2}, {y2}) um")
+    problems = [f"{name} ring open at {place(gap, dbu)}" for gap in gaps]
     if not gaps and (ring.count() != 1 or next(iter(ring.each())).holes() != 1):
         problems.append(f"{name} ring is not one closed loop")
+    return problems, inner
 
-    if not (gates - inner).is_empty():
-        problems.append(f"devices outside the {name} ring")
-    return problems
+
+def check_cell(layout, cell):
+    """The problems of the ring that the cell draws, and its hole if the ring is closed on both layers."""
+    gates, bodies = devices(layout, cell)
+    enclosed = gates + bodies
+    problems, holes, closed = [], [], True
+    for name, layer in RING_LAYERS.items():
+        found, inner = check_ring(name, own(layout, cell, layer), layout.dbu)
+        problems += found
+        closed = closed and not found
+        if inner is None:
+            continue
+        holes.append(inner)
+        if not (enclosed - inner).is_empty():
+            problems.append(f"devices outside the {name} ring")
+
+    # A ring must enclose a device
+    if holes and (enclosed & holes[0]).is_empty():
+        problems.append("ring encloses no device")
+    return problems, (holes[0] & holes[1]) if closed else None
+
+
+def ring_cells(layout, top):
+    """Every cell of the hierarchy that draws tap itself, by name."""
+    tap = layout.layer(*kit.GDS_LAYERS["tap"])
+    cells = [top] + [layout.cell(index) for index in top.called_cells()]
+    return sorted((cell for cell in cells if not cell.shapes(tap).is_empty()), key=lambda cell: cell.name)
+
+
+def holders(layout, top):
+    """The box of every instance of an own cell in top's coordinates, smallest first, with its cell's name."""
+    found = []
+    instances = top.begin_instances_rec()
+    while not instances.at_end():
+        child = layout.cell(instances.inst_cell().cell_index())
+        if not child.name.startswith(DEVICE_CELL):
+            box = child.bbox().transformed(instances.trans() * instances.inst_trans())
+            found.append((box.area(), child.name, box))
+        instances.next()
+    return [(name, box) for _, name, box in sorted(found, key=lambda item: (item[0], item[1]))]
+
+
+def loose(layout, top, holes):
+    """One line for each cell that holds devices outside every closed ring's hole."""
+    gates, bodies = devices(layout, top)
+    outside = ((gates + bodies) - holes).merged()
+    boxes = holders(layout, top)
+    counts = {}
+    for polygon in outside.each():
+        box = polygon.bbox()
+        name = next((name for name, holder in boxes if holder.contains(box.p1) and holder.contains(box.p2)), top.name)
+        count, first = counts.get(name, (0, None))
+        if first is None or (box.left, box.bottom) < (first.left, first.bottom):
+            first = box
+        counts[name] = (count + 1, first)
+    return [f"{name}: {count} device{'s' if count > 1 else ''} in no closed ring, the first at "
+            f"{place(first, layout.dbu)} in {top.name}" for name, (count, first) in sorted(counts.items())]
 
 
 def inspect(path):
-    """The cell's name and its problems, each line naming the cell (or the file, if it could not be read)."""
-    try:
-        layout, cell = read(path)
-    except ReadError as error:
-        return str(path), [str(error)]
+    """The file's top cell name, each ring cell with its problems, and every problem line naming its cell.
 
-    gates = shapes(layout, cell, "poly") & shapes(layout, cell, "diff")
-    problems = ["no devices"] if gates.is_empty() else []
-    for name, layer in RING_LAYERS.items():
-        problems += check_ring(name, shapes(layout, cell, layer), gates, layout.dbu)
-    return cell.name, [f"{cell.name}: {problem}" for problem in problems]
+    A file that could not be read is named by its path and has no ring cells.
+    """
+    try:
+        layout, top = read(path)
+    except ReadError as error:
+        return str(path), [], [str(error)]
+
+    gates, bodies = devices(layout, top)
+    if gates.is_empty() and bodies.is_empty():
+        return top.name, [], [f"{top.name}: no devices"]
+
+    # Check each ring in its own cell and mark its hole there, so that every instance carries it
+    marker = layout.insert_layer(db.LayerInfo())
+    checked, problems = [], []
+    found = ring_cells(layout, top)
+    if not found:
+        problems.append(f"{top.name}: no cell draws a ring")
+    for cell in found:
+        lines, hole = check_cell(layout, cell)
+        if hole is not None:
+            cell.shapes(marker).insert(hole)
+        checked.append((cell.name, lines))
+        problems += [f"{cell.name}: {line}" for line in lines]
+
+    # Every device of the flattened block must lie in a closed ring's hole
+    holes = db.Region(top.begin_shapes_rec(marker))
+    problems += loose(layout, top, holes)
+    return top.name, checked, problems
 
 
 def check(path):
-    return inspect(path)[1]
+    return inspect(path)[2]
+
+
+def unchecked(patterns, paths):
+    """Files that a pattern matches and that are not among paths, sorted."""
+    given = {Path(path).resolve() for path in paths}
+    return sorted({match for pattern in patterns for match in glob.glob(pattern) if Path(match).resolve() not in given})
 
 
 def main(argv):
-    if not argv:
+    patterns, paths = [], []
+    arguments = iter(argv)
+    for argument in arguments:
+        if argument != "--every":
+            paths.append(argument)
+            continue
+        pattern = next(arguments, None)
+        if pattern is None:
+            print("check-rings: --every needs a file pattern")
+            return 1
+        patterns.append(pattern)
+    if not paths:
         print("check-rings: no GDS files given (python -m jacketcells.checks.rings FILE.gds ...)")
         return 1
 
+    # Refuse a built file that the list leaves out
+    missed = unchecked(patterns, paths)
+    for path in missed:
+        print(f"check-rings: {path} is built but not among the files checked", flush=True)
+
     failed = 0
-    for path in argv:
+    for path in paths:
         print(f"check-rings: checking {path}", flush=True)
-        name, problems = inspect(path)
+        name, checked, problems = inspect(path)
+        for ring, lines in checked:
+            if not lines:
+                print(f"check-rings: {ring}: tap and metal1 rings closed", flush=True)
         for problem in problems:
             print(f"check-rings: {problem}", flush=True)
-        if not problems:
-            print(f"check-rings: {name}: tap and metal1 rings closed", flush=True)
+        opened = sum(bool(lines) for _, lines in checked)
+        print(f"check-rings: {path}: {len(checked)} ring cells checked, {opened} failed", flush=True)
         failed += bool(problems)
 
-    print(f"check-rings: {failed} of {len(argv)} files failed")
-    return 1 if failed else 0
+    print(f"check-rings: {failed} of {len(paths)} files failed, {len(missed)} built files not checked")
+    return 1 if failed or missed else 0
 
 
 if __name__ == "__main__":

@@ -141,12 +141,16 @@ nothing (`doc/pair.rst` gives its results):
 
 ## Guard ring check
 
-`make check-rings` reads the GDS of every cell signed off in `signoff/prims.toml` with the
-klayout module and requires the ring's tap and its metal1 each to form one closed loop around all
-of the cell's devices. It prints the cell, the layer and the place of every gap, and fails on an
-open ring, a cell with no ring and a missing or unreadable GDS. DRC, LVS and RC extraction all
-pass on a ring with a side deleted, because the rest of the ring still connects the bulk, so
-only this check catches it. You can run it on any GDS file:
+`make check-rings` reads the GDS of every cell signed off in `signoff/prims.toml` and of every
+drawn lock-in block (`BLOCKS` in the Makefile, today `lockin_bias`) with the klayout module. In each
+file it checks every cell that draws a ring: the ring's tap and its metal1 must each form one
+closed loop around all of that cell's gates and resistor bodies, and around at least one. Every
+gate and resistor body of the file must then lie inside a closed ring. It prints each ring cell,
+the layer and the place of every gap, and each cell that holds devices outside every closed ring.
+It fails on an open ring, a ring around nothing, a device in no closed ring, a file with no ring,
+a missing or unreadable GDS, and a built `build/layout/lockin*.gds` that `BLOCKS` leaves out. DRC,
+LVS and RC extraction all pass on a ring with a side deleted, because the rest of the ring still
+connects the bulk, so only this check catches it. You can run it on any GDS file:
 
     .venv/bin/python -m jacketcells.checks.rings build/layout/NAME.gds
 
