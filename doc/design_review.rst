@@ -363,7 +363,10 @@ shortest ngspice run that shows whether it holds, in batch with one thread, on
 the kit's combined models. The runs are at tt and 27 C unless a corner is
 named. Mismatch was drawn with ``tt_mm`` for seeds 1 to 100, redrawn with
 ``setseed`` and ``reset``. You can make every number again with
-``ngspice -b`` on the deck below.
+``make review``, which runs each deck below with ``ngspice -b``. The diode
+phase deck is written for tt and 27 C, and ``make review`` runs it at its two
+other points from copies in ``build/review`` whose ``.lib`` corner and
+``.temp`` are changed.
 
 .. list-table::
    :header-rows: 1
@@ -380,13 +383,8 @@ named. Mismatch was drawn with ``tt_mm`` for seeds 1 to 100, redrawn with
      - Cgs and Cgg by ``.ac`` at 200 kHz, well at VDD and well on the source
    * - ``benches/review/r2_3_diode_phase.sp``
      - R2.3
-     - Diode resistance and lag at 2 MHz, tt and 27 C
-   * - ``benches/review/r2_3_diode_phase_ss_cold.sp``
-     - R2.3
-     - The same at ss and -40 C
-   * - ``benches/review/r2_3_diode_phase_ff_hot.sp``
-     - R2.3
-     - The same at ff and 85 C
+     - Diode resistance and lag at 2 MHz, at tt and 27 C, ss and -40 C,
+       and ff and 85 C
 
 The front end's lag depends on corner and temperature, which is why R2.3
 needs the phase at every point.

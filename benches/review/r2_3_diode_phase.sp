@@ -1,5 +1,6 @@
 Front-end diode phase at 2 MHz
-* Feeds the design review table, row R2.3.
+* Feeds the design review table, row R2.3. make review runs it at tt and 27 C, ss and -40 C,
+* and ff and 85 C.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27

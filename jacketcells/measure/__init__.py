@@ -1,1 +1,1 @@
-"""Behavioural converter measurements"""
+"""Figures from bench output"""
