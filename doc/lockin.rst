@@ -388,6 +388,68 @@ The ``tone`` bench makes the same check on its own transient, because a follower
 carries no beat and would read as a high rejection. ``jacketcells.measure.lockin`` also refuses a
 run whose accepted initial solution puts any node more than 0.5 V beyond either rail.
 
+The ``ac`` bench starts its operating point in the same way. It sets the same first guess and step
+limit, turns the transient fallback off and makes the reading's three attempts, each refused by the
+reading's test of the followers' outputs against their inputs. It does not test the followers'
+gains. After the third attempt it prints ``ac_error`` and stops without a cutoff, so the cutoff row
+fails rather than judge a figure from the false root. The operating point is solved at reltol 1e-5.
+At 1e-3, direct iteration from the first guess stopped with the division mirrors' gates, which carry
+a few nA, up to 0.3 mV short of the solution, and the cutoff was up to 0.16% higher than the one
+that gmin stepping found from no guess. At 1e-4 it was still up to 0.04% higher at ff, and at 1e-5
+the two starts agree within 0.0003%. At ss and -40 C direct iteration does not converge within its
+2000 steps and gmin stepping solves the point, so that run takes 0.9 s of one core against 0.4 s at
+the other points.
+
+The table compares ``signoff sim signoff/lockin.toml ac --corner tt,ss,ff --at temp=-40,85`` on the
+deck without a first guess (the old start) with the same command on the new start. The block's
+benches run on its schematic until the block is drawn, so the bias in these runs is the schematic,
+with or without ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Cutoff before
+     - Cutoff after
+     - Move
+   * - tt, -40 C
+     - 1014.890 Hz
+     - 1014.892 Hz
+     - +0.0002%
+   * - tt, 85 C
+     - 941.177 Hz
+     - 941.177 Hz
+     - +0.00003%
+   * - ss, -40 C
+     - 815.635 Hz
+     - 815.635 Hz
+     - 0
+   * - ss, 85 C
+     - 773.465 Hz
+     - 773.468 Hz
+     - +0.0003%
+   * - ff, -40 C
+     - 1277.240 Hz
+     - 1277.241 Hz
+     - +0.0001%
+   * - ff, 85 C
+     - 1162.905 Hz
+     - 1162.905 Hz
+     - 0
+
+The start was added for a bias resistor 10% shorter, both of its lengths with the same segment
+counts, which the tests keep as ``tests/cases/lockin/short_bias.toml``. At ff and -40 C the old
+start solved its schematic on the false root, with both outputs at 1.8 V and the mixer outputs at
+0.695 V, and gave no cutoff. With the case's extracted bias in place of its schematic bias, the
+old start found the right root and gave 1347.9 Hz, so it is the schematic that shows the false
+root. The new start gives 1348.8 Hz at its first attempt (1350.2 Hz with the first guess alone at
+reltol 1e-3). ``tests/test_lockin_ac.py`` runs the case at that point with ``signoff sim ...
+--schematic`` and holds the cutoff within 2% of 1350 Hz, which excludes the committed design's
+1277 Hz. It also runs the bench on a behavioural stand-in (``tests/cases/lockin/standin_ac.spice``)
+whose followers sit a set offset above their inputs behind a 1 kHz pole. With 0.09 V the bench
+reads 1 kHz, and with 0.11 V on OUTP or -0.11 V on OUTN it makes three attempts and gives no
+cutoff.
+
 The ``settled`` deck (``benches/lockin_settled.sp``) takes the same reading and then runs the LO at
 phase 0 for 1 ms, over five filter time constants at ss and -40 C, and averages the output over the
 last eight periods. It is slow, so it is not a sign-off bench. ``python -m
