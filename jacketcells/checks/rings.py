@@ -11,7 +11,7 @@ from .. import kit
 # Ring layers as reported, with their kit layer names
 RING_LAYERS = {"tap": "tap", "metal1": "met1"}
 
-# The kit's device cells draw devices and never a ring
+# Kit device cells, passed over when a device is named by the cell that holds it
 DEVICE_CELL = "sky130_fd_pr__"
 
 
