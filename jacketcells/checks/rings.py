@@ -47,10 +47,10 @@ def own(layout, cell, name):
 
 
 def devices(layout, cell):
-    """Gates and resistor bodies under the cell, flattened, as one region each."""
+    """Gates and resistor bodies under the cell, flattened."""
     poly, diff = shapes(layout, cell, "poly"), shapes(layout, cell, "diff")
     bodies = (poly & shapes(layout, cell, "poly.res")) + (diff & shapes(layout, cell, "diff.res"))
-    return poly & diff, bodies.merged()
+    return (poly & diff) + bodies
 
 
 def ring_width(region, box):
@@ -95,8 +95,7 @@ def check_ring(name, region, dbu):
 
 def check_cell(layout, cell):
     """The problems of the ring that the cell draws, and its hole if the ring is closed on both layers."""
-    gates, bodies = devices(layout, cell)
-    enclosed = gates + bodies
+    enclosed = devices(layout, cell)
     problems, holes, closed = [], [], True
     for name, layer in RING_LAYERS.items():
         found, inner = check_ring(name, own(layout, cell, layer), layout.dbu)
@@ -136,8 +135,7 @@ def holders(layout, top):
 
 def loose(layout, top, holes):
     """One line for each cell that holds devices outside every closed ring's hole."""
-    gates, bodies = devices(layout, top)
-    outside = ((gates + bodies) - holes).merged()
+    outside = (devices(layout, top) - holes).merged()
     boxes = holders(layout, top)
     counts = {}
     for polygon in outside.each():
@@ -161,8 +159,7 @@ def inspect(path):
     except ReadError as error:
         return str(path), [], [str(error)]
 
-    gates, bodies = devices(layout, top)
-    if gates.is_empty() and bodies.is_empty():
+    if devices(layout, top).is_empty():
         return top.name, [], [f"{top.name}: no devices"]
 
     # Check each ring in its own cell and mark its hole there, so that every instance carries it
