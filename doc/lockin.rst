@@ -49,7 +49,7 @@ Cells
      - two bias units as split tails, the degeneration resistor between them, the 60/5 lvt input
        pair with split sources and its wells on VDD, two 49:1 series-parallel NMOS division
        mirrors of 4/16 units (seven in parallel against seven in series), a 1:1 PMOS mirror of
-       16/16 units that folds side B onto the output, and 16 MiM units of 0.57 pF
+       16/16 units that folds side B onto the output, and 16 MiM units of 0.54 pF
    * - ``lockin``
      - the bias, the mixer and two followers
 
@@ -101,12 +101,12 @@ coefficients and the resistors' typical sheet values). For the committed design 
      - 0.44
      - R of the filter is 0.64 of the bias's
    * - Gm of a follower
-     - 56.3 nS
-     - 2 pi x 975 Hz x 9.19 pF
+     - 52.9 nS
+     - 2 pi x 975 Hz x 8.64 pF
    * - division M + 1
-     - 46.0
+     - 49.0
      - the 49:1 series-parallel mirror gives 41.3 to 43.2, and the capacitor is set by the
-       simulated cutoff
+       simulated cutoff of the extracted follower
    * - mixer tail, bleed
      - 8.16 uA, 3.06 uA a side
      - bleed share 0.75
@@ -125,8 +125,10 @@ units run in moderate inversion, where gm R of the core is about 1.2 rather than
 division mirror is the series-parallel form, seven 4/16 units in parallel on the diode side and
 seven in series on the output. At the follower's 0.17 uA it divides by 43.2 at -40 C, 42.2 at
 27 C and 41.3 at 85 C (the mirror design document), not 49, so the follower capacitor was sized
-on the simulated cutoff instead: 16 units of 16.8 um square put the cutoff window's geometric
-centre at 990 Hz. The ratio's fall with temperature raises the cutoff at 85 C against -40 C by
+on the simulated cutoff instead. On the schematic, 16 units of 16.8 um square put the cutoff
+window's geometric centre at 990 Hz, but the extracted follower adds about 0.72 pF of wiring to its
+output (see Follower layout), which moved the centre to 919 Hz. The units are therefore 16.28 um
+square, which centres the extracted follower's cutoff at 980 Hz. The ratio's fall with temperature raises the cutoff at 85 C against -40 C by
 about 4%, which works against the bias resistor's residual fall. The hand gain takes the
 loads in weak inversion. The loads are nfet_01v8_lvt devices of 1.32/20 um a finger, which at
 1 uA run near strong inversion, with gm/I of 8.9 per volt against 23.5 for a 2/2 nfet_01v8 (one

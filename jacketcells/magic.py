@@ -168,9 +168,10 @@ class Script:
         self.place_cell(f"${variable}", instance, x, y, "v" if flip else "")
 
     def place_cell(self, cell, instance, x, y, flip=""):
-        """A cell, by name or Tcl variable, with its lower left corner at x, y, flipped h or v if asked."""
+        """A cell, by name or Tcl variable, with its lower left corner at x, y, flipped h, v or both if asked."""
         corner = Rect(x, y, x + kit.GRID, y + kit.GRID)
-        self.lines += [self._box(corner), f"getcell {cell}" + (f" {flip}" if flip else ""), f"identify {instance}"]
+        orientation = {"": "", "h": " h", "v": " v", "hv": " 180"}[flip]
+        self.lines += [self._box(corner), f"getcell {cell}{orientation}", f"identify {instance}"]
 
     def port(self, name, layer, rect, index, direction):
         self.lines += [self._box(rect), f"label {name} c {layer}",

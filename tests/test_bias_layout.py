@@ -16,7 +16,8 @@ def drawn():
 
 
 def test_the_bias_is_drawn_after_the_mirror_it_places(drawn):
-    assert list(drawn) == ["mirror_nfet_01v8_r1x1_w4_l8_d2_rp", "lockin_bias"]
+    names = list(drawn)
+    assert names[:2] == ["mirror_nfet_01v8_r1x1_w4_l8_d2_rp", "lockin_bias"]
     assert "getcell mirror_nfet_01v8_r1x1_w4_l8_d2_rp v" in drawn["lockin_bias"].script
 
 

@@ -29,10 +29,13 @@ def test_a_flipped_instance_moves_its_pins(flip, pin):
     assert plan.pins()[0].rect == pin
 
 
-def test_a_left_to_right_flip_mirrors_an_offset_pin():
+@pytest.mark.parametrize("flip, pin", [("h", Rect(7000, 1200, 9900, 1500)), ("v", Rect(100, 4500, 3000, 4800)),
+                                       ("hv", Rect(7000, 4500, 9900, 4800))])
+def test_each_flip_moves_an_offset_pin_its_own_way(flip, pin):
     cell = Cell("offset", "test", "", "", [Pin("A", "inout", "met2", Rect(100, 200, 3000, 500))], (10000, 4000))
-    plan = Floorplan([[Instance("X1", cell, {"A": "N"}, "h")]], [0], [1000, 1000], 0)
-    assert plan.pins()[0].rect == Rect(7000, 1200, 9900, 1500)
+    plan = Floorplan([[Instance("X1", cell, {"A": "N"}, flip)]], [0], [1000, 1000], 0)
+    print(f"flip {flip}: pin at {plan.pins()[0].rect}")
+    assert plan.pins()[0].rect == pin
 
 
 @pytest.mark.parametrize("gaps, channels, message", [
@@ -58,7 +61,8 @@ def test_an_empty_row_is_refused():
 @pytest.mark.parametrize("nets, flip, message", [
     ({}, "", "no net given for pin A"),
     ({"A": "N", "Z": "N"}, "", "has no pin Z"),
-    ({"A": "N"}, "x", "flip x is not h or v"),
+    ({"A": "N"}, "x", "flip x is not h, v or hv"),
+    ({"A": "N"}, "vh", "flip vh is not h, v or hv"),
 ])
 def test_an_instance_with_bad_nets_or_flip_is_refused(nets, flip, message):
     with pytest.raises(KitError, match=message):

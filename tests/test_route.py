@@ -75,6 +75,23 @@ def test_a_lone_pin_is_refused_with_its_net():
         route.route(alone)
 
 
+def test_a_lone_pin_of_a_port_gets_a_trunk_for_its_label():
+    plan = load("two_pins")
+    alone = Floorplan([plan.rows[0][:1]], plan.gaps, plan.channels, plan.margin)
+    routing = route.route(alone, ports=("N",))
+    trunk = routing.trunks["N"]
+    print(f"N: trunk {trunk}")
+    assert connected(alone, routing, "N")
+    assert trunk.x2 - trunk.x1 == 2 * route.TRUNK_END
+
+
+def test_a_port_list_does_not_excuse_a_lone_pin_of_another_net():
+    plan = load("two_pins")
+    alone = Floorplan([plan.rows[0][:1]], plan.gaps, plan.channels, plan.margin)
+    with pytest.raises(route.RouteError, match="net N: only one pin, on X1"):
+        route.route(alone, ports=("M",))
+
+
 def test_two_nets_are_kept_apart():
     plan = load("two_nets")
     routing = route.route(plan)

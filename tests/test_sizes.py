@@ -138,11 +138,14 @@ def edited(tmp_path, old, new):
     ("w = 30\n", "w = 1e9\n", r"\[unit\] w: 1e\+09 um is over the 100 um"),
     ("w = 30\n", "w = 100.01\n", r"\[unit\] w: 100.01 um is over the 100 um"),
     ("l = 16, ratio = \"49:1\"", "l = 100.01, ratio = \"49:1\"", r"\[filter\] division l: 100.01 um is over"),
-    ("cap = { w = 16.8, l = 16.8", "cap = { w = 30.01, l = 16.8", r"\[filter\] cap w: 30.01 um is over the generator's maximum MiM size of 30 um"),
+    ("cap = { w = 16.28, l = 16.28", "cap = { w = 30.01, l = 16.28", r"\[filter\] cap w: 30.01 um is over the generator's maximum MiM size of 30 um"),
     ("l = 1040, segments = 40", "l = 1040, segments = 201", r"\[bias\] diffusion segments: 201 is over the 200"),
     ("l = 1040, segments = 40", "l = 1040, segments = 10", r"\[bias\] diffusion l: 1040 um in 10 segments needs "
                                                             r"10\d\.\d+ um segments, over the longest of 100 um"),
-    ("l = 665 }", "l = 20000.01 }", r"\[filter\] diffusion l: 20000 um is over the 20000 um"),
+    ("l = 665, segments = 28", "l = 19990, segments = 200", r"\[filter\] diffusion l: 19990 um in 200 segments needs "
+                                                          r"100.15 um segments, over the longest of 100 um"),
+    ("l = 665, segments = 28", "l = 665", r"\[filter\] diffusion: no segments given, which the drawn resistor needs"),
+    ("l = 55, segments = 12", "l = 55", r"\[filter\] poly: no segments given"),
 ])
 def test_a_bad_size_in_the_design_file_is_refused_naming_its_key(tmp_path, capsys, old, new, message):
     path = edited(tmp_path, old, new)
@@ -158,9 +161,9 @@ def test_a_bad_size_in_the_design_file_is_refused_naming_its_key(tmp_path, capsy
 
 @pytest.mark.parametrize("old, new", [
     ("w = 30\n", "w = 100\n"),
-    ("cap = { w = 16.8, l = 16.8", "cap = { w = 30, l = 16.8"),
+    ("cap = { w = 16.28, l = 16.28", "cap = { w = 30, l = 16.28"),
     ("l = 1040, segments = 40", "l = 1040, segments = 11"),
-    ("l = 665 }", "l = 20000 }"),
+    ("l = 665, segments = 28", "l = 19900, segments = 200"),
 ])
 def test_a_size_at_its_largest_in_the_design_file_is_taken(tmp_path, old, new):
     assert "lockin_bias" in lockin.cells(edited(tmp_path, old, new))

@@ -58,12 +58,12 @@ def test_gm_and_division_of_one_design_point():
 
 def test_committed_design_matches_its_hand_plan(table):
     result = sizing.plan(load(ROOT / "designs/lockin.toml"), table, sizing.sheets())
-    # Sixteen MiM units of 16.8 um square with the kit's 0.15 um dw, at 2 fF/um2
-    assert result["capacitance_pf"] == pytest.approx(16 * 2e-3 * 16.95 ** 2, rel=1e-6)
-    assert result["gm_ns"] == pytest.approx(2 * math.pi * 975 * 9.194e-3, rel=1e-3)
+    # Sixteen MiM units of 16.28 um square with the kit's 0.15 um dw, at 2 fF/um2
+    assert result["capacitance_pf"] == pytest.approx(16 * 2e-3 * 16.43 ** 2, rel=1e-6)
+    assert result["gm_ns"] == pytest.approx(2 * math.pi * 975 * 8.638e-3, rel=1e-3)
 
-    # The hand asks 46 of the 49:1 series mirror, which gives 41 to 43 at the follower's current
-    assert result["division"] == pytest.approx(46.0, abs=0.1)
+    # The hand asks 49 of the 49:1 series mirror, which gives 41 to 43 at the follower's current
+    assert result["division"] == pytest.approx(49.0, abs=0.1)
 
     # A 75% bleed gives (2/pi) / 0.25
     assert result["gain"] == pytest.approx(2 / math.pi / (1 - result["bleed_share"]))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import kit
 from ..kit import KitError
-from ..layout.resistor import SEGMENT_MAX, SEGMENTS_MAX, fit
+from ..layout.resistor import fit
 from ..netlist import multiplier
 from ..primitives.caparray import unit_side
 from ..primitives.mirror import mirror
@@ -73,11 +73,8 @@ def check_sizes(design, path):
                     fit(model, entry.get("w"), entry.get("l"), entry["segments"])
                 except KitError as error:
                     raise KitError(f"{where} {error}") from None
-            elif name in ("poly", "diffusion") and "l" in entry:
-                longest = SEGMENT_MAX * SEGMENTS_MAX
-                if kit.nm(entry["l"], f"{where} l") > longest:
-                    raise KitError(f"{where} l: {entry['l']:g} um is over the {longest / 1000:g} um that "
-                                   f"{SEGMENTS_MAX} segments of {SEGMENT_MAX / 1000:g} um draw")
+            elif name in ("poly", "diffusion"):
+                raise KitError(f"{where}: no segments given, which the drawn resistor needs")
 
 
 def number(value):

@@ -1,9 +1,26 @@
 """Current-division OTA-C follower"""
 
+from .. import kit
+from ..layout.block import block
+from ..layout.capacitor import bank
+from ..layout.devices import Device, Row
+from ..layout.floorplan import Floorplan, Instance
+from ..layout.resistor import resistor as snake
 from .design import capacitors, mirror_cell, pair_cell, resistor, subckt, unit
 
 NAME = "lockin_filter"
 PORTS = ("IN", "OUT", "PG", "VDD", "VSS")
+DIRECTIONS = {"IN": "input", "OUT": "output", "PG": "input", "VDD": "inout", "VSS": "inout"}
+
+# Floorplan spacing in nm, from the bottom row up: between cells in a row, then the channels
+# under, between and over the rows, and the margin at the sides. The gaps beside the lower
+# division mirror carry the branches from the rows under it.
+GAPS = [7000, 12000, 7000, 7000, 7000]
+CHANNELS = [1000, 3000, 8000, 3000, 1000, 1000]
+MARGIN = 5000
+
+# Channel of each net's trunk
+TRUNKS = {"VSS": 1, "SM": 1, "DA": 2, "DB": 2, "SA": 2, "SB": 2, "IN": 2, "PG": 2, "OB": 2, "VDD": 3, "OUT": 3}
 
 
 def cell(design, header):
@@ -27,3 +44,53 @@ def cell(design, header):
         *capacitors("C", "OUT", "VSS", spec["cap"]),
     ]
     return subckt(NAME, PORTS, lines, header), [inputs, division, top]
+
+
+def tail_cell(design, header, command):
+    """One tail of the bias unit's fingers, the cell that both sides place."""
+    bias_unit = design["unit"]
+    devices = [Device(f"U_{index}", bias_unit["dev"], kit.nm(bias_unit["w"], "unit w"),
+                      kit.nm(bias_unit["l"], "unit l"), ("D", "PG", "VDD", "VDD"))
+               for index in range(1, bias_unit["fingers"] + 1)]
+    return Row(f"{NAME}_tail", header, command, devices, "n", "VDD", ("D", "PG", "VDD")).cell()
+
+
+def layout(design, header, command):
+    """The layout cell and the cells it draws itself, from the same design as the netlist.
+
+    The division mirrors are stacked as mirror images about the channel between them, and the
+    tails are one cell placed on both sides of the pair as mirror images, so that both halves of
+    the follower are wired alike. The resistors flank the upper mirror, and the capacitor is a
+    row of units over the top mirror.
+    """
+    spec = design["filter"]
+    _, (inputs, division, top) = cell(design, header)
+    tail = tail_cell(design, header, command)
+
+    # Degeneration resistors, sized for the l that Magic extracts
+    resistors = {}
+    for group, part in (("poly", "res_xhigh_po_1p41"), ("diffusion", "res_generic_nd")):
+        value = spec[group]
+        resistors[group] = snake(f"{NAME}_{group}", part, value["w"], value["l"], value["segments"], header,
+                                 command)
+
+    cap = spec["cap"]
+    capacitor = bank(f"{NAME}_cap", cap["w"], cap["l"], cap["units"], header, command)
+
+    rows = [
+        [Instance("XDA", division, {"IN": "DA", "OUT": "OUT", "S": "VSS", "B": "VSS"}, "v")],
+        [Instance("XRP", resistors["poly"], {"PLUS": "SA", "MINUS": "SM", "BODY": "VSS"}),
+         Instance("XDB", division, {"IN": "DB", "OUT": "OB", "S": "VSS", "B": "VSS"}),
+         Instance("XRN", resistors["diffusion"], {"PLUS": "SM", "MINUS": "SB", "BODY": "VSS"})],
+        [Instance("XUA", tail, {"D": "SA", "PG": "PG", "VDD": "VDD"}, "v"),
+         Instance("XIN", inputs, {"D1": "DA", "D2": "DB", "G1": "IN", "G2": "OUT", "S1": "SA", "S2": "SB",
+                                  "B": "VDD"}, "v"),
+         Instance("XUB", tail, {"D": "SB", "PG": "PG", "VDD": "VDD"}, "hv")],
+        [Instance("XM", top, {"IN": "OB", "OUT": "OUT", "S": "VDD", "B": "VDD"})],
+        [Instance("XC", capacitor, {"TOP": "OUT", "BOTTOM": "VSS"})],
+    ]
+    plan = Floorplan(rows, GAPS, CHANNELS, MARGIN)
+    netlist, _ = cell(design, header)
+    drawn = [tail, resistors["poly"], resistors["diffusion"], capacitor]
+    return block(NAME, header, command, netlist, plan, PORTS, DIRECTIONS, drawn=drawn,
+                 channels=TRUNKS), [inputs, division, top]

@@ -14,7 +14,7 @@ def block(name, header, command, netlist, floorplan, ports, directions, drawn=()
     drawn lists the cells that this script draws itself (device rows, resistors); every other cell
     is read from its own .mag in the folder where Magic runs.
     """
-    routing = route(floorplan, nets, channels)
+    routing = route(floorplan, nets, channels, ports)
     missing = [port for port in ports if port not in routing.trunks]
     if missing:
         raise KitError(f"{name}: port {', '.join(missing)} is on no routed net")

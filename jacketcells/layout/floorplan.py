@@ -9,8 +9,8 @@ from ..magic import Rect
 
 @dataclasses.dataclass(frozen=True)
 class Instance:
-    """A placed use of a cell with the nets on its pins, mirrored left to right (flip "h") or top to
-    bottom (flip "v") if asked."""
+    """A placed use of a cell with the nets on its pins, mirrored left to right (flip "h"), top to
+    bottom (flip "v") or both (flip "hv", a half turn) if asked."""
 
     name: str
     cell: object
@@ -18,8 +18,8 @@ class Instance:
     flip: str = ""
 
     def __post_init__(self):
-        if self.flip not in ("", "h", "v"):
-            raise KitError(f"{self.name}: flip {self.flip} is not h or v")
+        if self.flip not in ("", "h", "v", "hv"):
+            raise KitError(f"{self.name}: flip {self.flip} is not h, v or hv")
         if not self.cell.size:
             raise KitError(f"{self.name}: cell {self.cell.name} gives no size")
         names = {pin.name for pin in self.cell.pins}
@@ -54,9 +54,9 @@ class Placed:
     def place(self, rect):
         """A rectangle in the cell's own frame, in the block's."""
         width, height = self.instance.cell.size
-        if self.instance.flip == "h":
+        if "h" in self.instance.flip:
             rect = Rect(width - rect.x2, rect.y1, width - rect.x1, rect.y2)
-        elif self.instance.flip == "v":
+        if "v" in self.instance.flip:
             rect = Rect(rect.x1, height - rect.y2, rect.x2, height - rect.y1)
         return rect.moved(self.x, self.y)
 

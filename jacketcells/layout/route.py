@@ -68,8 +68,9 @@ class Router:
     by a via from a branch running straight down (or up) from it into the channel.
     """
 
-    def __init__(self, floorplan, nets=None, channels=None):
+    def __init__(self, floorplan, nets=None, channels=None, ports=()):
         self.floorplan = floorplan
+        self.ports = set(ports)
         self.pins = {}
         for pin in floorplan.pins():
             self.pins.setdefault(pin.net, []).append(pin)
@@ -169,8 +170,9 @@ class Router:
     def route(self):
         bands = self.bands()
         channels = {net: self.channel(net) for net in self.nets}
+        # A port may have one pin, whose short trunk carries the label that the level above reaches
         for net in self.nets:
-            if len(self.pins[net]) < 2:
+            if len(self.pins[net]) < 2 and net not in self.ports:
                 raise RouteError(f"net {net}: only one pin, on {self.pins[net][0].instance}")
 
         # Pins nearest their channel first, so that each stub passes under the branches already laid
@@ -249,5 +251,5 @@ class Router:
         return trunks
 
 
-def route(floorplan, nets=None, channels=None):
-    return Router(floorplan, nets, channels).route()
+def route(floorplan, nets=None, channels=None, ports=()):
+    return Router(floorplan, nets, channels, ports).route()

@@ -1,4 +1,5 @@
-# Lock-in demodulator with a short bias resistor: the committed design with the [bias] poly and diffusion lengths 10% shorter
+# Lock-in demodulator with a short bias resistor: the design whose start took the false root, with
+# follower units of 16.8 um and the [bias] poly and diffusion lengths 10% shorter than committed
 # Lengths in um, currents in uA, capacitances in pF.
 
 # Every PMOS bias unit has the W/L and gate area of one filter input device (twelve 5/5 fingers),
@@ -34,8 +35,8 @@ cap = { w = 15.66, l = 15.66, units = 6 }
 
 [filter]
 input_pair = { dev = "pfet_01v8_lvt", w = 5, l = 5, fingers = 12, rows = 2 }
-poly = { w = 1.41, l = 55 }
-diffusion = { w = 0.5, l = 665 }
+poly = { w = 1.41, l = 55, segments = 12 }
+diffusion = { w = 0.5, l = 665, segments = 28 }
 division = { dev = "nfet_01v8", w = 4, l = 16, ratio = "49:1", series = 7 }
 top_mirror = { dev = "pfet_01v8", w = 16, l = 16, ratio = "1:1" }
 cap = { w = 16.8, l = 16.8, units = 16 }
