@@ -6,8 +6,8 @@ A PMOS Gilbert mixer multiplies the front end's voltage by the square LO, and ea
 is filtered by its own first-order OTA-C follower. A constant-gm bias sets every current and the
 followers' Gm. Every size, unit count and current is in ``designs/lockin.toml``, and
 ``python -m jacketcells.blocks.lockin designs/lockin.toml --out cells`` writes the netlists, one
-cell a file. The bias cell is drawn (section Bias layout), and the followers, the mixer and the
-whole block follow.
+cell a file. The bias cell and the follower are drawn (sections Bias layout and Follower layout),
+and the mixer and the whole block follow.
 
 .. list-table::
    :header-rows: 1
@@ -830,9 +830,11 @@ The hand sizing's 370 kohm takes the sheet values alone, without the diffusion's
 
 Two rows of the project's own judge the extracted bias alone (``benches/bias_unit.sp``). The bench
 loads it with one bias unit whose drain is held at 1.2 V, where the followers' tails sit at tt and
-27 C. The cutoff follows the unit current, and the limits are the cutoff window scaled by the
-schematic's current per hertz at the tightest corner, one row at each temperature (the current
-rises with temperature while the cutoff falls). A 10% change of the bias resistor moved the
+27 C. The cutoff follows the unit current, and the upper limits are 1400 Hz times the schematic's
+current per hertz at ff, one row at each temperature (the current rises with temperature while
+the cutoff falls). The lower limits were 700 Hz times that at ss with the follower's first units of
+16.8 um, and they are kept, since the smaller units of the extracted follower would allow lower
+ones. A 10% change of the bias resistor moved the
 cutoff by only 0.45 to 0.58 of the current's change in a scratch run of the ``ac`` bench, so the
 limits are on the safe side. The operating point is solved by Newton's iteration alone with up to
 2000 steps, because on the extracted bias the default 100 steps were not enough at ss and -40 C,
@@ -862,9 +864,9 @@ and ngspice's transient fallback then read -0.94 uA.
      - 0.1892 uA
      - 0.1971 uA
    * - limits
-     - 0.129 to 0.200 uA
+     - 0.129 to 0.187 uA
      -
-     - 0.148 to 0.237 uA
+     - 0.148 to 0.222 uA
 
 The extracted bias gives 0.1% less current than the schematic at every point (0.17148 against
 0.17166 uA at tt and 27 C, ``signoff sim signoff/lockin.toml bias_unit`` with and without
@@ -877,6 +879,197 @@ not start.
 On the extracted bias one run of ``bias_unit`` takes 0.49 s and one of ``bias_startup`` 8.8 s of
 one core (median of three, on the decks that ``signoff sim`` wrote at tt and 27 C and at ss and
 -40 C), so the 10 runs of the two rows cost about 38 s of one core in CI.
+
+Follower layout
+---------------
+
+The follower is drawn by the same generator as its netlist, with the bias cell's placement and
+routing, and ``make build`` writes ``lockin_filter.tcl`` and ``lockin_filter.pins.json`` beside the
+netlists. It places the split pair, the two division mirrors and the top mirror as the primitives'
+own cells and draws the tails, the two resistors and the capacitor itself.
+
+.. figure:: lockin_filter.png
+
+   The follower, drawn from ``build/layout/lockin_filter.gds`` by
+   ``python -m jacketcells.picture build/layout/lockin_filter.gds doc/lockin_filter.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, from the bottom
+     - Contents
+     - Ring
+   * - 1
+     - division mirror XDA (DA to OUT), upside down
+     - p-tap (its own)
+   * - 2
+     - res_xhigh_po (twelve segments of 1.41 um), division mirror XDB (DB to OB), n-diffusion
+       resistor (28 segments of 0.5 um), the two resistors drawn equally wide
+     - p-tap, each its own
+   * - 3
+     - tail XUA, the split input pair, tail XUB, all three upside down and XUB also turned left to
+       right
+     - n-tap in an n-well on VDD, each its own
+   * - 4
+     - the 1:1 top mirror
+     - n-tap in an n-well on VDD (its own)
+   * - 5
+     - 16 MiM units in one row, top plates (metal4) on OUT and bottom plates on VSS
+     - none
+
+The two halves are wired alike where the cells allow it. Both tails are one cell of two 30/5
+fingers, placed as mirror images about the pair's centre. The pair holds both halves in one cell
+and balances them by its own rails. The division mirrors are one cell, stacked on the same axis as
+mirror images about the channel between them, which keeps them close and their VSS rings on one
+trunk. The stack makes DA's branch longer than DB's by the height of the upper row, since XDA sits
+one row further from the pair. A side-by-side placement would have mirrored DA and DB exactly but
+made the follower 660 um wide and put the two mirrors 330 um apart. The resistors flank the
+upper mirror and are drawn equally wide (24.89 um), so that both mirrors stay on the block's axis.
+The unit row's bottom plates abut on metal3 and drop to a metal2 rail under the row. Its top
+plates rise on metal4 to a stack of metal4, metal3 and metal2 over the row, which stays 1.2 um
+clear of the bottom plates (capm.2b). IN has one pin, on the pair, and its short trunk carries the
+label that the whole block will route to.
+
+``signoff run signoff/lockin.toml`` gave these figures for the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 397.8 x 115.8 um, 46,070 um2
+   * - DRC, Magic's full rules and the KLayout deck
+     - no violation
+   * - LVS
+     - 44 devices and 5 ports match, after parallel fingers are merged and the dummies dropped
+   * - devices after extraction
+     - 100: the pair's 32 fingers of 5/5 (eight of them dummies), the tails' four 30/5 fingers,
+       38 NMOS units in the two division mirrors, 8 PMOS units in the top mirror, the 2
+       resistors and the 16 MiM units
+   * - wiring in the RC netlist
+     - 5650 resistors and 385 capacitors, 2062 fF in all (``wiring_fF``)
+
+The table gives the extracted capacitance on each half and on the output, from
+``python -m jacketcells.measure.netcap`` on the RC netlist that signoff simulates
+(``build/signoff/lockin/netlists/lockin_filter.spice``). Its sum over every capacitor of the
+netlist, 2062.232 fF, equals signoff's ``wiring_fF`` of 2062.233 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Of which to VSS
+     - Partner
+     - Wiring
+     - Of which to VSS
+   * - DA
+     - 237.4 fF
+     - 147.1 fF
+     - DB
+     - 234.9 fF
+     - 143.8 fF
+   * - SA
+     - 105.8 fF
+     - 14.6 fF
+     - SB
+     - 107.3 fF
+     - 15.9 fF
+   * - OUT
+     - 693.3 fF
+     - 578.5 fF
+     -
+     -
+     -
+
+DA and DB differ by 2.5 fF (1.1%) and SA and SB by 1.5 fF (1.4%). Both differences are far below
+the nodes' own device capacitance (each division diode holds 14 gates of 4/16 um, several pF), so
+they move no pole measurably, and at DC they have no effect. SA and SB also differ because the
+degeneration is res_xhigh_po on SA's side and n-diffusion on SB's.
+
+OUT carries 693 fF of wiring against its 8.64 pF of MiM units. Most of it is the units' own edges.
+Magic, run on one 16.8 um unit alone in a scratch folder, extracted 25.58 fF between the plates
+beside the device, 0.381 fF per um of perimeter, which gives 396.6 fF for the 16 units of 16.28
+um. The kit's MiM model already holds a perimeter term of about 0.19 fF per um (``cpmimc``), so
+the extraction may count part of the edge twice. The other 182 fF to VSS are the output's trunks,
+rails and plate stack. This wiring lowered the follower's cutoff by 6.6 to 8.4% against the
+schematic with the first units of 16.8 um (723.7 to 1165.9 Hz), which left 3.4% above 700 Hz at
+ss and 85 C. The units were therefore re-sized to 16.28 um, which centres the extracted cutoff
+in the window. If the edge is counted twice, the true cutoff is about 4% higher than the
+extracted one, and still inside the window.
+
+Three rows of the project's own judge the extracted follower alone (``benches/lockin_follower.sp``).
+The bench feeds it from the bias cell (the bias's extraction is placed beside it) and holds IN at
+0.70 V, within 17 mV of where the mixer outputs sit at the six points. The operating point is
+started as in the ``ac`` bench. The offset rows hold the schematic's values with 0.05 mV to spare
+either way. An offset that both followers share cancels in the differential output, and 0.05 mV
+in one follower alone reaches the mixer input as 0.012 mV, an eighth of what the block's own
+systematic offset may take. The cutoff row holds the follower to the block's window, because its
+pole sets the block's cutoff (on the schematic the two agree within 0.3%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Offset, extracted
+     - Offset, schematic
+     - Cutoff, extracted
+     - Cutoff, schematic
+   * - tt, -40 C
+     - 1.006 mV
+     - 1.005 mV
+     - 1000.9 Hz
+     - 1083.5 Hz
+   * - tt, 85 C
+     - 3.148 mV
+     - 3.144 mV
+     - 929.5 Hz
+     - 1005.4 Hz
+   * - ss, -40 C
+     - 0.942 mV
+     - 0.941 mV
+     - 813.2 Hz
+     - 872.0 Hz
+   * - ss, 85 C
+     - 3.041 mV
+     - 3.036 mV
+     - 771.4 Hz
+     - 826.8 Hz
+   * - ff, -40 C
+     - 1.069 mV
+     - 1.068 mV
+     - 1244.1 Hz
+     - 1361.9 Hz
+   * - ff, 85 C
+     - 3.265 mV
+     - 3.261 mV
+     - 1135.1 Hz
+     - 1241.7 Hz
+   * - limits
+     - 0.89 to 1.12 mV at -40 C, 2.98 to 3.31 mV at 85 C
+     -
+     - 700 to 1400 Hz
+     -
+
+The extracted values come from ``signoff run signoff/lockin.toml``, and the schematic's from
+``signoff sim signoff/lockin.toml follower --schematic``. The offset is the follower's own loss of
+loop gain at a 0.70 V input (its DC gain is 0.990), so it rises with temperature and cancels
+between the two followers. On the schematic of the whole block, the units of 16.28 um give a
+cutoff of 825.7 to 1366.0 Hz, 2.4% under the upper limit at ff and -40 C. That row moves to the
+extracted block once it is drawn, where the follower's wiring brings it down by about 8%.
+
+The filter-capacitor fault (``tests/faults/filter_cap_half.patch``) halves the units in the design
+file, so both views lose them: its build rebuilds the netlists and the layouts. The faulted
+follower, rebuilt in a scratch copy with 8 units, passed DRC and LVS (36 devices and 5 ports). In
+``signoff run signoff/lockin.toml`` the fault was caught twice. The block's cutoff row, still on
+the schematic, read 1746 to 2923 Hz, and the follower's own row on the faulted extraction read
+1598 to 2587 Hz, both outside the window at all six points.
+
+On the extracted follower one run of the ``follower`` bench takes 1.6 to 1.9 s of one core (the
+decks that ``signoff run signoff/lockin.toml`` wrote at tt and -40 C, ss and 85 C and ff and -40 C,
+each run once with ngspice and signoff's own ``.spiceinit``). Its 6 runs serve all three rows, so
+they and the fault's 6 cost under 25 s of one core in CI.
 
 Offset attempts
 ---------------

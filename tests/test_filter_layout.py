@@ -1,5 +1,8 @@
 import json
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +14,7 @@ from jacketcells.layout.capacitor import bank
 
 from test_lockin import DESIGN
 
+FAULT = Path(__file__).resolve().parent / "faults/filter_cap_half.patch"
 PLACED = re.compile(r"^box values (-?\d+) (-?\d+) \S+ \S+\ngetcell (\S+)(?: (\S+))?\nidentify (\S+)$", re.M)
 
 
@@ -76,9 +80,14 @@ def test_the_halves_are_placed_as_mirror_images(drawn):
     assert (placed["XDA"][3], placed["XDB"][3]) == ("v", "")
 
 
-def test_half_the_capacitor_units_are_drawn_under_the_fault():
-    design = load(DESIGN)
-    design["filter"]["cap"] = {**design["filter"]["cap"], "units": 8}
+def test_half_the_capacitor_units_are_drawn_under_the_fault(tmp_path):
+    # Apply the fault's own patch to a copy of the design file
+    copy = tmp_path / "designs/lockin.toml"
+    copy.parent.mkdir()
+    shutil.copy(DESIGN, copy)
+    done = subprocess.run(["patch", "-p1", "--force", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    design = load(copy)
     cell, _ = follower.layout(design, "lockin_filter: test", "test")
     netlist, _ = follower.cell(design, "lockin_filter: test")
     drawn_units = len(re.findall(r"^identify XC\d+$", cell.script, re.M))

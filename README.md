@@ -20,8 +20,8 @@ mirror = jacketcells.mirror(dev="pfet_01v8", ratio="1:16", l=4, ring="n")
 array = jacketcells.caparray(dev="cap_mim_m3_1", bits=8, unit="4x4", centroid=True)
 ```
 
-The lock-in block exists as a schematic, and of its layout only the bias cell is drawn so far. The
-followers, the mixer and the whole block, and the commands `jc size`, `jc build` and
+The lock-in block exists as a schematic, and of its layout the bias cell and the follower are drawn
+so far. The mixer and the whole block, and the commands `jc size`, `jc build` and
 `jc datasheet`, are not built yet. Its three stretch rows (output noise, I/Q phase error and total
 area) are not measured yet, and the next release (the SAR comparator and logic around the DAC, the
 pnp_05v5-based bias and the 2x2 pixel tile) is not started. `signoff/pending` lists everything
@@ -142,7 +142,7 @@ nothing (`doc/pair.rst` gives its results):
 ## Guard ring check
 
 `make check-rings` reads the GDS of every cell signed off in `signoff/prims.toml` and of every
-drawn lock-in block (`BLOCKS` in the Makefile, today `lockin_bias`) with the klayout module. In each
+drawn lock-in block (`BLOCKS` in the Makefile, today `lockin_bias` and `lockin_filter`) with the klayout module. In each
 file it checks every cell that draws a ring: the ring's tap and its metal1 must each form one
 closed loop around all of that cell's gates and resistor bodies, and around at least one. Every
 gate and resistor body of the file must then lie inside a closed ring. It prints each ring cell,
@@ -179,8 +179,8 @@ weights. `doc/capdac.rst` gives its plan and figures.
 
 `designs/lockin.toml` holds every size, unit count and current of the block. The generator writes
 its netlists, one cell a file, with the primitives it places, and the Magic script and pin view of
-each sub-block that is drawn (so far the bias, `lockin_bias`). With `--layout` it also runs Magic
-on them:
+each sub-block that is drawn (so far the bias, `lockin_bias`, and the follower, `lockin_filter`). With
+`--layout` it also runs Magic on them:
 
     .venv/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out cells --layout build/layout
 
@@ -188,13 +188,21 @@ A drawn sub-block is placed from a floorplan of rows and routed on a track grid 
 `jacketcells.layout`: one metal3 trunk a net in the channel between the rows, and metal2 branches
 to the pins that its cells' pin views give. A net that no track reaches is refused with a message
 that names it. `python -m jacketcells.picture GDS PNG` draws a layout from its GDS with
-the klayout module, as for `doc/lockin_bias.png`.
+the klayout module, as for `doc/lockin_bias.png` and `doc/lockin_filter.png`.
+
+`python -m jacketcells.measure.netcap NETLIST NET [NET ...]` sums the capacitance on each listed
+net of an extracted netlist, the pieces that RC extraction splits it into included, and prints the
+coupling between each two listed nets and the total of all capacitors. It fails on a net that is
+not in the netlist and on a line it cannot read:
+
+    .venv/bin/python -m jacketcells.measure.netcap build/signoff/lockin/netlists/lockin_filter.spice DA DB
 
 `.venv/bin/python -m jacketcells.blocks.sizing designs/lockin.toml` prints the hand sizing and
 the offset budget, both computed from the kit's own model files (add `--gain 5.06` to refer the
 budget through the simulated gain). `signoff/lockin.toml` judges the offset, gain, cutoff, tone,
-supply and start-up rows on the schematic until the layout exists, and the drawn bias after
-extraction by its own unit-current and start-up rows, and `doc/lockin.rst` describes
+supply and start-up rows on the schematic until the layout exists, the drawn bias after
+extraction by its own unit-current and start-up rows, and the drawn follower after extraction by
+its own offset and cutoff rows (`benches/lockin_follower.sp`), and `doc/lockin.rst` describes
 the circuit and its figures. Two studies run outside CI, each through `signoff sim`:
 
     .venv/bin/python -m jacketcells.studies.terms --corner tt --temp -40 --out build/terms
