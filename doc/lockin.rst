@@ -926,8 +926,8 @@ one row further from the pair. A side-by-side placement would have mirrored DA a
 made the follower 660 um wide and put the two mirrors 330 um apart. The resistors flank the
 upper mirror and are drawn equally wide (24.89 um), so that both mirrors stay on the block's axis.
 The unit row's bottom plates abut on metal3 and drop to a metal2 rail under the row. Its top
-plates rise on metal4 to a stack of metal4, metal3 and metal2 over the row, which stays 1.2 um
-clear of the bottom plates (capm.2b). IN has one pin, on the pair, and its short trunk carries the
+plates rise on metal4 to a stack of metal4, metal3 and metal2 over the row, which stays 1.4 um
+clear of the capm, over Magic's 1.34 um for unrelated metal3 (capm.11). IN has one pin, on the pair, and its short trunk carries the
 label that the whole block will route to.
 
 ``signoff run signoff/lockin.toml`` gave these figures for the cell.

@@ -64,7 +64,7 @@ def layout(design, header, command):
     row of units over the top mirror.
     """
     spec = design["filter"]
-    _, (inputs, division, top) = cell(design, header)
+    netlist, (inputs, division, top) = cell(design, header)
     tail = tail_cell(design, header, command)
 
     # Degeneration resistors, sized for the l that Magic extracts
@@ -90,7 +90,6 @@ def layout(design, header, command):
         [Instance("XC", capacitor, {"TOP": "OUT", "BOTTOM": "VSS"})],
     ]
     plan = Floorplan(rows, GAPS, CHANNELS, MARGIN)
-    netlist, _ = cell(design, header)
     drawn = [tail, resistors["poly"], resistors["diffusion"], capacitor]
     return block(NAME, header, command, netlist, plan, PORTS, DIRECTIONS, drawn=drawn,
                  channels=TRUNKS), [inputs, division, top]

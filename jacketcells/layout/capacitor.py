@@ -14,8 +14,8 @@ BAND = 800
 VIA2 = 280
 VIA3 = 400
 
-# Other metal3 keeps 1.2 um from a bottom plate (capm.2b), so the top plate's metal3 landing sits
-# that far over the row, and the bottom rail that far under it
+# Other metal3 keeps 1.34 um from a capm (capm.11). The bottom plate runs 0.2 um past the capm, so
+# the top plate's metal3 strip sits 1.2 um over the plates.
 PLATE_CLEARANCE = 1200
 
 # Metal4 from each top plate up to the strips over the row
