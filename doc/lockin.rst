@@ -627,7 +627,7 @@ with m and mult, as LVS merges them, and a netlist with one line a unit took ten
 With the bias drawn and its own rows added, ``taskset -c 0,1 bash .ci/run`` on a fresh clone of
 commit eff2cee took 1973 s, of which ``signoff run signoff/lockin.toml`` took 1369 s. With the
 follower drawn, its own rows and the second filter-capacitor fault added, the same run on a fresh
-clone of commit a550394 took 1404 s, of which lockin took 997 s (583 s of it the three faults).
+clone of commit a34fb3e took 1404 s, of which lockin took 997 s (583 s of it the three faults).
 
 Cost after extraction
 ---------------------
