@@ -4,8 +4,7 @@ from .. import kit, patterns
 from ..layout.block import block
 from ..layout.devices import Device, Row
 from ..layout.floorplan import Floorplan, Instance
-from ..layout.resistor import resistor as snake
-from .design import device, mirror_cell, resistor, subckt, unit
+from .design import device, mirror_cell, resistor, resistor_cells, subckt, unit
 
 NAME = "lockin_bias"
 PORTS = ("PG", "VDD", "VSS")
@@ -74,9 +73,7 @@ def layout(design, header, command):
     cells = {group: row.cell() for group, row in groups.items()}
 
     # Resistors as the kit's snakes, sized for the l that Magic extracts
-    for group, part in (("poly", "res_xhigh_po_1p41"), ("diffusion", "res_generic_nd")):
-        value = spec[group]
-        cells[group] = snake(f"{NAME}_{group}", part, value["w"], value["l"], value["segments"], header, command)
+    cells.update(resistor_cells(NAME, spec, header, command))
 
     def same(name):
         return {pin.name: pin.name for pin in cells[name].pins}

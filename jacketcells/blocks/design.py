@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import kit
 from ..kit import KitError
-from ..layout.resistor import fit
+from ..layout.resistor import fit, resistor as snake
 from ..netlist import multiplier
 from ..primitives.caparray import unit_side
 from ..primitives.mirror import mirror
@@ -68,7 +68,7 @@ def check_sizes(design, path):
                 if name == "poly" and entry.get("w") not in POLY_WIDTHS:
                     widths = ", ".join(f"{width:g}" for width in POLY_WIDTHS)
                     raise KitError(f"{where} w: {entry.get('w')} um is none of the kit's res_xhigh_po widths ({widths})")
-                model = "res_generic_nd" if name == "diffusion" else f"res_xhigh_po_{POLY_WIDTHS[entry['w']]}"
+                model = resistor_model(name, entry)
                 try:
                     fit(model, entry.get("w"), entry.get("l"), entry["segments"])
                 except KitError as error:
@@ -107,6 +107,18 @@ def resistor(instance, top, bottom, body, spec, middle):
             f"l={number(poly['l'])}",
             f"X{instance}N {middle} {bottom} {body} sky130_fd_pr__res_generic_nd w={number(diffusion['w'])} "
             f"l={number(diffusion['l'])}"]
+
+
+def resistor_model(group, entry):
+    """The kit model that Magic extracts for the poly or diffusion part of a resistor."""
+    return "res_generic_nd" if group == "diffusion" else f"res_xhigh_po_{POLY_WIDTHS[entry['w']]}"
+
+
+def resistor_cells(block, spec, header, command):
+    """Both parts of a block's resistor as the kit's snakes, sized for the l that Magic extracts."""
+    return {group: snake(f"{block}_{group}", resistor_model(group, spec[group]), spec[group]["w"], spec[group]["l"],
+                         spec[group]["segments"], header, command)
+            for group in ("poly", "diffusion")}
 
 
 def mim(instance, top, bottom, spec):

@@ -5,8 +5,7 @@ from ..layout.block import block
 from ..layout.capacitor import bank
 from ..layout.devices import Device, Row
 from ..layout.floorplan import Floorplan, Instance
-from ..layout.resistor import resistor as snake
-from .design import capacitors, mirror_cell, pair_cell, resistor, subckt, unit
+from .design import capacitors, mirror_cell, pair_cell, resistor, resistor_cells, subckt, unit
 
 NAME = "lockin_filter"
 PORTS = ("IN", "OUT", "PG", "VDD", "VSS")
@@ -68,11 +67,7 @@ def layout(design, header, command):
     tail = tail_cell(design, header, command)
 
     # Degeneration resistors, sized for the l that Magic extracts
-    resistors = {}
-    for group, part in (("poly", "res_xhigh_po_1p41"), ("diffusion", "res_generic_nd")):
-        value = spec[group]
-        resistors[group] = snake(f"{NAME}_{group}", part, value["w"], value["l"], value["segments"], header,
-                                 command)
+    resistors = resistor_cells(NAME, spec, header, command)
 
     cap = spec["cap"]
     capacitor = bank(f"{NAME}_cap", cap["w"], cap["l"], cap["units"], header, command)
