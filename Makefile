@@ -18,7 +18,7 @@ RING_CELLS := pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp pair_pfet_01v8_lvt_w5_l2_f8_a
 	mirror_pfet_01v8_r1x16_w3_l4_d2_rn mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp
 
 # Drawn lock-in blocks, every ring of each checked; a built lockin*.gds missing here fails check-rings
-BLOCKS := lockin_bias lockin_filter
+BLOCKS := lockin_bias lockin_filter lockin_mixer
 
 .PHONY: install pytest build views check-rings signoff pending test review clean
 

@@ -15,8 +15,8 @@ load pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp
 box values 248 263 249 264
 getcell $unit
 identify XD1
-box values 518 263 519 264
-getcell $unit
+box values 518 201 519 202
+getcell $unit v
 identify XD2
 box values 788 263 789 264
 getcell $unit
@@ -66,8 +66,8 @@ identify XB8
 box values 4838 263 4839 264
 getcell $unit
 identify XA8
-box values 5108 263 5109 264
-getcell $unit
+box values 5108 201 5109 202
+getcell $unit v
 identify XD3
 box values 5378 263 5379 264
 getcell $unit
@@ -286,17 +286,17 @@ box values 254 72 300 1089
 paint metal1
 box values 412 72 458 1089
 paint metal1
-box values 524 1069 728 1167
+box values 524 211 728 309
 paint metal1
-box values 524 72 570 1089
+box values 524 289 570 1306
 paint metal1
-box values 682 72 728 1089
+box values 682 289 728 1306
 paint metal1
-box values 5114 1069 5318 1167
+box values 5114 211 5318 309
 paint metal1
-box values 5114 72 5160 1089
+box values 5114 289 5160 1306
 paint metal1
-box values 5272 72 5318 1089
+box values 5272 289 5318 1306
 paint metal1
 box values 5384 1069 5588 1167
 paint metal1

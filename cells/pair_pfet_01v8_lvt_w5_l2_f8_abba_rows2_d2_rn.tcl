@@ -15,8 +15,8 @@ load pair_pfet_01v8_lvt_w5_l2_f8_abba_rows2_d2_rn
 box values 968 272 969 273
 getcell $unit
 identify XD1
-box values 1538 272 1539 273
-getcell $unit
+box values 1538 234 1539 235
+getcell $unit v
 identify XD2
 box values 2108 272 2109 273
 getcell $unit
@@ -42,8 +42,8 @@ identify XB4
 box values 6098 272 6099 273
 getcell $unit
 identify XA4
-box values 6668 272 6669 273
-getcell $unit
+box values 6668 234 6669 235
+getcell $unit v
 identify XD3
 box values 7238 272 7239 273
 getcell $unit
@@ -53,8 +53,8 @@ identify XD4
 box values 968 1528 969 1529
 getcell $unit v
 identify XD5
-box values 1538 1528 1539 1529
-getcell $unit v
+box values 1538 1566 1539 1567
+getcell $unit
 identify XD6
 box values 2108 1528 2109 1529
 getcell $unit v
@@ -80,8 +80,8 @@ identify XA8
 box values 6098 1528 6099 1529
 getcell $unit v
 identify XB8
-box values 6668 1528 6669 1529
-getcell $unit v
+box values 6668 1566 6669 1567
+getcell $unit
 identify XD7
 box values 7238 1528 7239 1529
 getcell $unit v
@@ -372,17 +372,17 @@ box values 1010 108 1056 1334
 paint metal1
 box values 1468 108 1514 1334
 paint metal1
-box values 1580 1314 2084 1421
+box values 1580 247 2084 354
 paint metal1
-box values 1580 108 1626 1334
+box values 1580 334 1626 2854
 paint metal1
-box values 2038 108 2084 1334
+box values 2038 334 2084 2854
 paint metal1
-box values 6710 1314 7214 1421
+box values 6710 247 7214 354
 paint metal1
-box values 6710 108 6756 1334
+box values 6710 334 6756 2854
 paint metal1
-box values 7168 108 7214 1334
+box values 7168 334 7214 2854
 paint metal1
 box values 7280 1314 7784 1421
 paint metal1
@@ -396,17 +396,17 @@ box values 1010 1628 1056 2854
 paint metal1
 box values 1468 1628 1514 2854
 paint metal1
-box values 1580 1541 2084 1648
+box values 1580 2608 2084 2715
 paint metal1
-box values 1580 1628 1626 2854
+box values 1580 108 1626 2628
 paint metal1
-box values 2038 1628 2084 2854
+box values 2038 108 2084 2628
 paint metal1
-box values 6710 1541 7214 1648
+box values 6710 2608 7214 2715
 paint metal1
-box values 6710 1628 6756 2854
+box values 6710 108 6756 2628
 paint metal1
-box values 7168 1628 7214 2854
+box values 7168 108 7214 2628
 paint metal1
 box values 7280 1541 7784 1648
 paint metal1

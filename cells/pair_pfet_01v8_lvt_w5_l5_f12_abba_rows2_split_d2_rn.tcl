@@ -15,8 +15,8 @@ load pair_pfet_01v8_lvt_w5_l5_f12_abba_rows2_split_d2_rn
 box values 1112 272 1113 273
 getcell $unit
 identify XD1
-box values 2282 272 2283 273
-getcell $unit
+box values 2282 234 2283 235
+getcell $unit v
 identify XD2
 box values 3452 272 3453 273
 getcell $unit
@@ -54,8 +54,8 @@ identify XB6
 box values 16322 272 16323 273
 getcell $unit
 identify XA6
-box values 17492 272 17493 273
-getcell $unit
+box values 17492 234 17493 235
+getcell $unit v
 identify XD3
 box values 18662 272 18663 273
 getcell $unit
@@ -65,8 +65,8 @@ identify XD4
 box values 1112 1528 1113 1529
 getcell $unit v
 identify XD5
-box values 2282 1528 2283 1529
-getcell $unit v
+box values 2282 1566 2283 1567
+getcell $unit
 identify XD6
 box values 3452 1528 3453 1529
 getcell $unit v
@@ -104,8 +104,8 @@ identify XA12
 box values 16322 1528 16323 1529
 getcell $unit v
 identify XB12
-box values 17492 1528 17493 1529
-getcell $unit v
+box values 17492 1566 17493 1567
+getcell $unit
 identify XD7
 box values 18662 1528 18663 1529
 getcell $unit v
@@ -508,17 +508,17 @@ box values 1154 108 1200 1334
 paint metal1
 box values 2212 108 2258 1334
 paint metal1
-box values 2324 1314 3428 1421
+box values 2324 247 3428 354
 paint metal1
-box values 2324 108 2370 1334
+box values 2324 334 2370 2854
 paint metal1
-box values 3382 108 3428 1334
+box values 3382 334 3428 2854
 paint metal1
-box values 17534 1314 18638 1421
+box values 17534 247 18638 354
 paint metal1
-box values 17534 108 17580 1334
+box values 17534 334 17580 2854
 paint metal1
-box values 18592 108 18638 1334
+box values 18592 334 18638 2854
 paint metal1
 box values 18704 1314 19808 1421
 paint metal1
@@ -532,17 +532,17 @@ box values 1154 1628 1200 2854
 paint metal1
 box values 2212 1628 2258 2854
 paint metal1
-box values 2324 1541 3428 1648
+box values 2324 2608 3428 2715
 paint metal1
-box values 2324 1628 2370 2854
+box values 2324 108 2370 2628
 paint metal1
-box values 3382 1628 3428 2854
+box values 3382 108 3428 2628
 paint metal1
-box values 17534 1541 18638 1648
+box values 17534 2608 18638 2715
 paint metal1
-box values 17534 1628 17580 2854
+box values 17534 108 17580 2628
 paint metal1
-box values 18592 1628 18638 2854
+box values 18592 108 18638 2628
 paint metal1
 box values 18704 1541 19808 1648
 paint metal1

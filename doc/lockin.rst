@@ -950,12 +950,14 @@ label that the whole block will route to.
        38 NMOS units in the two division mirrors, 8 PMOS units in the top mirror, the 2
        resistors and the 16 MiM units
    * - wiring in the RC netlist
-     - 5650 resistors and 385 capacitors, 2062 fF in all (``wiring_fF``)
+     - 5830 resistors and 385 capacitors, 2063 fF in all (``wiring_fF``)
 
 The table gives the extracted capacitance on each half and on the output, from
 ``python -m jacketcells.measure.netcap`` on the RC netlist that signoff simulates
 (``build/signoff/lockin/netlists/lockin_filter.spice``). Its sum over every capacitor of the
-netlist, 2062.232 fF, equals signoff's ``wiring_fF`` of 2062.233 fF.
+netlist, 2063.210 fF, equals signoff's ``wiring_fF`` of 2063.214 fF. The split pair's dummies
+were flipped in turn with the mixer's layout (Mixer layout), which moved the wiring by 1 fF and
+none of the figures below at the digits given.
 
 .. list-table::
    :header-rows: 1
@@ -1072,6 +1074,185 @@ On the extracted follower one run of the ``follower`` bench takes 1.6 to 1.9 s o
 decks that ``signoff run signoff/lockin.toml`` wrote at tt and -40 C, ss and 85 C and ff and -40 C,
 each run once with ngspice and signoff's own ``.spiceinit``). Its 6 runs serve all three rows, so
 they and the fault's 6 cost under 25 s of one core in CI.
+
+Mixer layout
+------------
+
+The mixer is drawn by the same generator as its netlist, with the follower's placement and
+routing, and ``make build`` writes ``lockin_mixer.tcl`` and ``lockin_mixer.pins.json`` beside the
+netlists. It places the input pair, the two quad pairs, the load pair, the tail mirror, its
+reference and the two bleed sinks as the primitives' own cells, and draws the three bias units
+and the two halves of the cross capacitor itself. The cell is symmetric about its vertical axis:
+INP and INN, QA and QB, OUTA and OUTB are mirror images, and LOP and LON are each their own
+mirror image (design review, finding R3.2).
+
+.. figure:: lockin_mixer.png
+
+   The mixer, drawn from ``build/layout/lockin_mixer.gds`` by
+   ``python -m jacketcells.picture build/layout/lockin_mixer.gds doc/lockin_mixer.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, from the bottom
+     - Contents
+     - Ring
+   * - 1
+     - bleed sinks XBA (to OUTA) and XBB (to OUTB), mirror images, both upside down
+     - p-tap, each its own
+   * - 2
+     - capacitor half XCA (top plates on OUTA, bottom plates on OUTB), the load pair XL on the
+       axis, capacitor half XCB (XCA mirrored, top plates on OUTB)
+     - p-tap around the load; none around the capacitor
+   * - 3
+     - the input pair XIN on the axis (ABBA over BAAB)
+     - n-tap in an n-well on VDD
+   * - 4
+     - quad pairs XQA (from QA) and XQB (from QB), mirror images, both upside down, so that their
+       LO rails face the channel over them
+     - n-tap in an n-well on VDD, each its own
+   * - 5
+     - the 1:16 tail mirror on the axis
+     - n-tap in an n-well on VDD
+   * - 6
+     - the 1:3 tail reference on the axis
+     - p-tap
+   * - 7
+     - bias units XUA (to the bleed sinks' reference), XUT (to the tail) on the axis and XUB
+       (XUA mirrored)
+     - n-tap in an n-well on VDD, each its own
+
+The netlist writes the second quad pair from QB with OUTB first (``XQB OUTB OUTA LOP LON QB``),
+which is the same circuit as before. Both quad pairs then take LOP on their A devices, and
+swapping QA with QB and OUTA with OUTB maps XQA onto XQB, so the layout draws XQB as XQA's mirror
+image: the device from QA to OUTA under LOP faces the one from QB to OUTB under LOP. The design
+file's four widths keep their meaning (QA to OUTA, QA to OUTB, QB to OUTA, QB to OUTB). The
+kit draws its mismatch in the order of the devices, so the rewritten line is a fresh draw of the
+schematic's offset samples (design review, finding R3.3). On that draw the offset row, still on
+the schematic, has a sigma of 0.42 to 0.47 mV and a worst mean and 3 sigma of 1.41 mV at ff and
+85 C, against 0.42 to 0.46 mV and 1.40 mV before (``signoff run signoff/lockin.toml``).
+
+The floorplan is centred on a track grid that is its own mirror image, so that mirrored pins are
+reached by mirrored branches. The rails of each quad pair leave it outward, except the two LO
+rails, which leave into the 6 um gap between the pairs and rise into the channel over the quad.
+There LOP and LON run alone, each between two tracks of VSS that run past both ends, where
+jumpers join them. The trunks of OUTA and OUTB also run between tracks of VSS, so that each sees
+VSS on both sides and the nets above them (TAIL, QA, QB, INP, INN) touch neither output more than
+the other. VSS and VDD each have a trunk in every channel that one of their rings faces, joined
+by risers on the outermost tracks at both sides of the cell. TAIL is reached from both ends of
+the input pair's source rail, and QA and QB, and INP and INN, each share one track. The input
+pair's G2 rail (INN) lies 5.7 um lower than its G1 rail (INP), so INN's branch is 7.3 um longer.
+INP's trunk therefore runs on by 4 um at its outer end, a length found by extraction. Matching
+the wire length instead (7.9 um) overshot, INP then carrying 0.55 fF more than INN, because
+metal3 between trunks carries about twice the capacitance per um of a metal2 branch.
+
+``signoff run signoff/lockin.toml`` gave these figures for the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 799.0 x 130.5 um, 104,258 um2
+   * - DRC, Magic's full rules and the KLayout deck
+     - no violation
+   * - LVS
+     - 33 devices and 9 ports match, after parallel fingers are merged and the dummies dropped
+   * - devices after extraction
+     - 139: the input pair's 24 fingers (8 of them dummies), the quad's 16 (8 dummies), the load
+       pair's 8 (4 dummies), the tail mirror's 21 units (4 dummies), the reference's 12 (its four
+       units as two 2 um fingers each, and 4 dummies), the bleed sinks' 46 (8 dummies), the bias
+       units' six 30/5 fingers and the 6 MiM units
+   * - wiring in the RC netlist
+     - 8846 resistors and 276 capacitors, 2183 fF in all (``wiring_fF``)
+
+The table gives the capacitance of each half against its mirror image, and the coupling of each
+LO net to the nodes where it would make offset, from ``python -m jacketcells.measure.netcap`` on
+the RC netlist that signoff simulates (``build/signoff/lockin/netlists/lockin_mixer.spice``). Its
+sum over every capacitor of the netlist, 2182.80 fF, equals signoff's ``wiring_fF``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Partner
+     - Wiring
+     - Difference
+     - Allowed (1% or 0.5 fF)
+   * - QA
+     - 43.705 fF
+     - QB
+     - 43.844 fF
+     - 0.139 fF
+     - 0.5 fF
+   * - OUTA
+     - 432.776 fF
+     - OUTB
+     - 433.339 fF
+     - 0.563 fF (0.13%)
+     - 4.33 fF
+   * - INP
+     - 29.349 fF
+     - INN
+     - 29.267 fF
+     - 0.082 fF
+     - 0.5 fF
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - to QA
+     - to QB
+     - to OUTA
+     - to OUTB
+   * - LOP
+     - 0.433 fF
+     - 0.433 fF
+     - 0.734 fF
+     - 0.734 fF
+   * - LON
+     - 0.426 fF
+     - 0.426 fF
+     - 0.715 fF
+     - 0.715 fF
+
+Each LO net couples to QA and to QB equally to the printed 0.001 fF, and to OUTA and to OUTB
+likewise, against the 0.1 fF that would spend a tenth of ``offset_systematic``. Neither LO net
+touches INP or INN (0.000 fF). LOP and LON differ from each other (8.64 and 8.92 fF), which the
+circuit allows, because each drives both quad pairs alike.
+
+Four draws came before this one, each extracted by ``signoff run signoff/lockin.toml --only
+drc,lvs,pex`` and read with ``netcap`` as above.
+
+1. TAIL was reached from one end of the input pair, OUTA and OUTB ran side by side with no shield,
+   and the pair primitive had its old dummies. QA and QB differed by 0.89 fF, OUTA and OUTB by
+   5.5 fF and INP and INN by 0.78 fF. Extracting the load pair alone in a scratch folder (Magic
+   with signoff's own extraction script) showed that most of the output difference was inside
+   it: 2.8 fF more from D1 than from D2 to B, and 2.6 fF more from G1 than from G2. Every dummy
+   shorted its gate, source and drain with a metal1 plate over its top, and with 1.32 um fingers
+   the rails stand taller than the diffusion, so those plates lay under D1 and G1 only. The pair
+   primitive now flips every other dummy from each row end. That brought the load pair to
+   0.06 fF between its drains and 0.47 fF between its gates, and left the input pair, the quad
+   pair and the example pair within 0.06 fF between their halves, as before.
+2. With those dummies, TAIL reached from both ends and QA and QB, and INP and INN, on shared
+   tracks, QA and QB came within 0.08 fF. OUTA and OUTB were 0.79% apart, with TAIL's trunk
+   coupling 6.8 fF to OUTB, on the track beside it, and 0.4 fF to OUTA. INP and INN were 0.58 fF
+   apart.
+3. Shielding the outputs brought them within 0.55 fF and their coupling to TAIL within 0.06 fF.
+   INP and INN stayed 0.56 fF apart.
+4. INP's trunk lengthened by the difference in branch length (7.9 um) put INP 0.55 fF above INN.
+
+The quad fault (``tests/faults/quad_half_width.patch``) narrows the device from QA to OUTA in the
+design file, and its build rebuilds the netlists and the layouts. In a scratch copy with the
+patch applied, the rebuilt mixer holds the half-width pair cell as XQA and the clean one as XQB,
+and ``signoff run signoff/lockin.toml --only drc,lvs`` passed it (no violation, 33 devices and 9
+ports). The fault is still judged on the schematic's offset row, where it is not caught
+(``signoff/pending``). In that run one of its 240 samples (ff, 85 C, seed 31) gave no value: the
+reading's first two attempts found the follower's false root and the third, source stepping
+alone, did not converge.
 
 Offset attempts
 ---------------

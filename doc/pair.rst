@@ -16,8 +16,12 @@ B's the other, so prefer ABBA, or two rows, where that matters.
 Three metal2 rails run over the diffusion: D1 above the middle, S in the middle and D2 below.
 G1 runs above the row on A's gate contacts and G2 below it on B's. Each rail is 0.3 um wide and
 spans the whole row, dummies included, so that every finger sees the same metal above it. Each
-dummy's gate, source and drain are shorted by metal1 over its top and run to the ring side nearest
-its row.
+dummy's gate, source and drain are shorted by metal1 over its gate end and run to the ring side
+facing that end. Counting from each row end, the first dummy has its gate end on top, as A does,
+and the next at the bottom, as B does, and so on, and the second row turns this over. The dummies'
+metal1 plates, which are on B, then lie as much under D1 and G1 as under D2 and G2. When every
+plate was on top, a pair of 1.32 um fingers, whose rails stand taller than its diffusion,
+extracted 2.8 fF more from D1 than from D2 to B (design document of the lock-in, Mixer layout).
 
 With ``--rows 2`` the second row repeats the first with A and B swapped (ABBA becomes BAAB), so
 that both devices have their centroid at the middle of the array in both directions. Each row
@@ -157,7 +161,9 @@ The systematic offset after extraction shows how far the layout is from symmetri
 pair keeps 0.67 uV, because its sources reach the S port through different lengths of source rail.
 The two-row pair is strapped at both ends and keeps 0.001 uV. In the
 extracted netlists of both pairs, each capacitance from D1 to another net equals the matching one
-from D2 within 0.01 fF, and so does each from G1 and G2 within 0.04 fF.
+from D2 within 0.01 fF, and so does each from G1 and G2 within 0.04 fF. This was read again, with
+``python -m jacketcells.measure.netcap`` on the RC netlists of ``signoff run signoff/prims.toml``,
+after the dummies were flipped in turn, and holds as written.
 
 The two sweeps solve 19 points in place of 1001. The decks that ``signoff sim signoff/prims.toml
 pair pair_pfet --corner tt,ss,ff --at temp=-40,85 --samples 2`` wrote were run again with ngspice

@@ -2,12 +2,12 @@ import json
 
 import pytest
 
-from jacketcells.blocks import bias, lockin
+from jacketcells.blocks import bias, lockin, mixer
 from jacketcells.blocks import filter as follower
 
 from test_lockin import DESIGN
 
-BLOCKS = [bias, follower]
+BLOCKS = [bias, follower, mixer]
 
 
 @pytest.fixture(scope="module")

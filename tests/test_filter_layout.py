@@ -7,7 +7,7 @@ import pytest
 
 from jacketcells.blocks import filter as follower
 from jacketcells.blocks import lockin
-from jacketcells.blocks.design import load
+from jacketcells.blocks.design import load, unit_cell
 from jacketcells.kit import KitError
 from jacketcells.layout.capacitor import bank
 
@@ -36,7 +36,7 @@ def test_the_halves_are_placed_as_mirror_images(drawn):
     # Tails about the pair's centre, one turned half round so that both face the same channel
     pair = cells["pair_pfet_01v8_lvt_w5_l5_f12_abba_rows2_split_d2_rn"]
     axis = 2 * placed["XIN"][1] + pair.size[0]
-    tail = follower.tail_cell(load(DESIGN), "test", "test")
+    tail = unit_cell("lockin_filter_tail", load(DESIGN), "test", "test")
     assert placed["XUA"][1] + placed["XUB"][1] + tail.size[0] == axis
     assert placed["XUA"][2] == placed["XUB"][2]
     assert (placed["XUA"][3], placed["XUB"][3]) == ("v", "180")

@@ -72,3 +72,25 @@ def test_an_instance_with_bad_nets_or_flip_is_refused(nets, flip, message):
 def test_a_cell_without_a_size_is_refused():
     with pytest.raises(KitError, match="gives no size"):
         Instance("X1", Cell("bare", "test", "", "", [], None), {})
+
+
+def test_a_pitch_rounds_the_width_to_an_even_count_and_centres_every_row_exactly():
+    plan = Floorplan([[Instance("X1", box("wide", 10010, 4000), {"A": "N"})],
+                      [Instance("X2", box("narrow", 3000, 6000), {"A": "N"})]], [0, 0], [1000, 1000, 1000], 4000,
+                     pitch=800)
+    assert plan.width == 19200
+    for placed in plan.placed:
+        assert 2 * placed.x + placed.instance.cell.size[0] == plan.width
+
+
+@pytest.mark.parametrize("pitch, message", [(0, "pitch 0 is not"), (-800, "pitch -800 is not"),
+                                            (True, "pitch True is not")])
+def test_a_bad_pitch_is_refused(pitch, message):
+    with pytest.raises(KitError, match=message):
+        Floorplan([[Instance("X1", box("wide", 10000, 4000), {"A": "N"})]], [0], [1000, 1000], 1000, pitch=pitch)
+
+
+def test_a_row_that_cannot_be_centred_on_the_grid_is_refused():
+    with pytest.raises(KitError, match="row 1 is 3005 nm wide"):
+        Floorplan([[Instance("X1", box("wide", 10000, 4000), {"A": "N"})],
+                   [Instance("X2", box("odd", 3005, 4000), {"A": "N"})]], [0, 0], [1000, 1000, 1000], 1000, pitch=800)

@@ -86,13 +86,23 @@ def test_unreadable_design_fails(tmp_path):
     assert lockin.main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "out")]) == 2
 
 
+def test_each_quad_width_reaches_its_own_device():
+    """The design file's four widths are QA to OUTA, QA to OUTB, QB to OUTA and QB to OUTB; XQB is
+    written from QB with OUTB first, so its A device takes the fourth width."""
+    design = load(DESIGN)
+    quad = {**design["mixer"]["quad"], "w": [2, 3, 4, 5]}
+    text, _ = mixer.cell({**design, "mixer": {**design["mixer"], "quad": quad}}, "mixer")
+    assert "XQA OUTA OUTB LOP LON QA VDD pair_pfet_01v8_lvt_w2x3_l0p5_f2_abba_d2_rn" in text
+    assert "XQB OUTB OUTA LOP LON QB VDD pair_pfet_01v8_lvt_w5x4_l0p5_f2_abba_d2_rn" in text
+
+
 def test_a_half_width_quad_device_is_still_a_pair_cell():
     design = load(DESIGN)
     quad = {**design["mixer"]["quad"], "w": [2.5, 5, 5, 5]}
     text, primitives = mixer.cell({**design, "mixer": {**design["mixer"], "quad": quad}}, "mixer")
     faulted, clean = "pair_pfet_01v8_lvt_w2p5x5_l0p5_f2_abba_d2_rn", "pair_pfet_01v8_lvt_w5_l0p5_f2_abba_d2_rn"
     assert f"XQA OUTA OUTB LOP LON QA VDD {faulted}" in text
-    assert f"XQB OUTA OUTB LON LOP QB VDD {clean}" in text
+    assert f"XQB OUTB OUTA LOP LON QB VDD {clean}" in text
     assert "sky130_fd_pr__pfet_01v8_lvt w=2.5" not in text
     cells = {cell.name: cell for cell in primitives}
     assert "XA1 D1 G1 S B sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 mult=2 m=2" in cells[faulted].netlist

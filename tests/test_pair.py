@@ -7,6 +7,7 @@ import jacketcells
 from jacketcells import kit
 from jacketcells.kit import KitError
 from jacketcells.magic import Footprint
+from jacketcells.primitives import mirror as mirror_module
 from jacketcells.primitives import pair as pair_module
 
 EXAMPLE = dict(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2, ring="p")
@@ -124,6 +125,25 @@ def test_neighbours_never_face_drain_to_source(pattern, rows):
 def test_second_row_swaps_a_and_b():
     layout = pair_module.plan(**{**EXAMPLE, "rows": 2})
     assert layout.units == ["DDABBAABBADD", "DDBAABBAABDD"]
+
+
+@pytest.mark.parametrize("rows, dummies, flips", [
+    (1, 2, [[False, True, True, False]]),
+    (1, 3, [[False, True, False, False, True, False]]),
+    (2, 2, [[False, True, True, False], [True, False, False, True]]),
+])
+def test_dummies_tie_as_much_under_the_upper_rails_as_under_the_lower(rows, dummies, flips):
+    """Every other dummy from each row end is flipped, so their tie plates (on B) lie under both the
+    D1 and G1 rails and the D2 and G2 rails; a load pair of 1.32 um fingers drawn with every tie
+    plate up extracted 2.8 fF more from D1 than from D2 to B, and 0.06 fF more with the plates split."""
+    layout = pair_module.plan(**{**EXAMPLE, "rows": rows, "dummies": dummies})
+    found = [[unit.flip for unit in layout.placed if unit.letter == "D" and unit.row == row] for row in range(rows)]
+    assert found == flips
+
+
+def test_a_mirror_keeps_its_dummies_unflipped():
+    layout = mirror_module.plan(dev="nfet_01v8", ratio="1:4", l=1, ring="p", w=3)
+    assert [unit.flip for unit in layout.placed if unit.letter == "D"] == [False] * 4
 
 
 @pytest.mark.parametrize("pattern", ["ABBA", "ABAB"])

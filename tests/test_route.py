@@ -152,4 +152,158 @@ def test_a_net_takes_its_nearest_channel(flip, channel):
     rows = [[Instance(name, left, {"A": "N"}, flip) for name in ("X1", "X2")]]
     routing = route.route(Floorplan(rows, plan.gaps, [8000, 8000], plan.margin))
     print(f"flip {flip or 'none'}: net N in channel {routing.channels['N']}")
-    assert routing.channels["N"] == channel
+    assert routing.channels["N"] == (channel,)
+
+
+# Multi-channel nets, bundles, sides, pairs and lengthened trunks, on small cells built here
+
+def rails_cell(name, width, height, rails, ring=None):
+    """A cell with metal2 rails named by port at the given heights (nm), and a ring side on metal1."""
+    pins = [Pin(port, "inout", "met2", Rect(1000, y, width - 1000, y + 300)) for port, y in rails.items()]
+    if ring:
+        y = 40 if ring == "below" else height - 370
+        pins.append(Pin("B", "inout", "met1", Rect(40, y, width - 40, y + 330)))
+    return Cell(name, "test", "", "", pins, (width, height))
+
+
+def shapes(routing, net, layer):
+    return sorted((shape.rect for shape in routing.on(net) if shape.layer == layer), key=lambda rect: (rect.y1, rect.x1))
+
+
+def test_a_net_in_two_channels_has_a_trunk_in_each_and_mirrored_risers():
+    low = rails_cell("low", 20000, 5000, {"A": 2000}, ring="below")
+    high = rails_cell("high", 20000, 5000, {"A": 2000}, ring="above")
+    plan = Floorplan([[Instance("X1", low, {"A": "N", "B": "S"})], [Instance("X2", high, {"A": "M", "B": "S"})]],
+                     [0, 0], [4000, 4000, 4000], 4000, pitch=route.BRANCH_PITCH)
+    routing = route.route(plan, channels={"S": (0, 2), "N": 1, "M": 1}, ports=("N", "M"))
+    trunks = shapes(routing, "S", "metal3")
+    assert len(trunks) == 2 and trunks[0].y2 < plan.placed[0].box.y1 and trunks[1].y1 > plan.placed[1].box.y2
+    risers = [rect for rect in shapes(routing, "S", "metal2") if rect.y2 - rect.y1 > 10000]
+    print(f"risers of S: {risers}")
+    assert len(risers) == 2 and risers[0].x1 + risers[1].x2 == plan.width
+    assert connected(plan, routing, "S")
+    assert routing.channels["S"] == (0, 2) and routing.trunks["S"] == trunks[0]
+
+
+def test_each_ring_side_reaches_the_channel_that_it_faces():
+    low = rails_cell("low", 20000, 5000, {"A": 2000}, ring="below")
+    plan = Floorplan([[Instance("X1", low, {"A": "N", "B": "S"}, "v")], [Instance("X2", low, {"A": "N", "B": "S"})]],
+                     [0, 0], [4000, 4000, 4000], 4000, pitch=route.BRANCH_PITCH)
+    routing = route.route(plan, channels={"S": (0, 1, 2), "N": 1})
+    # X1 is upside down, so its ring faces channel 1, as X2's does; channels 0 and 2 hold only risers
+    vias = [rect for rect in shapes(routing, "S", "via1")]
+    band = plan.channel_bands[1]
+    print(f"S: ring vias at {[(rect.y1 + rect.y2) // 2 for rect in vias]}, channel 1 from {band}")
+    assert len(vias) == 2 and all(plan.placed[0].box.y2 - 400 <= rect.y1 <= plan.placed[1].box.y1 + 400
+                                  for rect in vias)
+    assert connected(plan, routing, "S")
+
+
+def bundled_plan():
+    """Two cells mirrored about the axis, their LO rails facing the gap and their S rails outward."""
+    quad = rails_cell("quad", 12000, 8000, {"G2": 1000, "S": 4000, "G1": 7000}, ring="below")
+    row = [Instance("XA", quad, {"G1": "P", "G2": "M", "S": "QA", "B": "V"}),
+           Instance("XB", quad, {"G1": "P", "G2": "M", "S": "QB", "B": "V"}, "h")]
+    plan = Floorplan([row], [6000], [6000, 9000], 6000, pitch=route.BRANCH_PITCH)
+    sides = {("XA", "G1"): "right", ("XA", "G2"): "right", ("XB", "G1"): "left", ("XB", "G2"): "left",
+             ("XA", "S"): "left", ("XB", "S"): "right"}
+    return plan, sides
+
+
+def test_a_bundle_lies_between_tracks_of_its_shield():
+    plan, sides = bundled_plan()
+    routing = route.route(plan, channels={"P": 1, "M": 1, "V": (0, 1), "QA": 1, "QB": 1},
+                          ports=("QA", "QB"), sides=sides, bundles=[route.Bundle(1, ("P", "M"), "V")])
+    p, m = shapes(routing, "P", "metal3")[0], shapes(routing, "M", "metal3")[0]
+    guards = shapes(routing, "V", "metal3")
+    guards = [rect for rect in guards if rect.y1 > plan.placed[0].box.y2]
+    print(f"P at {p}, M at {m}, shields at {guards}")
+    assert len(guards) == 3 and guards[0].y2 < p.y1 < p.y2 < guards[1].y1 < guards[1].y2 < m.y1 < m.y2 < guards[2].y1
+    assert all(guard.x1 < min(p.x1, m.x1) and guard.x2 > max(p.x2, m.x2) for guard in guards)
+    for net in ("P", "M", "V", "QA", "QB"):
+        assert connected(plan, routing, net), net
+    # Each LO net is its own mirror image
+    for net in ("P", "M"):
+        rects = {(shape.layer, shape.rect) for shape in routing.on(net)}
+        assert rects == {(layer, Rect(plan.width - rect.x2, rect.y1, plan.width - rect.x1, rect.y2))
+                         for layer, rect in rects}
+
+
+@pytest.mark.parametrize("bundles, message", [
+    ([route.Bundle(0, ("P", "M"), "V")], "net P has no trunk there"),
+    ([route.Bundle(1, ("P", "M"), "V"), route.Bundle(1, ("M",), "V")], "net M is in two bundles"),
+    ([route.Bundle(1, ("P", "V"), "V")], "V shields itself"),
+    ([route.Bundle(1, (), "V")], "no nets given"),
+])
+def test_a_bundle_that_cannot_be_laid_is_refused(bundles, message):
+    plan, sides = bundled_plan()
+    with pytest.raises(KitError, match=message):
+        route.route(plan, channels={"P": 1, "M": 1, "V": (0, 1), "QA": 1, "QB": 1}, ports=("QA", "QB"),
+                    sides=sides, bundles=bundles)
+
+
+def test_a_forced_side_is_kept_and_both_gives_a_branch_at_each_end():
+    plan, sides = bundled_plan()
+    channels = {"P": 1, "M": 1, "V": 0, "QA": 1, "QB": 1}
+    routing = route.route(plan, channels=channels, ports=("QA", "QB"), sides=sides)
+    left, right = plan.placed[0].box, plan.placed[1].box
+    qa = [rect for rect in shapes(routing, "QA", "metal2") if rect.y2 - rect.y1 > 1000]
+    assert len(qa) == 1 and qa[0].x2 < left.x1
+    both = {**sides, ("XA", "S"): "both"}
+    routing = route.route(plan, channels=channels, ports=("QA", "QB"), sides=both)
+    qa = [rect for rect in shapes(routing, "QA", "metal2") if rect.y2 - rect.y1 > 1000]
+    print(f"QA branches from both ends: {qa}")
+    assert len(qa) == 2 and min(rect.x2 for rect in qa) < left.x1 and left.x2 < max(rect.x1 for rect in qa) < right.x1
+    assert connected(plan, routing, "QA")
+
+
+@pytest.mark.parametrize("sides, message", [({("XA", "S"): "up"}, "side up is not left, right or both"),
+                                            ({("XC", "S"): "left"}, "side given for S of XC")])
+def test_a_bad_side_is_refused(sides, message):
+    plan, _ = bundled_plan()
+    with pytest.raises(KitError, match=message):
+        route.route(plan, ports=("QA", "QB"), sides=sides)
+
+
+def test_mirror_pairs_share_a_track_in_either_order():
+    plan, sides = bundled_plan()
+    channels = {"P": 1, "M": 1, "V": 0, "QA": 1, "QB": 1}
+    for pairs in ([("QA", "QB")], [("QB", "QA")]):
+        routing = route.route(plan, channels=channels, ports=("QA", "QB"), sides=sides, pairs=pairs)
+        qa, qb = shapes(routing, "QA", "metal3")[0], shapes(routing, "QB", "metal3")[0]
+        assert (qa.y1, qa.y2) == (qb.y1, qb.y2) and qa.x1 + qb.x2 == plan.width
+
+
+@pytest.mark.parametrize("pairs", [[("QA", "QA")], [("QA", "QB"), ("QB", "P")]])
+def test_a_net_paired_with_itself_or_twice_is_refused(pairs):
+    plan, sides = bundled_plan()
+    with pytest.raises(KitError, match="paired with itself or twice"):
+        route.route(plan, ports=("QA", "QB"), sides=sides, pairs=pairs)
+
+
+def test_a_lengthened_trunk_grows_at_its_outer_end_only():
+    plan, sides = bundled_plan()
+    channels = {"P": 1, "M": 1, "V": 0, "QA": 1, "QB": 1}
+    plain = route.route(plan, channels=channels, ports=("QA", "QB"), sides=sides)
+    longer = route.route(plan, channels=channels, ports=("QA", "QB"), sides=sides, lengthen={"QA": 3000, "QB": 1000})
+    for net, grow in (("QA", (3000, 0)), ("QB", (0, 1000))):
+        before, after = shapes(plain, net, "metal3")[0], shapes(longer, net, "metal3")[0]
+        assert (before.x1 - after.x1, after.x2 - before.x2) == grow
+
+
+@pytest.mark.parametrize("lengthen, message", [({"QA": 0}, "not a positive multiple"),
+                                               ({"QA": 15}, "not a positive multiple"),
+                                               ({"QA": -10}, "not a positive multiple"),
+                                               ({"QC": 1000}, "net QC: lengthened, but not routed")])
+def test_a_bad_lengthening_is_refused(lengthen, message):
+    plan, sides = bundled_plan()
+    with pytest.raises(KitError, match=message):
+        route.route(plan, ports=("QA", "QB"), sides=sides, lengthen=lengthen)
+
+
+@pytest.mark.parametrize("channels, message", [({"QA": ()}, "no channel given"), ({"QA": (1, 1)}, "given twice"),
+                                               ({"QA": (1, 5)}, "no channel 5")])
+def test_a_bad_channel_list_is_refused(channels, message):
+    plan, sides = bundled_plan()
+    with pytest.raises(KitError, match=message):
+        route.route(plan, channels=channels, ports=("QA", "QB"), sides=sides)

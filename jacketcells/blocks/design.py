@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .. import kit
 from ..kit import KitError
+from ..layout.devices import Device, Row
 from ..layout.resistor import fit, resistor as snake
 from ..netlist import multiplier
 from ..primitives.caparray import unit_side
@@ -84,6 +85,15 @@ def number(value):
 def device(instance, nets, dev, w, l, count=1):
     """One kit transistor line; count units in parallel are one instance with m."""
     return f"X{instance} {' '.join(nets)} {kit.device(dev).model} w={number(w)} l={number(l)}{multiplier(count)}"
+
+
+def unit_cell(name, design, header, command):
+    """One bias unit's fingers in a ring of their own, drain D, gate PG, source and bulk on VDD."""
+    spec = design["unit"]
+    devices = [Device(f"U_{index}", spec["dev"], kit.nm(spec["w"], "unit w"), kit.nm(spec["l"], "unit l"),
+                      ("D", "PG", "VDD", "VDD"))
+               for index in range(1, spec["fingers"] + 1)]
+    return Row(name, header, command, devices, "n", "VDD", ("D", "PG", "VDD")).cell()
 
 
 def unit(instance, nets, design, count=1):

@@ -1,11 +1,9 @@
 """Current-division OTA-C follower"""
 
-from .. import kit
 from ..layout.block import block
 from ..layout.capacitor import bank
-from ..layout.devices import Device, Row
 from ..layout.floorplan import Floorplan, Instance
-from .design import capacitors, mirror_cell, pair_cell, resistor, resistor_cells, subckt, unit
+from .design import capacitors, mirror_cell, pair_cell, resistor, resistor_cells, subckt, unit, unit_cell
 
 NAME = "lockin_filter"
 PORTS = ("IN", "OUT", "PG", "VDD", "VSS")
@@ -45,15 +43,6 @@ def cell(design, header):
     return subckt(NAME, PORTS, lines, header), [inputs, division, top]
 
 
-def tail_cell(design, header, command):
-    """One tail of the bias unit's fingers, the cell that both sides place."""
-    bias_unit = design["unit"]
-    devices = [Device(f"U_{index}", bias_unit["dev"], kit.nm(bias_unit["w"], "unit w"),
-                      kit.nm(bias_unit["l"], "unit l"), ("D", "PG", "VDD", "VDD"))
-               for index in range(1, bias_unit["fingers"] + 1)]
-    return Row(f"{NAME}_tail", header, command, devices, "n", "VDD", ("D", "PG", "VDD")).cell()
-
-
 def layout(design, header, command):
     """The layout cell and the cells it draws itself, from the same design as the netlist.
 
@@ -64,7 +53,7 @@ def layout(design, header, command):
     """
     spec = design["filter"]
     netlist, (inputs, division, top) = cell(design, header)
-    tail = tail_cell(design, header, command)
+    tail = unit_cell(f"{NAME}_tail", design, header, command)
 
     # Degeneration resistors, sized for the l that Magic extracts
     resistors = resistor_cells(NAME, spec, header, command)

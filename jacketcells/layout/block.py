@@ -8,13 +8,15 @@ from .route import route
 LAYERS = {"metal1": "met1", "metal2": "met2", "metal3": "met3"}
 
 
-def block(name, header, command, netlist, floorplan, ports, directions, drawn=(), channels=None, nets=None):
+def block(name, header, command, netlist, floorplan, ports, directions, drawn=(), channels=None, nets=None,
+          sides=None, bundles=(), pairs=(), lengthen=None):
     """The block's cell: its instances placed, every net routed and each port labelled on its trunk.
 
     drawn lists the cells that this script draws itself (device rows, resistors); every other cell
-    is read from its own .mag in the folder where Magic runs.
+    is read from its own .mag in the folder where Magic runs. channels, sides, bundles, pairs and
+    lengthen are the router's (layout.route.Router).
     """
-    routing = route(floorplan, nets, channels, ports)
+    routing = route(floorplan, nets, channels, ports, sides, bundles, pairs, lengthen)
     missing = [port for port in ports if port not in routing.trunks]
     if missing:
         raise KitError(f"{name}: port {', '.join(missing)} is on no routed net")

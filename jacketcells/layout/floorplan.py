@@ -72,12 +72,17 @@ class Floorplan:
     gaps[r] is the space between neighbouring instances of row r, channels[c] the height of
     channel c (channel 0 under row 0, the last one over the top row), and margin the space left
     and right of the widest row. Every row is centred on the block's vertical axis.
+
+    With a pitch, the width is rounded up to an even number of pitches and every row is centred
+    exactly, so that a grid of that pitch from the left edge is its own mirror image about the
+    axis, and mirrored pins are reached by mirrored tracks.
     """
 
     rows: list
     gaps: list
     channels: list
     margin: int
+    pitch: int = None
 
     def __post_init__(self):
         if not self.rows or any(not row for row in self.rows):
@@ -95,6 +100,14 @@ class Floorplan:
         widths = [sum(instance.cell.size[0] for instance in row) + gap * (len(row) - 1)
                   for row, gap in zip(self.rows, self.gaps)]
         self.width = max(widths) + 2 * self.margin
+        if self.pitch is not None:
+            if isinstance(self.pitch, bool) or not isinstance(self.pitch, int) or self.pitch <= 0:
+                raise KitError(f"floorplan: pitch {self.pitch} is not a positive whole number of nm")
+            self.width = -(-self.width // (2 * self.pitch)) * 2 * self.pitch
+            for index, width in enumerate(widths):
+                if (self.width - width) % (2 * kit.GRID):
+                    raise KitError(f"floorplan: row {index} is {width} nm wide, which cannot be centred on the "
+                                   f"{kit.GRID} nm grid")
         self.placed, self.channel_bands = [], []
         y = 0
         for row, gap, width in zip(self.rows, self.gaps, widths):

@@ -25,6 +25,9 @@ TRUNK_END = 300
 # Ring pins are reached this far in from their ends, clear of the ring's corners
 CORNER = 1000
 
+# A bundle's shield tracks run this far past the bundle's trunks, where the jumpers that join them stand
+SHIELD_END = BRANCH_PITCH
+
 
 class RouteError(KitError):
     """A net that the tracks cannot reach, named in the message."""
@@ -37,16 +40,30 @@ class Shape:
     rect: Rect
 
 
+@dataclasses.dataclass(frozen=True)
+class Bundle:
+    """Nets laid side by side at the bottom of one channel, a track of the shield net under, between
+    and over them. The shield tracks run past the bundle's ends, where jumpers join them, and the
+    lowest is the shield net's trunk in that channel, so the shield net must have the channel too."""
+
+    channel: int
+    nets: tuple
+    shield: str
+
+
 @dataclasses.dataclass
 class _Branch:
     pin: object
     x: int
     start: int
     stub: Rect = None
+    channel: int = None
 
 
 @dataclasses.dataclass
 class Routing:
+    """Every shape, each net's first trunk (where its label goes) and the channels of each net."""
+
     shapes: list
     trunks: dict
     channels: dict
@@ -61,14 +78,24 @@ def _apart(first, second, space):
 
 
 class Router:
-    """Routes every net of a floorplan as one metal3 trunk in a channel with metal2 branches to its pins.
+    """Routes every net of a floorplan as metal3 trunks in channels with metal2 branches to its pins.
 
     A metal2 pin is a rail that is reached from its left or right end by a stub at its own height,
     which meets a branch in the space beside the cell. A metal1 pin is a ring side that is reached
     by a via from a branch running straight down (or up) from it into the channel.
+
+    channels gives a net's channel, or a tuple of channels: the net then has a trunk in each, each
+    pin reaches the nearest one (a ring side the nearest on its side), and the trunks are joined by
+    risers on the outermost free tracks at both sides of the block, mirror images of each other.
+    sides names the end, "left" or "right", from which a rail (instance, port) must be reached, or
+    "both" for a branch from each end. pairs lists nets that are mirror images of each other: the
+    trunks of a pair in one channel take one track, the lowest that both fit on, unless they overlap.
+    lengthen gives nets whose trunks run further, by so many nm, at the end away from the block's
+    axis, to balance a partner whose branches are longer.
     """
 
-    def __init__(self, floorplan, nets=None, channels=None, ports=()):
+    def __init__(self, floorplan, nets=None, channels=None, ports=(), sides=None, bundles=(), pairs=(),
+                 lengthen=None):
         self.floorplan = floorplan
         self.ports = set(ports)
         self.pins = {}
@@ -81,16 +108,41 @@ class Router:
         if unknown:
             raise RouteError(f"net {unknown[0]}: no pin of any placed cell is on it")
         self.chosen = dict(channels or {})
+        self.sides = dict(sides or {})
+        pins = {(pin.instance, pin.port) for pin in floorplan.pins()}
+        for key, side in self.sides.items():
+            if key not in pins:
+                raise RouteError(f"side given for {key[1]} of {key[0]}, which is no placed pin")
+            if side not in ("left", "right", "both"):
+                raise RouteError(f"pin {key[1]} of {key[0]}: side {side} is not left, right or both")
+        self.bundles = list(bundles)
+        self.partners = {}
+        for first, second in pairs:
+            if first == second or first in self.partners or second in self.partners:
+                raise RouteError(f"pair {first}, {second}: a net is paired with itself or twice")
+            self.partners[first], self.partners[second] = second, first
+        self.lengthen = dict(lengthen or {})
+        for net, length in self.lengthen.items():
+            if net not in self.nets:
+                raise RouteError(f"net {net}: lengthened, but not routed")
+            if isinstance(length, bool) or not isinstance(length, int) or length <= 0 or length % (2 * kit.GRID):
+                raise RouteError(f"net {net}: lengthened by {length} nm, not a positive multiple of {2 * kit.GRID} nm")
         self.metal2 = []
         self.boxes = [(placed.instance.name, placed.box.grown(KEEP_OUT)) for placed in floorplan.placed]
 
-    # Channel of each net
-    def channel(self, net):
+    # Channels of each net
+    def channels(self, net):
         if net in self.chosen:
-            index = self.chosen[net]
-            if isinstance(index, bool) or not isinstance(index, int) or not 0 <= index < len(self.bands()):
-                raise RouteError(f"net {net}: no channel {index}")
-            return index
+            given = self.chosen[net]
+            indices = tuple(given) if isinstance(given, (list, tuple)) else (given,)
+            if not indices:
+                raise RouteError(f"net {net}: no channel given")
+            for index in indices:
+                if isinstance(index, bool) or not isinstance(index, int) or not 0 <= index < len(self.bands()):
+                    raise RouteError(f"net {net}: no channel {index}")
+            if len(set(indices)) != len(indices):
+                raise RouteError(f"net {net}: a channel is given twice")
+            return tuple(sorted(indices))
 
         # Take the nearest channel that holds a track
         def distance(band):
@@ -100,7 +152,37 @@ class Router:
         roomy = [index for index, (low, high) in enumerate(bands) if high - low >= TRUNK_PITCH]
         if not roomy:
             raise RouteError(f"net {net}: no channel has room for a trunk")
-        return min(roomy, key=lambda index: (distance(bands[index]), index))
+        return (min(roomy, key=lambda index: (distance(bands[index]), index)),)
+
+    def _pin_channel(self, net, pin, channels):
+        """The channel, of a net's channels, that a pin reaches: the nearest one, or for a ring side
+        the nearest one on the side that it faces."""
+        bands = self.bands()
+        middle = (pin.rect.y1 + pin.rect.y2) // 2
+        candidates = list(channels)
+        if pin.layer == "met1" and len(candidates) > 1:
+            cell = next(box for name, box in self.boxes if name == pin.instance)
+            below = middle < (cell.y1 + cell.y2) // 2
+            facing = [index for index in candidates if (bands[index][1] <= middle) == below]
+            candidates = facing or candidates
+        return min(candidates, key=lambda index: (max(bands[index][0] - middle, middle - bands[index][1], 0), index))
+
+    def _check_bundles(self, channels):
+        seen = set()
+        for bundle in self.bundles:
+            if not bundle.nets:
+                raise RouteError(f"bundle in channel {bundle.channel}: no nets given")
+            for net in (*bundle.nets, bundle.shield):
+                if net not in channels:
+                    raise RouteError(f"bundle in channel {bundle.channel}: net {net} is not routed")
+                if bundle.channel not in channels[net]:
+                    raise RouteError(f"bundle in channel {bundle.channel}: net {net} has no trunk there")
+            if bundle.shield in bundle.nets:
+                raise RouteError(f"bundle in channel {bundle.channel}: {bundle.shield} shields itself")
+            for net in bundle.nets:
+                if net in seen:
+                    raise RouteError(f"net {net} is in two bundles")
+                seen.add(net)
 
     def _free(self, net, rect, own=None):
         """Whether metal2 of net may lie on rect, clear of other nets and of cells other than own."""
@@ -125,11 +207,14 @@ class Router:
             yield x
             index += 1 if step > 0 else -1
 
-    def _side(self, net, pin, band, centre):
-        """A stub from the rail's end to the first free track beside its cell, on the side facing centre."""
+    def _side(self, net, pin, band, centre, forced=None):
+        """A stub from the rail's end to the first free track beside its cell, on the side facing centre
+        unless the rail's side is forced."""
         cell = next(box for name, box in self.boxes if name == pin.instance)
         middle = (pin.rect.y1 + pin.rect.y2) // 2
         sides = ["right", "left"] if centre >= (cell.x1 + cell.x2) // 2 else ["left", "right"]
+        if forced:
+            sides = [forced]
         for side in sides:
             if side == "right":
                 tracks = self._tracks(cell.x2 + BRANCH // 2, 1)
@@ -163,52 +248,78 @@ class Router:
                 return _Branch(pin, x, middle)
         return None
 
+    def _risers(self, net, channels):
+        """For each pair of neighbouring channels of a net, a riser on the outermost free track at
+        each side of the block, the right one the left one's mirror image: (x, lower, upper)."""
+        bands = self.bands()
+        box = self.floorplan.box
+        found = []
+        for lower, upper in zip(channels, channels[1:]):
+            for x in self._tracks(box.x1 + BRANCH // 2, 1):
+                mirrored = box.x1 + box.x2 - x
+                if mirrored <= x:
+                    raise RouteError(f"net {net}: no free track at the block's sides for a riser from channel "
+                                     f"{lower} to {upper}")
+                rects = [Rect(at - BRANCH // 2, bands[lower][0], at + BRANCH // 2, bands[upper][1])
+                         for at in (x, mirrored)]
+                if all(self._free(net, rect) for rect in rects):
+                    found += [(x, lower, upper), (mirrored, lower, upper)]
+                    self.metal2 += [(net, rect) for rect in rects]
+                    break
+        return found
+
     def bands(self):
         """Each channel's height that its wires may take, clear of the cells above and below it."""
         return [(low + KEEP_OUT, high - KEEP_OUT) for low, high in self.floorplan.channel_bands]
 
     def route(self):
         bands = self.bands()
-        channels = {net: self.channel(net) for net in self.nets}
+        channels = {net: self.channels(net) for net in self.nets}
+        self._check_bundles(channels)
         # A port may have one pin, whose short trunk carries the label that the level above reaches
         for net in self.nets:
             if len(self.pins[net]) < 2 and net not in self.ports:
                 raise RouteError(f"net {net}: only one pin, on {self.pins[net][0].instance}")
 
+        # Risers first, on the outermost tracks, so that no branch takes their place
+        risers = {net: self._risers(net, channels[net]) for net in self.nets if len(channels[net]) > 1}
+
         # Pins nearest their channel first, so that each stub passes under the branches already laid
         order = []
         for net in self.nets:
-            low, high = bands[channels[net]]
             for pin in self.pins[net]:
+                index = self._pin_channel(net, pin, channels[net])
+                low, high = bands[index]
                 middle = (pin.rect.y1 + pin.rect.y2) // 2
-                order.append((max(low - middle, middle - high, 0), net, pin))
+                order.append((max(low - middle, middle - high, 0), net, pin, index))
         order.sort(key=lambda item: (item[0], item[1], item[2].instance, item[2].port, item[2].rect))
 
         branches = {net: [] for net in self.nets}
-        for _, net, pin in order:
-            band = bands[channels[net]]
+        for _, net, pin, index in order:
+            band = bands[index]
             centre = sum((other.rect.x1 + other.rect.x2) // 2 for other in self.pins[net]) // len(self.pins[net])
-            if pin.layer == "met2":
-                branch = self._side(net, pin, band, centre)
-            elif pin.layer == "met1":
-                branch = self._straight(net, pin, band)
-            else:
-                raise RouteError(f"net {net}: pin {pin.port} of {pin.instance} is on {pin.layer}, which no branch "
-                                 "reaches")
-            if branch is None:
-                raise RouteError(f"net {net}: no free track reaches pin {pin.port} ({pin.layer}) of {pin.instance} "
-                                 f"from channel {channels[net]}")
-            branches[net].append(branch)
-            if branch.stub:
-                self.metal2.append((net, branch.stub))
-            self.metal2.append((net, self._vertical(branch.x, branch.start, band)))
+            side = self.sides.get((pin.instance, pin.port))
+            for forced in (("left", "right") if side == "both" else (side,)):
+                if pin.layer == "met2":
+                    branch = self._side(net, pin, band, centre, forced)
+                elif pin.layer == "met1":
+                    branch = self._straight(net, pin, band)
+                else:
+                    raise RouteError(f"net {net}: pin {pin.port} of {pin.instance} is on {pin.layer}, which no "
+                                     "branch reaches")
+                if branch is None:
+                    raise RouteError(f"net {net}: no free track reaches pin {pin.port} ({pin.layer}) of "
+                                     f"{pin.instance} from channel {index}")
+                branch.channel = index
+                branches[net].append(branch)
+                if branch.stub:
+                    self.metal2.append((net, branch.stub))
+                self.metal2.append((net, self._vertical(branch.x, branch.start, band)))
 
-        trunks = self._trunks(channels, branches)
-        shapes = []
+        trunks, shapes = self._trunks(channels, branches, risers, self._lengthening(branches))
         for net in self.nets:
-            y = (trunks[net].y1 + trunks[net].y2) // 2
-            shapes.append(Shape(net, "metal3", trunks[net]))
             for branch in branches[net]:
+                y = (trunks[(net, branch.channel)].y1 + trunks[(net, branch.channel)].y2) // 2
                 reach = (branch.stub.y2 - branch.stub.y1) // 2 if branch.stub else VIA1 // 2 + 70
                 if branch.start < y:
                     low, high = branch.start - reach, y + VIA2 // 2 + 60
@@ -221,35 +332,124 @@ class Router:
                 else:
                     via = Rect.centred(branch.x, branch.start, VIA1, VIA1)
                     shapes += [Shape(net, "metal1", via.grown(30, 0)), Shape(net, "via1", via)]
-        return Routing(shapes, trunks, channels)
+            for x, lower, upper in risers.get(net, ()):
+                ends = [(trunks[(net, index)].y1 + trunks[(net, index)].y2) // 2 for index in (lower, upper)]
+                shapes.append(Shape(net, "metal2", Rect(x - BRANCH // 2, ends[0] - VIA2 // 2 - 60,
+                                                        x + BRANCH // 2, ends[1] + VIA2 // 2 + 60)))
+                shapes += [Shape(net, "via2", Rect.centred(x, y, VIA2, VIA2)) for y in ends]
+        first = {net: trunks[(net, channels[net][0])] for net in self.nets}
+        return Routing(shapes, first, channels)
 
-    def _trunks(self, channels, branches):
-        """One trunk a net on the lowest free track of its channel, in order of the trunks' left ends."""
-        bands = self.bands()
-        spans = []
-        for net in self.nets:
+    def _lengthening(self, branches):
+        """{net: (left, right)}: the extra trunk length of each lengthened net, at its end away from
+        the block's axis."""
+        axis = (self.floorplan.box.x1 + self.floorplan.box.x2) // 2
+        found = {}
+        for net, length in self.lengthen.items():
             xs = [branch.x for branch in branches[net]]
-            spans.append((min(xs) - TRUNK_END, max(xs) + TRUNK_END, net))
-        spans.sort(key=lambda span: (channels[span[2]], span[0], span[2]))
-        used = {}
-        trunks = {}
-        for left, right, net in spans:
-            index = channels[net]
+            found[net] = (length, 0) if (min(xs) + max(xs)) // 2 < axis else (0, length)
+        return found
+
+    def _spans(self, channels, branches, risers, extra=None):
+        """(left, right) of each net's trunk in each of its channels, from its branches and risers, with
+        any extra length given for a net at either end."""
+        xs = {}
+        for net in self.nets:
+            for branch in branches[net]:
+                xs.setdefault((net, branch.channel), []).append(branch.x)
+            for x, lower, upper in risers.get(net, ()):
+                for index in (lower, upper):
+                    xs.setdefault((net, index), []).append(x)
+        extra = extra or {}
+        return {(net, index): (min(found) - TRUNK_END - extra.get(net, (0, 0))[0],
+                               max(found) + TRUNK_END + extra.get(net, (0, 0))[1])
+                for (net, index), found in xs.items()}
+
+    def _trunks(self, channels, branches, risers, extra=None):
+        """One trunk a net and channel, bundles at the bottom of their channels and every other trunk
+        on the lowest free track of its channel, in order of the trunks' left ends."""
+        bands = self.bands()
+        spans = self._spans(channels, branches, risers, extra)
+        missing = [key for key in ((net, index) for net in self.nets for index in channels[net]) if key not in spans]
+        if missing:
+            net, index = missing[0]
+            raise RouteError(f"net {net}: no pin or riser reaches its trunk in channel {index}")
+        used, trunks, shapes = {}, {}, []
+
+        def take(index, track, left, right):
+            low, high = bands[index]
+            if low + (track + 1) * TRUNK_PITCH > high:
+                raise RouteError(f"channel {index} has no track {track} ({(high - low) // TRUNK_PITCH} tracks)")
+            taken = used.setdefault((index, track), [])
+            if not all(right + TRUNK_PITCH - TRUNK <= start or end + TRUNK_PITCH - TRUNK <= left
+                       for start, end in taken):
+                raise RouteError(f"channel {index}: track {track} is taken where a bundle needs it")
+            taken.append((left, right))
+            y = low + track * TRUNK_PITCH + TRUNK_PITCH // 2
+            return Rect(left, y - TRUNK // 2, right, y + TRUNK // 2)
+
+        for bundle in self.bundles:
+            index = bundle.channel
+            left = min(spans[(net, index)][0] for net in bundle.nets) - SHIELD_END
+            right = max(spans[(net, index)][1] for net in bundle.nets) + SHIELD_END
+            own = spans[(bundle.shield, index)]
+            guards = []
+            for position, net in enumerate(bundle.nets):
+                trunks[(net, index)] = take(index, 2 * position + 1, *spans[(net, index)])
+                shapes.append(Shape(net, "metal3", trunks[(net, index)]))
+            for position in range(len(bundle.nets) + 1):
+                wide = position == 0
+                guards.append(take(index, 2 * position, min(left, own[0]) if wide else left,
+                                   max(right, own[1]) if wide else right))
+                shapes.append(Shape(bundle.shield, "metal3", guards[-1]))
+            trunks[(bundle.shield, index)] = guards[0]
+
+            # Join the shield tracks near both ends of the bundle, at the first pair of mirrored places
+            # inward from the ends where metal2 is free
+            ys = [(guard.y1 + guard.y2) // 2 for guard in guards]
+
+            def jumper(x):
+                return Rect(x - BRANCH // 2, ys[0] - VIA2 // 2 - 60, x + BRANCH // 2, ys[-1] + VIA2 // 2 + 60)
+            x = left + TRUNK_END
+            while not (self._free(bundle.shield, jumper(x)) and self._free(bundle.shield, jumper(left + right - x))):
+                x += BRANCH_PITCH
+                if 2 * x >= left + right:
+                    raise RouteError(f"bundle in channel {index}: no free place for the jumpers of {bundle.shield}")
+            for at in (x, left + right - x):
+                self.metal2.append((bundle.shield, jumper(at)))
+                shapes.append(Shape(bundle.shield, "metal2", jumper(at)))
+                shapes += [Shape(bundle.shield, "via2", Rect.centred(at, y, VIA2, VIA2)) for y in ys]
+
+        def apart(first, second):
+            return first[1] + TRUNK_PITCH - TRUNK <= second[0] or second[1] + TRUNK_PITCH - TRUNK <= first[0]
+
+        order = sorted((key for key in spans if key not in trunks), key=lambda key: (key[1], spans[key][0], key[0]))
+        for net, index in order:
+            if (net, index) in trunks:
+                continue
+            # A net and its mirror image in this channel take one track together if they can
+            group = [net]
+            partner = self.partners.get(net)
+            if (partner, index) in spans and (partner, index) not in trunks and \
+                    apart(spans[(net, index)], spans[(partner, index)]):
+                group.append(partner)
             low, high = bands[index]
             tracks = range((high - low) // TRUNK_PITCH)
             for track in tracks:
                 taken = used.setdefault((index, track), [])
-                if all(right + TRUNK_PITCH - TRUNK <= start or end + TRUNK_PITCH - TRUNK <= left
-                       for start, end in taken):
-                    taken.append((left, right))
-                    y = low + track * TRUNK_PITCH + TRUNK_PITCH // 2
-                    trunks[net] = Rect(left, y - TRUNK // 2, right, y + TRUNK // 2)
+                if all(apart(spans[(member, index)], other) for member in group for other in taken):
+                    for member in group:
+                        left, right = spans[(member, index)]
+                        taken.append((left, right))
+                        y = low + track * TRUNK_PITCH + TRUNK_PITCH // 2
+                        trunks[(member, index)] = Rect(left, y - TRUNK // 2, right, y + TRUNK // 2)
+                        shapes.append(Shape(member, "metal3", trunks[(member, index)]))
                     break
             else:
                 raise RouteError(f"net {net}: channel {index} has no track left for its trunk "
                                  f"({len(tracks)} tracks)")
-        return trunks
+        return trunks, shapes
 
 
-def route(floorplan, nets=None, channels=None, ports=()):
-    return Router(floorplan, nets, channels, ports).route()
+def route(floorplan, nets=None, channels=None, ports=(), sides=None, bundles=(), pairs=(), lengthen=None):
+    return Router(floorplan, nets, channels, ports, sides, bundles, pairs, lengthen).route()

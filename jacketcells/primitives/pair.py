@@ -21,6 +21,7 @@ WIRING = Wiring(
     nets={"A": ("D1", "G1", "S", "B"), "B": ("D2", "G2", "S", "B"), "D": ("B", "B", "B", "B")},
     straps_left=STRAPS_LEFT,
     straps_right=STRAPS_RIGHT,
+    balanced_dummies=True,
 )
 
 # Split sources give each device its own source rail, for degeneration between split tails
@@ -34,6 +35,7 @@ SPLIT_WIRING = Wiring(
     nets={"A": ("D1", "G1", "S1", "B"), "B": ("D2", "G2", "S2", "B"), "D": ("B", "B", "B", "B")},
     straps_left=("S1", "S2", "D1", "D2", "G1", "G2"),
     straps_right=("S2", "S1", "D2", "D1", "G2", "G1"),
+    balanced_dummies=True,
 )
 
 

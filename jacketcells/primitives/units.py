@@ -42,6 +42,9 @@ class Wiring:
     straps_left: tuple = ()
     straps_right: tuple = ()
     series: str = None
+    # Flip every other dummy from each row end, so that the dummies' tie plates (on B) lie as much
+    # under the upper rails as under the lower ones, and the two halves of a pair see the same bulk
+    balanced_dummies: bool = False
 
 
 def least_width(footprint, split=False):
@@ -97,6 +100,10 @@ class Layout:
             for index, letter in enumerate(text):
                 counts[letter] = counts.get(letter, 0) + 1
                 top_dummy = letter == "D" and row > 0
+                if letter == "D" and wiring.balanced_dummies:
+                    # Outermost dummies as the row's own (unflipped in the bottom row), the next ones the other way
+                    from_end = min(index, len(text) - 1 - index)
+                    top_dummy = (row > 0) != (from_end % 2 == 1)
 
                 # Alternate source and drain strips, so neighbours face drain to drain or source to source
                 # and both row ends show a source

@@ -20,8 +20,8 @@ mirror = jacketcells.mirror(dev="pfet_01v8", ratio="1:16", l=4, ring="n")
 array = jacketcells.caparray(dev="cap_mim_m3_1", bits=8, unit="4x4", centroid=True)
 ```
 
-The lock-in block exists as a schematic, and of its layout the bias cell and the follower are drawn
-so far. The mixer and the whole block, and the commands `jc size`, `jc build` and
+The lock-in block exists as a schematic, and of its layout the bias cell, the follower and the
+mixer are drawn so far. The whole block, and the commands `jc size`, `jc build` and
 `jc datasheet`, are not built yet. Its three stretch rows (output noise, I/Q phase error and total
 area) are not measured yet, and the next release (the SAR comparator and logic around the DAC, the
 pnp_05v5-based bias and the 2x2 pixel tile) is not started. `signoff/pending` lists everything
@@ -142,7 +142,7 @@ nothing (`doc/pair.rst` gives its results):
 ## Guard ring check
 
 `make check-rings` reads the GDS of every cell signed off in `signoff/prims.toml` and of every
-drawn lock-in block (`BLOCKS` in the Makefile, today `lockin_bias` and `lockin_filter`) with the klayout module. In each
+drawn lock-in block (`BLOCKS` in the Makefile, today `lockin_bias`, `lockin_filter` and `lockin_mixer`) with the klayout module. In each
 file it checks every cell that draws a ring: the ring's tap and its metal1 must each form one
 closed loop around all of that cell's gates and resistor bodies, and around at least one. Every
 gate and resistor body of the file must then lie inside a closed ring. It prints each ring cell,
@@ -179,7 +179,8 @@ weights. `doc/capdac.rst` gives its plan and figures.
 
 `designs/lockin.toml` holds every size, unit count and current of the block. The generator writes
 its netlists, one cell a file, with the primitives it places, and the Magic script and pin view of
-each sub-block that is drawn (so far the bias, `lockin_bias`, and the follower, `lockin_filter`). With
+each sub-block that is drawn (so far the bias, `lockin_bias`, the follower, `lockin_filter`, and the
+mixer, `lockin_mixer`). With
 `--layout` it also runs Magic on them:
 
     .venv/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out cells --layout build/layout
@@ -187,8 +188,11 @@ each sub-block that is drawn (so far the bias, `lockin_bias`, and the follower, 
 A drawn sub-block is placed from a floorplan of rows and routed on a track grid by
 `jacketcells.layout`: one metal3 trunk a net in the channel between the rows, and metal2 branches
 to the pins that its cells' pin views give. A net that no track reaches is refused with a message
-that names it. `python -m jacketcells.picture GDS PNG` draws a layout from its GDS with
-the klayout module, as for `doc/lockin_bias.png` and `doc/lockin_filter.png`.
+that names it. A supply may have a trunk in several channels, joined by risers at both sides of
+the block, a net may be laid between tracks of a shield net (the mixer's LOP and LON, and its
+outputs, between tracks of VSS), and mirror-image nets take one track. `python -m
+jacketcells.picture GDS PNG` draws a layout from its GDS with the klayout module, as for
+`doc/lockin_bias.png`, `doc/lockin_filter.png` and `doc/lockin_mixer.png`.
 
 `python -m jacketcells.measure.netcap NETLIST NET [NET ...]` sums the capacitance on each listed
 net of an extracted netlist, the pieces that RC extraction splits it into included, and prints the
