@@ -628,6 +628,9 @@ With the bias drawn and its own rows added, ``taskset -c 0,1 bash .ci/run`` on a
 commit eff2cee took 1973 s, of which ``signoff run signoff/lockin.toml`` took 1369 s. With the
 follower drawn, its own rows and the second filter-capacitor fault added, the same run on a fresh
 clone of commit a34fb3e took 1404 s, of which lockin took 997 s (583 s of it the three faults).
+With the mixer drawn as well, which adds its DRC, LVS and extraction and no bench, the same run on
+a fresh clone of commit 0c7ad6d took 1318 s, of which lockin took 903 s (504 s of it the three
+faults).
 
 Cost after extraction
 ---------------------
@@ -1138,13 +1141,15 @@ rails, which leave into the 6 um gap between the pairs and rise into the channel
 There LOP and LON run alone, each between two tracks of VSS that run past both ends, where
 jumpers join them. The trunks of OUTA and OUTB also run between tracks of VSS, so that each sees
 VSS on both sides and the nets above them (TAIL, QA, QB, INP, INN) touch neither output more than
-the other. VSS and VDD each have a trunk in every channel that one of their rings faces, joined
-by risers on the outermost tracks at both sides of the cell. TAIL is reached from both ends of
+the other. VSS and VDD each have a trunk in every channel that one of their rings faces, and VSS
+in both shielded channels too, joined by risers on the outermost tracks at both sides of the cell. TAIL is reached from both ends of
 the input pair's source rail, and QA and QB, and INP and INN, each share one track. The input
 pair's G2 rail (INN) lies 5.7 um lower than its G1 rail (INP), so INN's branch is 7.3 um longer.
 INP's trunk therefore runs on by 4 um at its outer end, a length found by extraction. Matching
-the wire length instead (7.9 um) overshot, INP then carrying 0.55 fF more than INN, because
-metal3 between trunks carries about twice the capacitance per um of a metal2 branch.
+the wire length instead (7.9 um) overshot, INP then carrying 0.55 fF more than INN. Both
+lengths carry INP's trunk past TAIL's left end, which moves INP and INN two tracks down, under
+TAIL, QA and QB, and shortens both their branches, so the length that balances them could not be
+read from the drawing alone.
 
 ``signoff run signoff/lockin.toml`` gave these figures for the cell.
 

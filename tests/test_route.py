@@ -307,3 +307,15 @@ def test_a_bad_channel_list_is_refused(channels, message):
     plan, sides = bundled_plan()
     with pytest.raises(KitError, match=message):
         route.route(plan, channels=channels, ports=("QA", "QB"), sides=sides)
+
+
+def test_a_net_whose_risers_find_no_free_track_is_refused_with_its_net():
+    # The lower cell fills the block's width, so no track at either side passes it
+    wide = rails_cell("wide", 16000, 5000, {"A": 2000}, ring="below")
+    narrow = rails_cell("narrow", 8000, 5000, {"A": 2000}, ring="above")
+    plan = Floorplan([[Instance("X1", narrow, {"A": "N", "B": "S"})], [Instance("X2", wide, {"A": "M", "B": "S"})],
+                      [Instance("X3", narrow, {"A": "K", "B": "S"})]],
+                     [0, 0, 0], [4000, 4000, 4000, 4000], 0, pitch=route.BRANCH_PITCH)
+    assert plan.width == 16000
+    with pytest.raises(KitError, match="net S: no free track at the block's sides for a riser from channel 1 to 3"):
+        route.route(plan, channels={"S": (1, 3), "N": 1, "M": 2, "K": 3}, ports=("N", "M", "K"))
