@@ -19,8 +19,9 @@ GAPS = [8000, 8000, 0, 6000, 0, 0, 8000]
 CHANNELS = [1000, 3000, 3000, 11000, 7000, 3000, 5000, 1000]
 MARGIN = 6000
 
-# Channels of each net: the supplies have a trunk in every channel that a ring of theirs faces,
-# and LOP and LON run alone in the channel over the quad, between tracks of VSS
+# Channels of each net: the supplies have a trunk in every channel that a ring of theirs faces, and
+# VSS one in each shielded channel; LOP and LON run alone in the channel over the quad, and OUTA
+# and OUTB in the one under it, each between tracks of VSS
 TRUNKS = {"VSS": (1, 3, 4, 5), "VDD": (2, 4, 6), "LOP": 4, "LON": 4, "QA": 3, "QB": 3, "OUTA": 3, "OUTB": 3,
           "INP": 3, "INN": 3, "TAIL": 3, "PT": 5, "TR": 6, "PG": 6, "BR": 6}
 BUNDLES = [Bundle(3, ("OUTA", "OUTB"), "VSS"), Bundle(4, ("LOP", "LON"), "VSS")]
@@ -34,14 +35,26 @@ PAIRS = [("QA", "QB"), ("INP", "INN"), ("OUTA", "OUTB")]
 LENGTHEN = {"INP": 4000}
 
 
+def _parts(spec):
+    """The quad's netlist lines, and the primitive cells that the mixer places by role; second is
+    XQB's quad pair, which is XQA's own cell unless the widths differ."""
+    lines, quads = quad_lines(spec["quad"])
+    return lines, {"inputs": pair_cell(spec["input_pair"], "n"), "quad": quads[0], "second": quads[-1],
+                   "load": pair_cell(spec["load"], "p"), "tail": mirror_cell(spec["tail_mirror"], "n"),
+                   "reference": mirror_cell(spec["tail_reference"], "p"), "bleed": mirror_cell(spec["bleed"], "p")}
+
+
 def cell(design, header):
+    """The netlist and the primitive cells that it places."""
+    netlist, primitives, _ = _built(design, header)
+    return netlist, primitives
+
+
+def _built(design, header):
+    """The netlist, the primitive cells in netlist order, and the same cells by role."""
     spec = design["mixer"]
-    inputs = pair_cell(spec["input_pair"], "n")
-    quad, primitives = quad_lines(spec["quad"])
-    load = pair_cell(spec["load"], "p")
-    tail = mirror_cell(spec["tail_mirror"], "n")
-    reference = mirror_cell(spec["tail_reference"], "p")
-    bleed = mirror_cell(spec["bleed"], "p")
+    quad, found = _parts(spec)
+    inputs, load, tail, reference, bleed = (found[role] for role in ("inputs", "load", "tail", "reference", "bleed"))
 
     lines = [
         "* tail: one bias unit, an NMOS mirror and the PMOS tail mirror",
@@ -60,7 +73,8 @@ def cell(design, header):
         "* capacitor across the outputs against the chopped input offset",
         *cross_capacitors("CX", "OUTA", "OUTB", spec["cap"]),
     ]
-    return subckt(NAME, PORTS, lines, header), [inputs, *primitives, load, tail, reference, bleed]
+    quads = [found["quad"]] if found["second"].name == found["quad"].name else [found["quad"], found["second"]]
+    return subckt(NAME, PORTS, lines, header), [inputs, *quads, load, tail, reference, bleed], found
 
 
 def quad_lines(spec):
@@ -88,12 +102,9 @@ def layout(design, header, command):
     over it; the tail mirror, its reference and the three bias units.
     """
     spec = design["mixer"]
-    netlist, primitives = cell(design, header)
-    inputs, load, tail, reference, bleed = (pair_cell(spec["input_pair"], "n"), pair_cell(spec["load"], "p"),
-                                            mirror_cell(spec["tail_mirror"], "n"),
-                                            mirror_cell(spec["tail_reference"], "p"), mirror_cell(spec["bleed"], "p"))
-    _, quads = quad_lines(spec["quad"])
-    quad, second = quads[0], quads[-1]
+    netlist, primitives, found = _built(design, header)
+    inputs, quad, second, load, tail, reference, bleed = (
+        found[role] for role in ("inputs", "quad", "second", "load", "tail", "reference", "bleed"))
     bias_unit = unit_cell(f"{NAME}_unit", design, header, command)
     cap = spec["cap"]
     half = bank(f"{NAME}_cap", cap["w"], cap["l"], cap["units"] // 2, header, command)
