@@ -15,10 +15,17 @@ CAPDAC := --dev cap_mim_m3_1 --bits 8 --unit 4x4 --centroid --name capdac
 
 # Cells in a guard ring, as signed off in prims
 RING_CELLS := pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp pair_pfet_01v8_lvt_w5_l2_f8_abba_rows2_d2_rn \
-	mirror_pfet_01v8_r1x16_w3_l4_d2_rn mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp
+	mirror_pfet_01v8_r1x16_w3_l4_d2_rn mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp \
+	mirror_pfet_01v8_r1x16_w3_l4_d2_rn_mc
 
 # Drawn lock-in blocks, every ring of each checked; a built lockin*.gds missing here fails check-rings
 BLOCKS := lockin_bias lockin_filter lockin_mixer
+
+# Cells given a merged extraction for Monte Carlo, and those placed in a wrapper cell that carries it
+# to signoff beside the cell's own RC netlist
+MERGED := pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp mirror_pfet_01v8_r1x16_w3_l4_d2_rn $(BLOCKS)
+WRAPPED := mirror_pfet_01v8_r1x16_w3_l4_d2_rn
+MERGE := $(VENV)/bin/python -m jacketcells.layout.merged
 
 .PHONY: install pytest build views check-rings signoff pending test review clean
 
@@ -41,6 +48,15 @@ build: install
 	$(JC) mirror $(DIVISION) --out build/cells --layout build/layout
 	$(JC) caparray $(CAPDAC) --out build/cells --layout build/layout
 	$(VENV)/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out build/cells --layout build/layout
+	rm -rf build/merged
+	for cell in $(WRAPPED); do \
+		$(MERGE) wrap build/layout/$$cell.gds --schematic build/cells/$$cell.spice --cells build/cells \
+			--layout build/layout || exit 1; \
+	done
+	for cell in $(MERGED) $(WRAPPED:%=%_mc); do \
+		$(MERGE) extract build/layout/$$cell.gds --schematic build/cells/$$cell.spice \
+			--out build/merged/$$cell.spice || exit 1; \
+	done
 
 # Refresh the committed views after a generator change
 views: build

@@ -1,6 +1,7 @@
 """Magic layout scripts and runs"""
 
 import dataclasses
+import re
 import subprocess
 from pathlib import Path
 
@@ -194,11 +195,15 @@ def drawing(cell, text):
     return f"file delete -force {cell}.mag\n" + text[:-len(ending)]
 
 
-def run(script, folder, cell, timeout=600):
-    """Run a layout script in its own folder and return the .mag and .gds it wrote."""
+# Magic's GDS reader prefixes some warnings with its error line, such as a redefined cell boundary
+READER_WARNING = re.compile(r'^Error while reading cell "[^"]+" \(byte position \d+\): Warning: ')
+
+
+def run(script, folder, cell, timeout=600, outputs=None):
+    """Run a Magic script in its own folder and return what it wrote, by default the .mag and .gds of cell."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    outputs = [folder / f"{cell}.mag", folder / f"{cell}.gds"]
+    outputs = outputs or [folder / f"{cell}.mag", folder / f"{cell}.gds"]
     for path in outputs:
         path.unlink(missing_ok=True)
 
@@ -217,7 +222,8 @@ def run(script, folder, cell, timeout=600):
     (folder / f"{cell}.magic.log").write_text(done.stdout + done.stderr)
 
     complaints = [line for line in (done.stdout + done.stderr).splitlines()
-                  if line.startswith("jacketcells:") or line.lower().startswith("error")]
+                  if line.startswith("jacketcells:")
+                  or (line.lower().startswith("error") and not READER_WARNING.match(line))]
     if done.returncode or complaints:
         reason = complaints[0] if complaints else f"exit code {done.returncode}"
         raise MagicError(f"magic failed on {cell}: {reason} (log in {folder / (cell + '.magic.log')})")

@@ -223,3 +223,27 @@ eight cores). The second takes one sample folder of an offset run, such as one m
 | LOP, LON | in | complementary square LO, 0 to 1.8 V, 2 MHz |
 | OUTP, OUTN | out | filtered differential output |
 | VDD, VSS | supply | 1.8 V and ground |
+
+### Netlists for Monte Carlo
+
+signoff's RC extraction gives one device a drawn finger and the whole wiring network, which is
+too slow for the lock-in's Monte Carlo rows. `jacketcells.layout.merged` writes a second netlist
+of the same layout: Magic reads the GDS with the kit's device cells flat, flattens the cell, and
+extracts it with coupling capacitance and no resistance, and `ext2spice merge conservative` joins
+the fingers of one model, W and L whose four terminals share nets into one instance with `M`. The
+module then sets the kit's `mult` equal to `M`, because the kit scales each mismatch draw by
+1/sqrt(w l mult) and a group without it would draw one finger's mismatch. It refuses to write a
+netlist in which any instance's `mult` differs from its `M`, or in which `M` is not a whole number.
+`make build` writes one for each cell in the Makefile's `MERGED` into `build/merged`:
+
+    .venv/bin/python -m jacketcells.layout.merged extract build/layout/lockin_mixer.gds \
+        --schematic build/cells/lockin_mixer.spice --out build/merged/lockin_mixer.spice
+
+signoff takes such a netlist through a cell's `extracted` key. A cell keeps a single netlist, so
+the merged one goes to a wrapper cell, `NAME_mc`, that places one instance of the cell with a copy
+of its labels (`merged wrap`). `signoff/prims.toml` runs the 1:16 mirror's Monte Carlo row on
+both. A study outside CI compares the two netlists of one cell at tt, with mismatch off and over
+130 samples at -40 C, and prints the cost of a run on each (`doc/lockin.rst`, Netlists for Monte
+Carlo, gives its results):
+
+    .venv/bin/python -m jacketcells.studies.merged mixer
