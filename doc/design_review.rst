@@ -10,7 +10,8 @@ Findings
 
 Rows R2.1 to R2.3 come from a second review of the plan, which found its
 cases by reading only. Their results are from the runs described below. Rows
-R3.1 to R3.7 come from a third review, of the layout plan and the CI budget.
+R3.1 to R3.7 come from a third review, of the layout plan and the CI budget,
+and R4.1 to R4.3 from a fourth, of the merged netlist for the Monte Carlo rows.
 Where a covering test belongs to later work, the table names the step of the
 architecture's order of work that brings it.
 
@@ -336,6 +337,42 @@ architecture's order of work that brings it.
        exchanged (ABAB over BABA) or balances its halves inside itself.
      - Step 5, the follower and mixer layouts: the half-to-half capacitance
        tables of both, and ``offset_systematic``. Not built yet.
+   * - R4.1
+     - The CI budget did not close at 6 s a merged sample.
+     - signoff runs the quad fault's 240 offset runs on one core of two after
+       the main run. At 6 s a sample the fault takes 24 minutes and the main
+       run 22, so lockin alone would take at least 46.
+     - high
+     - A merged sample may cost at most about 2.5 s. The budget counts the
+       main run at half its core-seconds plus the fault on one core.
+     - Step 5. One offset sample with the three drawn cells' merged netlists
+       in place costs 1.4 s against 21.9 s with their RC netlists (the
+       lock-in design document, Netlists for Monte Carlo). The lockin time
+       on two cores belongs to the whole block.
+   * - R4.2
+     - The quad fault would be judged on the clean merged netlist.
+     - The fault's build wrote netlists and views only, so a merged netlist
+       left from the clean build (quad device w = 5) would not match the
+       faulted schematic (w = 2.5), and the row would error.
+     - high
+     - Every fault on the design file rebuilds with CI's own build target,
+       which redraws the layouts and writes the merged netlists.
+     - ``make views`` in every lock-in fault on the design file, held by
+       ``tests/test_faults.py``, which also extracts the faulted mixer and
+       finds the two narrow fingers as one instance of their own.
+   * - R4.3
+     - Nothing exact checked the multiplier, and a 30% sigma band at 40
+       samples could not tell right from wrong.
+     - signoff's LVS compares ``m`` and ignores ``mult``. Two correct
+       netlists differ by more than 30% in 6.7% of draws of 40, and a sigma
+       1.37 times too high is caught only 63% of the time.
+     - high
+     - The merged netlist's writer refuses any instance whose ``mult``
+       differs from its ``M``, and the sigma comparison runs 130 samples a
+       netlist.
+     - ``tests/test_merged.py`` plants a missing and a doubled ``mult`` on a
+       transistor and on a MiM unit. ``python -m jacketcells.studies.merged``
+       compares 130 samples on each netlist (the lock-in design document).
 
 The first review also found that a half-width quad device
 moves the output by only about 0.1 mV against a hard-switched quad. The plan

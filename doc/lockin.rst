@@ -720,9 +720,219 @@ Against the plan's 30 minutes for lockin on two cores, the estimate fits only if
 netlist's coupling capacitors cost under about a third of the grouped sample, which is the 2.5 s
 that review finding R4.1 allows a merged sample. The ``startup`` bench is the largest nominal item
 (four runs of 37.6 s one device a finger, about 350 s of one core on the RC netlist), because its
-1 ms supply ramp runs the whole block for 1 ms. The merged netlist's sample cost is measured on
-the first drawn cells (the bias cell and the signed-off mirror) in a later step, and the lockin
-time itself on the layout.
+1 ms supply ramp runs the whole block for 1 ms. The merged netlist's sample cost was measured on
+the three drawn cells (Netlists for Monte Carlo), and the lockin time itself is measured on the
+layout.
+
+Netlists for Monte Carlo
+------------------------
+
+signoff's RC extraction of the three drawn cells holds 15,802 wiring resistors and 749 capacitors
+beside their 264 devices, and one offset sample with those netlists in place of the schematic's
+cells costs 25.8 s against 1.53 s. The offset row and its rerun under the quad fault take 480
+samples, so the Monte Carlo rows run on a second netlist of the same layout, which
+``jacketcells.layout.merged`` writes and ``make build`` leaves in ``build/merged``.
+
+Magic reads the GDS with the kit's device cells (``sky130_fd_pr__*``) flattened, flattens the
+cell's own hierarchy, and extracts it with coupling capacitance and no resistance
+(``ext2spice cthresh 0``). ``ext2spice merge conservative`` then joins the fingers of one model,
+W and L whose four terminals share nets into one instance with ``M``. Aggressive merging was
+tried and refused, because it joined a 2 um and a 1 um finger into one 2 um instance with
+``M=1.5``. Magic left every MiM unit of the drawn cells apart. signoff loads the kit's combined
+continuous models, in which every device, the MiM capacitor included, scales its mismatch draw by
+1/sqrt(w l mult), so the writer sets ``mult`` equal to ``M`` on every merged instance. Without it a
+group of fingers would draw the mismatch of one finger. The kit's libs.ref MiM model calls the same
+factor ``mf``, which the continuous models do not declare, so an ``mf`` is refused. The writer also
+refuses a netlist in which any instance's ``mult`` differs from its ``M``, an ``M`` that is not a
+whole number, ports that differ from the schematic's, and any line it cannot read. It ties Magic's
+substrate node ``VSUBS`` to ground, as the RC netlist ties its own. The merged netlists hold 12,
+43 and 29 instances for the bias, follower and mixer, and the same capacitance as the RC netlists:
+646.365, 2063.214 and 2182.803 fF in all, against 646.365, 2063.210 and 2182.803 fF, by
+``python -m jacketcells.measure.netcap``. Shorted dummies carry their node's whole diffusion area
+on their group, which is held at zero bias by the dummy itself.
+
+A cell has one netlist in signoff, so a wrapper cell carries the merged one: ``NAME_mc`` places one
+instance of the cell and copies its labels and pin shapes (``merged wrap``), and its configuration
+entry gives the merged netlist as ``extracted``. signoff matches that netlist against the wrapper's
+schematic and checks its capacitance. ``signoff/prims.toml`` does this for the 1:16 tail mirror,
+whose Monte Carlo row ``mirror_mismatch_merged`` runs on the merged netlist beside
+``mirror_mismatch`` on the RC netlist. The lock-in's offset and ``gain_spread`` rows stay on the
+schematic until the whole block is drawn, which will then get a wrapper ``lockin_mc``.
+
+Every lock-in fault that patches the design file is rebuilt by ``make views``, CI's own build,
+which redraws the layouts and writes the merged netlists before it copies the views into
+``cells/`` (review finding R4.2). ``tests/test_faults.py`` applies the quad fault to a copy of
+the design file, draws the faulted mixer, extracts it merged, and finds the two 2.5 um fingers as
+one instance of their own beside the three quad devices of 5 um.
+
+``python -m jacketcells.studies.merged CASE`` compares the two netlists of the same layout. It
+runs ``signoff sim ... --schematic`` for each bench, replaces the case's cells in each run's deck
+with signoff's RC netlist (``signoff extract``) and with the merged netlist, and reruns both. The
+primitives and the bias and follower run their own benches, and the mixer (case ``mixer``) and all
+three cells (case ``cells``) run the block's offset, gain and ac benches with the other cells left
+as the schematic. The figures below are from one run of each case at commit f381105, 130 samples
+and six workers.
+
+.. list-table:: tt, 27 C, mismatch off
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - RC netlist
+     - Merged netlist
+     - Difference
+     - Limit
+   * - 1:16 mirror
+     - ratio error at the input, through gm/I
+     - -0.4034 mV
+     - -0.3758 mV
+     - +0.0276 mV
+     - 0.02 mV, missed
+   * - pair
+     - offset
+     - -0.0007 mV
+     - 0.0000 mV
+     - +0.0007 mV
+     - 0.02 mV
+   * - bias
+     - unit current
+     - 0.171481 uA
+     - 0.171688 uA
+     - +0.12%
+     - 1%
+   * - follower
+     - offset
+     - 2.2895 mV
+     - 2.2878 mV
+     - -0.0017 mV
+     - 0.02 mV
+   * - follower
+     - cutoff
+     - 953.04 Hz
+     - 954.22 Hz
+     - +0.12%
+     - 1%
+   * - mixer in the block
+     - offset
+     - -0.0020 mV
+     - +0.0012 mV
+     - +0.0033 mV
+     - 0.02 mV
+   * - mixer in the block
+     - gain
+     - 4.4370
+     - 4.4496
+     - +0.28%
+     - 1%
+   * - mixer in the block
+     - cutoff
+     - 1031.2 Hz
+     - 1031.1 Hz
+     - -0.01%
+     - 1%
+   * - three cells in the block
+     - offset
+     - -0.0019 mV
+     - +0.0013 mV
+     - +0.0033 mV
+     - 0.02 mV
+   * - three cells in the block
+     - gain
+     - 4.4353
+     - 4.4492
+     - +0.31%
+     - 1%
+   * - three cells in the block
+     - cutoff
+     - 953.22 Hz
+     - 954.87 Hz
+     - +0.17%
+     - 1%
+
+The mirror misses the 0.02 mV by 0.0076 mV. Its 8 uA output runs through the source rail's wiring
+resistance, which the merged netlist leaves out: with every wiring resistor of the RC netlist set
+to 1 mohm, the RC netlist reads -0.4475% against -0.4471% merged. The tail current is common to
+both sides of the mixer, so this moves no offset, and the block's offset agrees within 0.0033 mV.
+
+.. list-table:: tt, -40 C, 130 seeds on each netlist
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - RC sigma
+     - Merged sigma
+     - Merged over RC
+   * - 1:16 mirror
+     - ratio error
+     - 2.304%
+     - 2.398%
+     - +4.1%
+   * - pair
+     - offset
+     - 1.313 mV
+     - 1.525 mV
+     - +16.1%
+   * - bias
+     - unit current
+     - 0.00677 uA
+     - 0.00761 uA
+     - +12.4%
+   * - follower
+     - offset
+     - 1.363 mV
+     - 1.368 mV
+     - +0.3%
+   * - mixer in the block
+     - offset
+     - 0.465 mV
+     - 0.449 mV
+     - -3.5%, 129 seeds
+   * - three cells in the block
+     - offset
+     - 0.489 mV
+     - 0.492 mV
+     - +0.7%, 128 seeds
+
+Every sigma agrees within the 30% allowed. Three samples gave no offset, because the reading
+found no operating point with both followers at their inputs after its three attempts: seed 81
+with the merged mixer, and seeds 88 and 130 with the RC netlists of the three cells. The same
+failure of the reading was seen once on the schematic under the quad fault. It is a weakness of
+the reading on the extracted cells that the whole block's offset row, 40 seeds at six points,
+can meet. DR5's settled comparison is run on the merged netlist once the whole block is drawn.
+
+The cost of one run alone is the median of three, on one core of an otherwise idle machine
+(``taskset -c 3``), on the decks that the study wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic
+     - Mixer RC
+     - Mixer merged
+     - Three cells RC
+     - Three cells merged
+   * - offset
+     - 1.53 s
+     - 8.75 s
+     - 1.51 s
+     - 25.80 s
+     - 1.37 s
+   * - gain
+     -
+     - 8.87 s
+     - 1.37 s
+     - 23.16 s
+     - 1.35 s
+   * - ac
+     -
+     - 1.36 s
+     - 0.34 s
+     - 2.57 s
+     - 0.33 s
+
+A merged sample costs about what the schematic's does, well under the 2.5 s that review finding
+R4.1 allows, and an RC sample 17 times as much.
 
 Bias layout
 -----------

@@ -58,6 +58,14 @@ tt, ss and ff, at -40 and 85 C.
      - 644 um2
      -
 
+The mirror is also signed off on its merged extraction, the netlist that the lock-in's Monte
+Carlo rows are to run on (the lock-in design document, Netlists for Monte Carlo). A wrapper cell,
+``mirror_pfet_01v8_r1x16_w3_l4_d2_rn_mc``, places the mirror once and takes the merged netlist,
+in which the 21 drawn devices are three instances, and ``benches/mirror_ratio_merged.sp`` runs
+the ratio bench on it. Its row, ``mirror_mismatch_merged``, holds the same 10% bound, and gave
+-8.09% at ss and -40 C (-8.09 to 7.11%) where the RC netlist gives -7.53%. The two draws are of
+different devices, and over 130 seeds at tt and -40 C their sigmas are 2.398% and 2.304%.
+
 The systematic error comes from channel-length modulation, because the output has less
 source-drain voltage than the diode. On the schematic at ss and -40 C the error is -0.90%
 (``signoff sim signoff/prims.toml mirror --schematic --corner ss --at temp=-40 --samples 0``), so
