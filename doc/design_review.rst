@@ -346,9 +346,10 @@ architecture's order of work that brings it.
      - A merged sample may cost at most about 2.5 s. The budget counts the
        main run at half its core-seconds plus the fault on one core.
      - Step 5. One offset sample with the three drawn cells' merged netlists
-       in place costs 1.4 s against 21.9 s with their RC netlists (the
-       lock-in design document, Netlists for Monte Carlo). The lockin time
-       on two cores belongs to the whole block.
+       in place costs 1.37 s against 25.8 s with their RC netlists (the
+       lock-in design document, Netlists for Monte Carlo), which estimates
+       lockin at 21 to 26 minutes on two cores. The time itself belongs to
+       the whole block.
    * - R4.2
      - The quad fault would be judged on the clean merged netlist.
      - The fault's build wrote netlists and views only, so a merged netlist

@@ -934,6 +934,21 @@ The cost of one run alone is the median of three, on one core of an otherwise id
 A merged sample costs about what the schematic's does, well under the 2.5 s that review finding
 R4.1 allows, and an RC sample 17 times as much.
 
+With these costs the lockin configuration can be estimated for the whole block on two cores,
+counted as the plan counts it: half the main run's core-seconds, then the quad fault on one core.
+The main run's nominal benches on the RC netlist take ac, gain, supply, tone and the systematic
+offset at six points and start-up at four. ac, gain and offset are measured above (2.6, 23.2 and
+25.8 s). supply, tone and start-up were not run on the RC netlists, so their grouped schematic
+costs of Cost after extraction (2.02, 3.57 and 10.6 s) are scaled by 8 to 17, the range of the
+gain's and the offset's ratios, which gives 920 to 1600 s of one core. The Monte Carlo rows, 246
+offset runs and 41 gain runs on the merged netlist, take about 390 s. That is 660 to 1000 s on two
+cores. The quad fault's 246 offset runs on the merged netlist take about 340 s on one core after
+its rebuild. The CI run of commit f381105 on two cores (``taskset -c 0,1 bash .ci/run`` on a fresh
+clone) took 1034 s in all and 669 s for lockin, of which DRC, LVS and extraction of the three
+cells took 63 s and the three faults 398 s. Allowing three times those 63 s for the whole block and
+its wrapper, lockin would take about 21 to 26 minutes on two cores against the plan's 30, and CI
+about 27 to 32 minutes. The whole block's wiring between the cells is not in these figures.
+
 Bias layout
 -----------
 
