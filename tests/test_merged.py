@@ -139,9 +139,10 @@ def test_vsubs_is_tied_to_ground_once():
     (".subckt mirror_flat", ".subckt other_flat", "unexpected '.subckt other_flat"),
     (".ends", "", "no complete .subckt mirror_flat"),
     ("M=16", "M=1.5", "X1 has M=1.5, not a whole number"),
+    ("M=16", "M=16 mult=8", "X1 already has mult=8"),
     (".subckt mirror_flat IN OUT S B", ".subckt", "unexpected '.subckt'"),
 ], ids=["garbage", "short_capacitor", "long_capacitor", "other_cell", "other_port", "missing_port", "other_subckt",
-        "no_ends", "fractional_m", "bare_subckt"])
+        "no_ends", "fractional_m", "given_mult", "bare_subckt"])
 def test_multiplied_refuses_a_bad_raw_netlist(old, new, message):
     text = raw("raw_mirror.spice")
     assert old in text

@@ -161,6 +161,8 @@ def multiplied(raw, cell, order, header):
             merged = parameters.get("m", "1")
             if not WHOLE.match(merged):
                 raise MergeError(f"{where}: {words[0]} has M={merged}, not a whole number of units")
+            if MULTIPLIER in parameters:
+                raise MergeError(f"{where}: {words[0]} already has {MULTIPLIER}={parameters[MULTIPLIER]}")
             if merged != "1":
                 words.append(f"{MULTIPLIER}={merged}")
             lines.append(" ".join(words))
@@ -171,9 +173,7 @@ def multiplied(raw, cell, order, header):
         raise MergeError(f"no complete .subckt {cell}{FLAT} in Magic's netlist")
     if not devices:
         raise MergeError(f"no kit device in Magic's netlist of {cell}")
-    text = "\n".join(lines) + "\n"
-    check(text, cell)
-    return text
+    return "\n".join(lines) + "\n"
 
 
 def extract(gds, cell, schematic, out, timeout=600):
@@ -192,8 +192,9 @@ def extract(gds, cell, schematic, out, timeout=600):
     header = (f"{cell}: merged extraction of {gds} by jacketcells.layout.merged, "
               f"coupling capacitance and no resistance; not committed")
     text = multiplied(raw.read_text(), cell, order, header)
+    count = check(text, str(out))
     out.write_text(text)
-    return check(text, str(out))
+    return count
 
 
 def wrapper_netlist(cell, order):

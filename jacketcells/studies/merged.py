@@ -9,12 +9,12 @@ import shutil
 import statistics
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..kit import KitError
+from .cost import timed
 
 # Tolerances of the comparison: the offset at the input in mV, other nominal figures relative, and
 # the sigma over the samples relative, where 30% is three standard deviations of the ratio of two
@@ -137,28 +137,23 @@ def figures(text):
 
 def simulate(root, base, folder, netlists, post):
     """Rerun one sample folder of signoff with each cell's netlist replaced; (figures, wall time)."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    for name in ("run.sp", ".spiceinit"):
-        source = base / name if name == "run.sp" else base.parents[2] / "spice/.spiceinit"
+    files = {}
+    for name, source in (("run.sp", base / "run.sp"), (".spiceinit", base.parents[2] / "spice/.spiceinit")):
         if not source.is_file():
             raise KitError(f"{source}: no such file")
-        shutil.copy(source, folder / name)
+        files[name] = source.read_text()
     cells = (base / "cells.spice").read_text()
     for cell, netlist in netlists.items():
         cells = spliced(cells, cell, netlist, str(base))
-    (folder / "cells.spice").write_text(cells)
+    files["cells.spice"] = cells
 
-    # Run one ngspice thread, then the bench's own post-processing
-    start = time.perf_counter()
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    seconds = time.perf_counter() - start
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode or re.search(r"^\s*(?:error\b|\w+_error\s*=)", log, re.M | re.I):
-        raise KitError(f"ngspice failed; see {folder / 'run.log'}")
-    found = figures(done.stdout)
+    # Run one ngspice thread, refusing a run whose log names an error, then the bench's own post-processing
+    def read(log, source):
+        if re.search(r"^\s*(?:error\b|\w+_error\s*=)", log, re.M | re.I):
+            raise KitError(f"ngspice failed; see {source}")
+        return figures(log)
+
+    seconds, found = timed(folder, files, read)
     if post:
         env = dict(os.environ, SIGNOFF_DIR=str(folder))
         processed = subprocess.run(post.split(), cwd=root, capture_output=True, text=True, env=env)
