@@ -18,13 +18,15 @@ RING_CELLS := pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp pair_pfet_01v8_lvt_w5_l2_f8_a
 	mirror_pfet_01v8_r1x16_w3_l4_d2_rn mirror_nfet_01v8_r49x1_s7_w4_l16_d2_rp \
 	mirror_pfet_01v8_r1x16_w3_l4_d2_rn_mc
 
-# Drawn lock-in blocks, every ring of each checked; a built lockin*.gds missing here fails check-rings
-BLOCKS := lockin_bias lockin_filter lockin_mixer
+# Drawn lock-in blocks, every ring of each checked, and the whole block's wrapper cell, which holds
+# the same rings; a built lockin*.gds missing here fails check-rings
+BLOCKS := lockin_bias lockin_filter lockin_mixer lockin
+BLOCK_WRAPPERS := lockin_mc
 
 # Cells given a merged extraction for Monte Carlo, and those placed in a wrapper cell that carries it
 # to signoff beside the cell's own RC netlist
 MERGED := pair_nfet_01v8_w4_l0p5_f8_abba_d2_rp mirror_pfet_01v8_r1x16_w3_l4_d2_rn $(BLOCKS)
-WRAPPED := mirror_pfet_01v8_r1x16_w3_l4_d2_rn
+WRAPPED := mirror_pfet_01v8_r1x16_w3_l4_d2_rn lockin
 MERGE := $(VENV)/bin/python -m jacketcells.layout.merged
 
 .PHONY: install pytest build views check-rings signoff pending test review clean
@@ -67,7 +69,8 @@ views: build
 check-rings: install
 	@start=$$(date +%s%N); status=0; \
 	$(VENV)/bin/python -m jacketcells.checks.rings --every 'build/layout/lockin*.gds' \
-		$(RING_CELLS:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.gds) || status=$$?; \
+		$(RING_CELLS:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.gds) \
+		$(BLOCK_WRAPPERS:%=build/layout/%.gds) || status=$$?; \
 	echo "check-rings: took $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; \
 	exit $$status
 

@@ -10479,23 +10479,23 @@ box values 14305 5025 14920 5085
 paint metal2
 box values 14305 11752 15560 11812
 paint metal2
-box values 14840 3918 14920 5085
+box values 14840 3518 14920 5085
 paint metal2
-box values 15480 3918 15560 11812
+box values 15480 3518 15560 11812
 paint metal2
 box values 15598 774 16040 834
 paint metal2
-box values 15960 774 16040 3998
+box values 15960 774 16040 3598
 paint metal2
-box values 16920 3118 17000 3998
+box values 16920 3118 17000 3598
 paint metal2
 box values 16920 3118 17557 3178
 paint metal2
 box values 18052 9701 18600 9761
 paint metal2
-box values 18520 3918 18600 9761
+box values 18520 4118 18600 9761
 paint metal2
-box values 19320 3918 19400 5139
+box values 19320 4118 19400 5139
 paint metal2
 box values 19320 5079 20003 5139
 paint metal2
@@ -10507,51 +10507,51 @@ box values 19480 4318 19560 5039
 paint metal2
 box values 19480 4979 20003 5039
 paint metal2
-box values 7800 3518 7880 4895
+box values 7800 3718 7880 4895
 paint metal2
 box values 14305 5145 15080 5205
 paint metal2
-box values 15000 3518 15080 5205
+box values 15000 3718 15080 5205
 paint metal2
-box values 15800 3518 15880 5049
+box values 15800 3718 15880 5049
 paint metal2
 box values 15800 4989 16298 5049
 paint metal2
-box values 19800 999 19880 3598
+box values 19800 999 19880 3798
 paint metal2
 box values 19800 999 20439 1059
 paint metal2
-box values 23320 1533 23400 3598
+box values 23320 1533 23400 3798
 paint metal2
-box values 8600 1065 8680 3798
+box values 8600 1065 8680 3998
 paint metal2
 box values 15598 674 16200 734
 paint metal2
-box values 16120 674 16200 3798
+box values 16120 674 16200 3998
 paint metal2
-box values 16760 2878 16840 3798
+box values 16760 2878 16840 3998
 paint metal2
 box values 16760 2878 17557 2938
 paint metal2
-box values 17080 3718 17160 4859
+box values 17080 3918 17160 4859
 paint metal2
-box values 18040 3297 18120 3798
+box values 18040 3297 18120 3998
 paint metal2
-box values 19640 432 19720 3798
+box values 19640 432 19720 3998
 paint metal2
 box values 19640 432 20439 492
 paint metal2
-box values 23160 3718 23240 4859
+box values 23160 3918 23240 4859
 paint metal2
 box values 18449 400 18920 460
 paint metal2
 box values 18449 2998 18920 3058
 paint metal2
-box values 18840 400 18920 4198
+box values 18840 400 18920 4598
 paint metal2
-box values 18840 2998 18920 4198
+box values 18840 2998 18920 4598
 paint metal2
-box values 19960 1359 20040 4198
+box values 19960 1359 20040 4598
 paint metal2
 box values 19960 1359 20439 1419
 paint metal2
@@ -10563,81 +10563,81 @@ box values 16292 4130 16348 4186
 paint via2
 box values 16612 4130 16668 4186
 paint via2
-box values 14852 3930 14908 3986
+box values 14852 3530 14908 3586
 paint via2
-box values 15492 3930 15548 3986
+box values 15492 3530 15548 3586
 paint via2
-box values 15972 3930 16028 3986
+box values 15972 3530 16028 3586
 paint via2
-box values 16932 3930 16988 3986
+box values 16932 3530 16988 3586
 paint via2
-box values 18532 3930 18588 3986
+box values 18532 4130 18588 4186
 paint via2
-box values 19332 3930 19388 3986
+box values 19332 4130 19388 4186
 paint via2
 box values 15332 4330 15388 4386
 paint via2
 box values 19492 4330 19548 4386
 paint via2
-box values 7812 3530 7868 3586
+box values 7812 3730 7868 3786
 paint via2
-box values 15012 3530 15068 3586
+box values 15012 3730 15068 3786
 paint via2
-box values 15812 3530 15868 3586
+box values 15812 3730 15868 3786
 paint via2
-box values 19812 3530 19868 3586
+box values 19812 3730 19868 3786
 paint via2
-box values 23332 3530 23388 3586
+box values 23332 3730 23388 3786
 paint via2
-box values 8612 3730 8668 3786
+box values 8612 3930 8668 3986
 paint via2
-box values 16132 3730 16188 3786
+box values 16132 3930 16188 3986
 paint via2
-box values 16772 3730 16828 3786
+box values 16772 3930 16828 3986
 paint via2
-box values 17092 3730 17148 3786
+box values 17092 3930 17148 3986
 paint via2
-box values 18052 3730 18108 3786
+box values 18052 3930 18108 3986
 paint via2
-box values 19652 3730 19708 3786
+box values 19652 3930 19708 3986
 paint via2
-box values 23172 3730 23228 3786
+box values 23172 3930 23228 3986
 paint via2
-box values 18852 4130 18908 4186
+box values 18852 4530 18908 4586
 paint via2
-box values 18852 4130 18908 4186
+box values 18852 4530 18908 4586
 paint via2
-box values 19972 4130 20028 4186
+box values 19972 4530 20028 4586
 paint via2
 
 # route on metal3
 box values 15140 4108 16700 4208
 paint metal3
-box values 14820 3908 17020 4008
+box values 0 3508 27582 3608
 paint metal3
-box values 18500 3908 19420 4008
+box values 18500 4108 19420 4208
 paint metal3
 box values 15300 4308 19580 4408
 paint metal3
-box values 7780 3508 23420 3608
+box values 0 3708 27582 3808
 paint metal3
-box values 8580 3708 23260 3808
+box values 0 3908 27582 4008
 paint metal3
-box values 18820 4108 20060 4208
+box values 18820 4508 20060 4608
 paint metal3
 
 # label the ports
-box values 14820 3908 17020 4008
+box values 0 3508 27582 3608
 label PG c metal3
 port PG make 1
 port PG class output
 port PG use signal
-box values 7780 3508 23420 3608
+box values 0 3708 27582 3808
 label VDD c metal3
 port VDD make 2
 port VDD class inout
 port VDD use signal
-box values 8580 3708 23260 3808
+box values 0 3908 27582 4008
 label VSS c metal3
 port VSS make 3
 port VSS class inout

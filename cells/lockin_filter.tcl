@@ -4300,11 +4300,11 @@ box values 73240 744 73320 8624
 paint metal2
 box values 50792 11652 51880 11712
 paint metal2
-box values 51800 8744 51880 11712
+box values 51800 8944 51880 11712
 paint metal2
 box values 72607 3096 73160 3156
 paint metal2
-box values 73080 3096 73160 8824
+box values 73080 3096 73160 9024
 paint metal2
 box values 50792 10935 51400 10995
 paint metal2
@@ -4356,15 +4356,15 @@ box values 29880 11452 30486 11512
 paint metal2
 box values 50792 11552 51720 11612
 paint metal2
-box values 51640 7944 51720 11612
+box values 51640 8744 51720 11612
 paint metal2
 box values 55305 16115 55880 16175
 paint metal2
-box values 55800 7944 55880 16175
+box values 55800 8744 55880 16175
 paint metal2
 box values 79983 2460 80520 2520
 paint metal2
-box values 80440 2460 80520 8024
+box values 80440 2460 80520 8824
 paint metal2
 box values 5689 2433 6280 2493
 paint metal2
@@ -4420,9 +4420,9 @@ box values 51492 8556 51548 8612
 paint via2
 box values 73252 8556 73308 8612
 paint via2
-box values 51812 8756 51868 8812
+box values 51812 8956 51868 9012
 paint via2
-box values 73092 8756 73148 8812
+box values 73092 8956 73148 9012
 paint via2
 box values 51332 7956 51388 8012
 paint via2
@@ -4448,11 +4448,11 @@ box values 25412 7956 25468 8012
 paint via2
 box values 29892 7956 29948 8012
 paint via2
-box values 51652 7956 51708 8012
+box values 51652 8756 51708 8812
 paint via2
-box values 55812 7956 55868 8012
+box values 55812 8756 55868 8812
 paint via2
-box values 80452 7956 80508 8012
+box values 80452 8756 80508 8812
 paint via2
 box values 6212 2002 6268 2058
 paint via2
@@ -4490,29 +4490,29 @@ paint via2
 # route on metal3
 box values 51460 8534 73340 8634
 paint metal3
-box values 51780 8734 73180 8834
+box values 51780 8934 73180 9034
 paint metal3
-box values 51300 7934 51420 8034
+box values 51300 7934 81278 8034
 paint metal3
 box values 8100 8134 56060 8234
 paint metal3
 box values 7940 16528 69980 16628
 paint metal3
-box values 28900 8334 52380 8434
+box values 28900 8334 81278 8434
 paint metal3
 box values 6180 7934 29980 8034
 paint metal3
-box values 51620 7934 80540 8034
+box values 51620 8734 80540 8834
 paint metal3
 box values 6180 1980 75100 2080
 paint metal3
-box values 27140 16728 54780 16828
+box values 27140 16728 81278 16828
 paint metal3
-box values 3460 1780 77820 1880
+box values 3460 1780 81278 1880
 paint metal3
 
 # label the ports
-box values 51300 7934 51420 8034
+box values 51300 7934 81278 8034
 label IN c metal3
 port IN make 1
 port IN class input
@@ -4522,17 +4522,17 @@ label OUT c metal3
 port OUT make 2
 port OUT class output
 port OUT use signal
-box values 28900 8334 52380 8434
+box values 28900 8334 81278 8434
 label PG c metal3
 port PG make 3
 port PG class input
 port PG use signal
-box values 27140 16728 54780 16828
+box values 27140 16728 81278 16828
 label VDD c metal3
 port VDD make 4
 port VDD class inout
 port VDD use signal
-box values 3460 1780 77820 1880
+box values 3460 1780 81278 1880
 label VSS c metal3
 port VSS make 5
 port VSS class inout

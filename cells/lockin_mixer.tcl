@@ -1799,21 +1799,21 @@ box values 119814 2231 119866 2283
 paint via1
 
 # route on metal2
-box values 760 1150 840 18698
+box values 760 1150 840 18898
 paint metal2
 box values 760 1150 1499 1210
 paint metal2
 box values 76526 19501 77160 19561
 paint metal2
-box values 77080 18618 77160 19561
+box values 77080 18818 77160 19561
 paint metal2
-box values 82840 18618 82920 19561
+box values 82840 18818 82920 19561
 paint metal2
 box values 82840 19501 83474 19561
 paint metal2
 box values 158501 1150 159240 1210
 paint metal2
-box values 159160 1150 159240 18698
+box values 159160 1150 159240 18898
 paint metal2
 box values 84073 7507 85000 7567
 paint metal2
@@ -1897,13 +1897,13 @@ box values 159000 1350 159080 11052
 paint metal2
 box values 76526 25988 77480 26048
 paint metal2
-box values 77400 18818 77480 26048
+box values 77400 18418 77480 26048
 paint metal2
 box values 81232 25988 82120 26048
 paint metal2
-box values 82040 18818 82120 26048
+box values 82040 18418 82120 26048
 paint metal2
-box values 82520 18818 82600 26048
+box values 82520 18418 82600 26048
 paint metal2
 box values 82520 25988 83474 26048
 paint metal2
@@ -1953,17 +1953,17 @@ box values 91000 17844 91080 19098
 paint metal2
 box values 120 6810 200 15318
 paint metal2
-box values 120 15238 200 18498
+box values 120 15238 200 18698
 paint metal2
 box values 69240 15238 69320 16126
 paint metal2
 box values 69240 16066 69862 16126
 paint metal2
-box values 75320 18418 75400 19395
+box values 75320 18618 75400 19395
 paint metal2
 box values 76526 19621 77320 19681
 paint metal2
-box values 77240 18418 77320 19681
+box values 77240 18618 77320 19681
 paint metal2
 box values 78040 13981 78120 15318
 paint metal2
@@ -1971,23 +1971,23 @@ box values 79960 6810 80040 7387
 paint metal2
 box values 79960 15238 80040 15615
 paint metal2
-box values 79960 18418 80040 19395
+box values 79960 18618 80040 19395
 paint metal2
 box values 81232 19621 81960 19681
 paint metal2
 box values 81880 13981 81960 15318
 paint metal2
-box values 81880 18418 81960 19681
+box values 81880 18618 81960 19681
 paint metal2
-box values 82680 18418 82760 19681
+box values 82680 18618 82760 19681
 paint metal2
 box values 82680 19621 83474 19681
 paint metal2
-box values 84600 18418 84680 19395
+box values 84600 18618 84680 19395
 paint metal2
 box values 159800 6810 159880 15318
 paint metal2
-box values 159800 15238 159880 18498
+box values 159800 15238 159880 18698
 paint metal2
 box values 280 2438 360 10452
 paint metal2
@@ -1995,7 +1995,7 @@ box values 280 10372 360 14318
 paint metal2
 box values 280 14238 360 16952
 paint metal2
-box values 1080 10372 1160 11252
+box values 500 10372 580 11252
 paint metal2
 box values 40120 2217 40200 2518
 paint metal2
@@ -2025,7 +2025,7 @@ box values 91160 16872 91240 17804
 paint metal2
 box values 119800 2217 119880 2518
 paint metal2
-box values 158840 10372 158920 11252
+box values 159420 10372 159500 11252
 paint metal2
 box values 159640 2438 159720 10452
 paint metal2
@@ -2035,13 +2035,13 @@ box values 159640 14238 159720 16952
 paint metal2
 
 # route on via2
-box values 772 18630 828 18686
+box values 772 18830 828 18886
 paint via2
-box values 77092 18630 77148 18686
+box values 77092 18830 77148 18886
 paint via2
-box values 82852 18630 82908 18686
+box values 82852 18830 82908 18886
 paint via2
-box values 159172 18630 159228 18686
+box values 159172 18830 159228 18886
 paint via2
 box values 84932 11384 84988 11440
 paint via2
@@ -2083,11 +2083,11 @@ box values 98372 10984 98428 11040
 paint via2
 box values 159012 10984 159068 11040
 paint via2
-box values 77412 18830 77468 18886
+box values 77412 18430 77468 18486
 paint via2
-box values 82052 18830 82108 18886
+box values 82052 18430 82108 18486
 paint via2
-box values 82532 18830 82588 18886
+box values 82532 18430 82588 18486
 paint via2
 box values 90692 17084 90748 17140
 paint via2
@@ -2117,13 +2117,13 @@ box values 132 15250 188 15306
 paint via2
 box values 132 15250 188 15306
 paint via2
-box values 132 18430 188 18486
+box values 132 18630 188 18686
 paint via2
 box values 69252 15250 69308 15306
 paint via2
-box values 75332 18430 75388 18486
+box values 75332 18630 75388 18686
 paint via2
-box values 77252 18430 77308 18486
+box values 77252 18630 77308 18686
 paint via2
 box values 78052 15250 78108 15306
 paint via2
@@ -2131,15 +2131,15 @@ box values 79972 6822 80028 6878
 paint via2
 box values 79972 15250 80028 15306
 paint via2
-box values 79972 18430 80028 18486
+box values 79972 18630 80028 18686
 paint via2
 box values 81892 15250 81948 15306
 paint via2
-box values 81892 18430 81948 18486
+box values 81892 18630 81948 18686
 paint via2
-box values 82692 18430 82748 18486
+box values 82692 18630 82748 18686
 paint via2
-box values 84612 18430 84668 18486
+box values 84612 18630 84668 18686
 paint via2
 box values 159812 6822 159868 6878
 paint via2
@@ -2147,7 +2147,7 @@ box values 159812 15250 159868 15306
 paint via2
 box values 159812 15250 159868 15306
 paint via2
-box values 159812 18430 159868 18486
+box values 159812 18630 159868 18686
 paint via2
 box values 292 2450 348 2506
 paint via2
@@ -2161,11 +2161,11 @@ box values 292 14250 348 14306
 paint via2
 box values 292 16884 348 16940
 paint via2
-box values 1092 10384 1148 10440
+box values 512 10384 568 10440
 paint via2
-box values 1092 10784 1148 10840
+box values 512 10784 568 10840
 paint via2
-box values 1092 11184 1148 11240
+box values 512 11184 568 11240
 paint via2
 box values 40132 2450 40188 2506
 paint via2
@@ -2195,11 +2195,11 @@ box values 91172 16884 91228 16940
 paint via2
 box values 119812 2450 119868 2506
 paint via2
-box values 158852 10384 158908 10440
+box values 159432 10384 159488 10440
 paint via2
-box values 158852 10784 158908 10840
+box values 159432 10784 159488 10840
 paint via2
-box values 158852 11184 158908 11240
+box values 159432 11184 159488 11240
 paint via2
 box values 159652 2450 159708 2506
 paint via2
@@ -2215,7 +2215,7 @@ box values 159652 16884 159708 16940
 paint via2
 
 # route on metal3
-box values 740 18608 159260 18708
+box values 740 18808 159260 18908
 paint metal3
 box values 84900 11362 85020 11462
 paint metal3
@@ -2225,11 +2225,11 @@ box values 79460 14828 80540 14928
 paint metal3
 box values 79620 14428 80380 14528
 paint metal3
-box values 900 10562 98300 10662
+box values 0 10562 98300 10662
 paint metal3
-box values 61700 10962 159100 11062
+box values 61700 10962 160000 11062
 paint metal3
-box values 77380 18808 82620 18908
+box values 0 18408 160000 18508
 paint metal3
 box values 90660 17062 91100 17162
 paint metal3
@@ -2241,23 +2241,23 @@ box values 74980 11562 90780 11662
 paint metal3
 box values 81700 19008 91100 19108
 paint metal3
-box values 100 6800 159900 6900
+box values 0 6800 160000 6900
 paint metal3
 box values 100 15228 159900 15328
 paint metal3
-box values 100 18408 159900 18508
+box values 100 18608 159900 18708
 paint metal3
-box values 260 2428 159740 2528
+box values 0 2428 160000 2528
 paint metal3
-box values 260 10362 159740 10462
+box values 0 10362 160000 10462
+paint metal3
+box values 0 10762 160000 10862
+paint metal3
+box values 0 11162 160000 11262
 paint metal3
 box values 260 14228 159740 14328
 paint metal3
 box values 260 16862 159740 16962
-paint metal3
-box values 740 10762 159260 10862
-paint metal3
-box values 740 11162 159260 11262
 paint metal3
 box values 79300 14628 80700 14728
 paint metal3
@@ -2285,27 +2285,27 @@ label LON c metal3
 port LON make 4
 port LON class input
 port LON use signal
-box values 900 10562 98300 10662
+box values 0 10562 98300 10662
 label OUTA c metal3
 port OUTA make 5
 port OUTA class output
 port OUTA use signal
-box values 61700 10962 159100 11062
+box values 61700 10962 160000 11062
 label OUTB c metal3
 port OUTB make 6
 port OUTB class output
 port OUTB use signal
-box values 77380 18808 82620 18908
+box values 0 18408 160000 18508
 label PG c metal3
 port PG make 7
 port PG class input
 port PG use signal
-box values 100 6800 159900 6900
+box values 0 6800 160000 6900
 label VDD c metal3
 port VDD make 8
 port VDD class inout
 port VDD use signal
-box values 260 2428 159740 2528
+box values 0 2428 160000 2528
 label VSS c metal3
 port VSS make 9
 port VSS class inout

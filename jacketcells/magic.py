@@ -178,6 +178,10 @@ class Script:
         self.lines += [self._box(rect), f"label {name} c {layer}",
                        f"port {name} make {index}", f"port {name} class {direction}", f"port {name} use signal"]
 
+    def label(self, name, layer, rect):
+        """A label that names a net without making it a port."""
+        self.lines += [self._box(rect), f"label {name} c {layer}"]
+
     def ending(self):
         return ["", "# write the cell and its device cells", "select top cell", "writeall force", f"gds write {self.cell}.gds"]
 

@@ -87,12 +87,18 @@ def test_the_outputs_run_between_tracks_of_vss_and_the_mirror_pairs_share_a_trac
         mine, theirs = trunks[net][0], trunks[MIRROR[net]][0]
         assert (mine.y1, mine.y2) == (theirs.y1, theirs.y2)
     assert trunks["QA"][0] == flipped(trunks["QB"][0], plan.width)
+    # Check that the shields overhang each output's trunk, except where it ends at the cell's edge
     vss = [shape.rect for shape in routing.on("VSS") if shape.layer == "metal3"]
+    box = plan.box
     for net in ("OUTA", "OUTB"):
         trunk = trunks[net][0]
+        assert (trunk.x1 == box.x1) == (net == "OUTA") and (trunk.x2 == box.x2) == (net == "OUTB"), (net, trunk)
         for step in (-TRUNK_PITCH, TRUNK_PITCH):
             beside = trunk.moved(0, step)
-            assert any(rect.y1 == beside.y1 and rect.x1 < beside.x1 and rect.x2 > beside.x2 for rect in vss), (net, step)
+            left = (lambda rect: rect.x1 == box.x1) if beside.x1 == box.x1 else (lambda rect: rect.x1 < beside.x1)
+            right = (lambda rect: rect.x2 == box.x2) if beside.x2 == box.x2 else (lambda rect: rect.x2 > beside.x2)
+            print(f"{net}: shield at {step:+d} nm over {beside.x1}..{beside.x2}")
+            assert any(rect.y1 == beside.y1 and left(rect) and right(rect) for rect in vss), (net, step)
 
 
 def test_the_faulted_quad_is_drawn_on_the_left_and_its_clean_partner_mirrored(monkeypatch):

@@ -1,3 +1,4 @@
+import dataclasses
 import tomllib
 from pathlib import Path
 
@@ -36,7 +37,7 @@ def touching(first, second):
 
 
 LINKS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3")}
-PIN_LAYERS = {"met1": "metal1", "met2": "metal2"}
+PIN_LAYERS = {"met1": "metal1", "met2": "metal2", "met3": "metal3"}
 
 
 def connected(plan, routing, net):
@@ -319,3 +320,149 @@ def test_a_net_whose_risers_find_no_free_track_is_refused_with_its_net():
     assert plan.width == 16000
     with pytest.raises(KitError, match="net S: no free track at the block's sides for a riser from channel 1 to 3"):
         route.route(plan, channels={"S": (1, 3), "N": 1, "M": 2, "K": 3}, ports=("N", "M", "K"))
+
+
+# Trunks run to the block's edges and take several tracks
+
+@pytest.mark.parametrize("side", ["left", "right", "both"])
+def test_a_trunk_given_an_edge_runs_to_it(side):
+    plan = load("two_pins")
+    plain = route.route(plan).trunks["N"]
+    trunk = route.route(plan, edges={"N": side}).trunks["N"]
+    print(f"N to the {side}: trunk {trunk}, without an edge {plain}")
+    assert trunk.x1 == (plan.box.x1 if side in ("left", "both") else plain.x1)
+    assert trunk.x2 == (plan.box.x2 if side in ("right", "both") else plain.x2)
+    assert (trunk.y1, trunk.y2) == (plain.y1, plain.y2)
+
+
+@pytest.mark.parametrize("edges, message", [({"Q": "left"}, "net Q: given an edge, but not routed"),
+                                            ({"N": "up"}, "net N: edge up is not left, right or both")])
+def test_a_bad_edge_is_refused(edges, message):
+    with pytest.raises(route.RouteError, match=message) as refused:
+        route.route(load("two_pins"), edges=edges)
+    print(f"refused: {refused.value}")
+
+
+@pytest.mark.parametrize("net, other", [("P", "M"), ("M", "P")])
+def test_a_wide_trunk_takes_neighbouring_tracks_that_no_other_net_shares(net, other):
+    plan = load("two_nets")
+    routing = route.route(plan, wide={net: 3})
+    trunk = routing.trunks[net]
+    print(f"{net} three tracks wide: {trunk}, {other}: {routing.trunks[other]}")
+    assert trunk.y2 - trunk.y1 == 2 * route.TRUNK_PITCH + route.TRUNK
+    for first in shapes(routing, net, "metal3"):
+        for second in shapes(routing, other, "metal3"):
+            assert route._apart(first, second, route.SPACE), (first, second)
+    assert connected(plan, routing, net) and connected(plan, routing, other)
+
+
+@pytest.mark.parametrize("wide, message", [({"P": 0}, "net P: 0 tracks is not a whole number"),
+                                           ({"P": True}, "net P: True tracks is not a whole number"),
+                                           ({"P": 1.5}, "net P: 1.5 tracks is not a whole number"),
+                                           ({"Q": 2}, "net Q: made wide, but not routed")])
+def test_a_bad_width_is_refused(wide, message):
+    with pytest.raises(route.RouteError, match=message) as refused:
+        route.route(load("two_nets"), wide=wide)
+    print(f"refused: {refused.value}")
+
+
+@pytest.mark.parametrize("net", ["P", "V"])
+def test_a_wide_net_in_a_bundle_is_refused(net):
+    plan, sides = bundled_plan()
+    with pytest.raises(route.RouteError, match=f"bundle in channel 1: net {net} is wide") as refused:
+        route.route(plan, channels={"P": 1, "M": 1, "V": (0, 1), "QA": 1, "QB": 1}, ports=("QA", "QB"),
+                    sides=sides, bundles=[route.Bundle(1, ("P", "M"), "V")], wide={net: 2})
+    print(f"refused: {refused.value}")
+
+
+def test_wide_mirror_pairs_share_their_tracks_and_unequal_ones_are_refused():
+    plan, sides = bundled_plan()
+    channels = {"P": 1, "M": 1, "V": 0, "QA": 1, "QB": 1}
+    routing = route.route(plan, channels=channels, ports=("QA", "QB"), sides=sides, pairs=[("QA", "QB")],
+                          wide={"QA": 2, "QB": 2})
+    qa, qb = routing.trunks["QA"], routing.trunks["QB"]
+    print(f"QA at {qa}, QB at {qb}")
+    assert (qa.y1, qa.y2) == (qb.y1, qb.y2) and qa.y2 - qa.y1 == route.TRUNK_PITCH + route.TRUNK
+    unequal = "pair Q[AB], Q[AB]: mirror images must take as many tracks"
+    with pytest.raises(route.RouteError, match=unequal) as refused:
+        route.route(plan, channels=channels, ports=("QA", "QB"), sides=sides, pairs=[("QA", "QB")], wide={"QA": 2})
+    print(f"refused: {refused.value}")
+
+
+# Metal3 pins, which are the trunks of placed sub-blocks
+
+def repinned(plan, name, port, rect):
+    """The plan with one pin of one instance moved to rect, in the cell's own frame."""
+    rows = []
+    for row in plan.rows:
+        rows.append([])
+        for instance in row:
+            if instance.name == name:
+                pins = [dataclasses.replace(pin, rect=rect) if pin.name == port else pin for pin in instance.cell.pins]
+                instance = dataclasses.replace(instance, cell=dataclasses.replace(instance.cell, pins=pins))
+            rows[-1].append(instance)
+    return Floorplan(rows, plan.gaps, plan.channels, plan.margin)
+
+
+def test_metal3_pins_are_reached_by_stubs_from_the_edges_they_touch():
+    plan = load("edge_pins")
+    routing = route.route(plan)
+    for net in ("N", "M"):
+        print(f"{net}: {len(shapes(routing, net, 'via2'))} vias on metal2 and metal3")
+        assert connected(plan, routing, net), net
+
+        # Check that each via2 lies under metal2 and metal3 of its own net
+        for via in shapes(routing, net, "via2"):
+            for layer in ("metal2", "metal3"):
+                assert any(rect.x1 <= via.x1 and via.x2 <= rect.x2 and rect.y1 <= via.y1 and via.y2 <= rect.y2
+                           for rect in shapes(routing, net, layer)), (net, layer, via)
+
+
+def test_metal3_stubs_of_two_nets_in_one_gap_are_kept_apart():
+    plan = load("edge_pins")
+    routing = route.route(plan)
+
+    # Check that the stubs leave X1 to the right and X2 to the left, into the gap between them
+    left, right = plan.placed[0].box, plan.placed[1].box
+    stubs = [rect for rect in shapes(routing, "N", "metal3") + shapes(routing, "M", "metal3") if rect.y2 < left.y2]
+    print(f"stubs: {stubs}")
+    assert len(stubs) == 4
+    assert all(left.x2 - route.BRANCH <= rect.x1 and rect.x2 <= right.x1 + route.BRANCH for rect in stubs)
+    for first in routing.on("N"):
+        for second in routing.on("M"):
+            if first.layer == second.layer:
+                assert route._apart(first.rect, second.rect, route.SPACE), (first, second)
+
+
+def test_a_metal3_pin_that_reaches_no_edge_is_refused():
+    plan = repinned(load("edge_pins"), "X1", "A", Rect(4000, 2500, 8000, 3000))
+    with pytest.raises(route.RouteError, match=r"net N: pin A \(met3\) of X1 reaches no edge of its cell") as refused:
+        route.route(plan)
+    print(f"refused: {refused.value}")
+
+
+def test_a_metal3_pin_forced_to_an_edge_it_does_not_touch_is_refused():
+    message = r"net N: pin A \(met3\) of X1 reaches no edge of its cell on the left"
+    with pytest.raises(route.RouteError, match=message) as refused:
+        route.route(load("edge_pins"), sides={("X1", "A"): "left"})
+    print(f"refused: {refused.value}")
+
+
+def test_a_metal3_pin_across_its_cell_gets_a_branch_at_each_end():
+    plan = repinned(load("edge_pins"), "X1", "A", Rect(0, 2500, 12000, 3000))
+    routing = route.route(plan, sides={("X1", "A"): "both"})
+    cell = plan.placed[0].box
+    stubs = [rect for rect in shapes(routing, "N", "metal3") if rect.y2 < cell.y2 and rect.x1 < cell.x2]
+    print(f"N stubs from X1: {stubs}")
+    assert len(stubs) == 2 and stubs[0].x1 < cell.x1 and stubs[1].x2 > cell.x2
+    assert connected(plan, routing, "N")
+
+
+def test_a_rail_under_a_metal3_pin_is_kept_apart_from_its_branch():
+    plan = load("rail_under_pin")
+    routing = route.route(plan)
+    assert connected(plan, routing, "N") and connected(plan, routing, "S")
+    close = [(first.rect, second.rect) for first in routing.on("N") for second in routing.on("S")
+             if first.layer == second.layer and not route._apart(first.rect, second.rect, route.SPACE)]
+    print(f"N and S closer than {route.SPACE} nm: {close}")
+    assert not close

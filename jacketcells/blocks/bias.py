@@ -46,6 +46,10 @@ def startup(spec):
     return found + [("SS", ("X", "N2", "VSS", "VSS"), sense), ("SK", ("PG", "X", "VSS", "VSS"), kick)]
 
 
+# The ports' trunks run to both edges of the cell, where the block above reaches them
+EDGES = {"PG": "both", "VDD": "both", "VSS": "both"}
+
+
 def layout(design, header, command):
     """The layout cell and the cells it draws itself, from the same design as the netlist."""
     spec, bias_unit = design["bias"], design["unit"]
@@ -90,4 +94,4 @@ def layout(design, header, command):
     netlist, _ = cell(design, header)
     trunks = {net: 1 for net in ("PG", "N2", "SR", "RM", "X", "VDD", "VSS")}
     return block(NAME, header, command, netlist, plan, PORTS, DIRECTIONS, drawn=list(cells.values()),
-                 channels=trunks), [mirror]
+                 channels=trunks, edges=EDGES), [mirror]

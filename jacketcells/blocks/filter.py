@@ -16,6 +16,10 @@ GAPS = [7000, 12000, 7000, 7000, 7000]
 CHANNELS = [1000, 3000, 8000, 3000, 1000, 1000]
 MARGIN = 5000
 
+# The trunks of the ports that the block joins run to the cell's right edge, which faces the mixer
+# in the left follower (the right follower is its mirror image); OUT is labelled where it lies
+EDGES = {"IN": "right", "PG": "right", "VDD": "right", "VSS": "right"}
+
 # Channel of each net's trunk
 TRUNKS = {"VSS": 1, "SM": 1, "DA": 2, "DB": 2, "SA": 2, "SB": 2, "IN": 2, "PG": 2, "OB": 2, "VDD": 3, "OUT": 3}
 
@@ -76,4 +80,4 @@ def layout(design, header, command):
     plan = Floorplan(rows, GAPS, CHANNELS, MARGIN)
     drawn = [tail, resistors["poly"], resistors["diffusion"], capacitor]
     return block(NAME, header, command, netlist, plan, PORTS, DIRECTIONS, drawn=drawn,
-                 channels=TRUNKS), [inputs, division, top]
+                 channels=TRUNKS, edges=EDGES), [inputs, division, top]

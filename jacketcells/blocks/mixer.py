@@ -26,6 +26,11 @@ TRUNKS = {"VSS": (1, 3, 4, 5), "VDD": (2, 4, 6), "LOP": 4, "LON": 4, "QA": 3, "Q
           "INP": 3, "INN": 3, "TAIL": 3, "PT": 5, "TR": 6, "PG": 6, "BR": 6}
 BUNDLES = [Bundle(3, ("OUTA", "OUTB"), "VSS"), Bundle(4, ("LOP", "LON"), "VSS")]
 
+# The trunks of the ports that the block joins run to the cell's edges: OUTA to the left follower,
+# OUTB to the right one, and the bias and the supplies to both sides alike. The inputs and the LO
+# are labelled where they lie.
+EDGES = {"OUTA": "left", "OUTB": "right", "PG": "both", "VDD": "both", "VSS": "both"}
+
 # Nets whose trunks are mirror images, each pair on one track where their spans allow
 PAIRS = [("QA", "QB"), ("INP", "INN"), ("OUTA", "OUTB")]
 
@@ -147,4 +152,4 @@ def layout(design, header, command):
     plan = Floorplan(rows, GAPS, CHANNELS, MARGIN, pitch=BRANCH_PITCH)
     return block(NAME, header, command, netlist, plan, PORTS, DIRECTIONS, drawn=[bias_unit, half],
                  channels=TRUNKS, sides=sides, bundles=BUNDLES, pairs=PAIRS,
-                 lengthen=LENGTHEN), primitives
+                 lengthen=LENGTHEN, edges=EDGES), primitives

@@ -28,6 +28,10 @@ CORNER = 1000
 # A bundle's shield tracks run this far past the bundle's trunks, where the jumpers that join them stand
 SHIELD_END = BRANCH_PITCH
 
+# A metal3 stub runs this far past the centre of the via2 that joins it to its branch, which gives the
+# via the kit's 65 nm of metal3 around it
+STUB_END = VIA2 // 2 + 70
+
 
 class RouteError(KitError):
     """A net that the tracks cannot reach, named in the message."""
@@ -92,10 +96,16 @@ class Router:
     trunks of a pair in one channel take one track, the lowest that both fit on, unless they overlap.
     lengthen gives nets whose trunks run further, by so many nm, at the end away from the block's
     axis, to balance a partner whose branches are longer.
+
+    A metal3 pin is a sub-block's trunk that reaches the sub-block's edge. It is reached by a metal3
+    stub from that edge to a branch beside the cell, joined to it by a via2; a metal3 pin that
+    reaches neither edge is refused, because the stub would cross the sub-block. edges gives nets whose
+    first trunk runs to the block's left or right edge, or both, so that the level above reaches it so.
+    wide gives nets whose trunks take so many neighbouring tracks, as one wide strap.
     """
 
     def __init__(self, floorplan, nets=None, channels=None, ports=(), sides=None, bundles=(), pairs=(),
-                 lengthen=None):
+                 lengthen=None, edges=None, wide=None):
         self.floorplan = floorplan
         self.ports = set(ports)
         self.pins = {}
@@ -127,8 +137,21 @@ class Router:
                 raise RouteError(f"net {net}: lengthened, but not routed")
             if isinstance(length, bool) or not isinstance(length, int) or length <= 0 or length % (2 * kit.GRID):
                 raise RouteError(f"net {net}: lengthened by {length} nm, not a positive multiple of {2 * kit.GRID} nm")
-        self.metal2 = []
+        self.edges = dict(edges or {})
+        for net, side in self.edges.items():
+            if net not in self.nets:
+                raise RouteError(f"net {net}: given an edge, but not routed")
+            if side not in ("left", "right", "both"):
+                raise RouteError(f"net {net}: edge {side} is not left, right or both")
+        self.wide = dict(wide or {})
+        for net, count in self.wide.items():
+            if net not in self.nets:
+                raise RouteError(f"net {net}: made wide, but not routed")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise RouteError(f"net {net}: {count} tracks is not a whole number of at least 1")
+        self.metal2, self.metal3 = [], []
         self.boxes = [(placed.instance.name, placed.box.grown(KEEP_OUT)) for placed in floorplan.placed]
+        self.cells = {placed.instance.name: placed.box for placed in floorplan.placed}
 
     # Channels of each net
     def channels(self, net):
@@ -190,6 +213,12 @@ class Router:
             return False
         return all(_apart(rect, box, 0) for name, box in self.boxes if name != own)
 
+    def _free3(self, net, rect, own):
+        """Whether a metal3 stub of net may lie on rect, clear of other nets' stubs and of cells other than own."""
+        if any(other != net and not _apart(rect, shape, SPACE) for other, shape in self.metal3):
+            return False
+        return all(_apart(rect, box, 0) for name, box in self.boxes if name != own)
+
     def _vertical(self, x, y, band):
         """A branch from height y to the far side of a channel band."""
         low, high = band
@@ -215,6 +244,16 @@ class Router:
         sides = ["right", "left"] if centre >= (cell.x1 + cell.x2) // 2 else ["left", "right"]
         if forced:
             sides = [forced]
+        metal3 = pin.layer == "met3"
+        if metal3:
+            # A sub-block's trunk is reached only at an edge of the sub-block that it reaches
+            drawn = self.cells[pin.instance]
+            reached = [side for side in sides if (pin.rect.x2 == drawn.x2 if side == "right" else pin.rect.x1 == drawn.x1)]
+            if not reached:
+                raise RouteError(f"net {net}: pin {pin.port} (met3) of {pin.instance} reaches no edge of its cell "
+                                 f"on the {' or '.join(sides)}, so no stub can leave it")
+            sides = reached
+        end = STUB_END if metal3 else BRANCH // 2
         for side in sides:
             if side == "right":
                 tracks = self._tracks(cell.x2 + BRANCH // 2, 1)
@@ -222,12 +261,16 @@ class Router:
                 tracks = self._tracks(cell.x1 - BRANCH // 2, -1)
             for x in tracks:
                 if side == "right":
-                    stub = Rect(pin.rect.x2 - BRANCH, pin.rect.y1, x + BRANCH // 2, pin.rect.y2)
+                    stub = Rect(pin.rect.x2 - BRANCH, pin.rect.y1, x + end, pin.rect.y2)
                 else:
-                    stub = Rect(x - BRANCH // 2, pin.rect.y1, pin.rect.x1 + BRANCH, pin.rect.y2)
-                if not self._free(net, stub, pin.instance):
+                    stub = Rect(x - end, pin.rect.y1, pin.rect.x1 + BRANCH, pin.rect.y2)
+                free = self._free3(net, stub, pin.instance) if metal3 else self._free(net, stub, pin.instance)
+                if not free:
                     break
                 vertical = self._vertical(x, middle, band)
+                if metal3:
+                    # The branch's metal2 under the stub's via2 reaches past the pin's middle
+                    vertical = vertical.union(Rect(x - BRANCH // 2, pin.rect.y1, x + BRANCH // 2, pin.rect.y2))
                 if self._free(net, vertical):
                     return _Branch(pin, x, middle, stub)
         return None
@@ -300,7 +343,7 @@ class Router:
             centre = sum((other.rect.x1 + other.rect.x2) // 2 for other in self.pins[net]) // len(self.pins[net])
             side = self.sides.get((pin.instance, pin.port))
             for forced in (("left", "right") if side == "both" else (side,)):
-                if pin.layer == "met2":
+                if pin.layer in ("met2", "met3"):
                     branch = self._side(net, pin, band, centre, forced)
                 elif pin.layer == "met1":
                     branch = self._straight(net, pin, band)
@@ -312,9 +355,15 @@ class Router:
                                      f"{pin.instance} from channel {index}")
                 branch.channel = index
                 branches[net].append(branch)
-                if branch.stub:
+                if branch.stub and pin.layer == "met3":
+                    self.metal3.append((net, branch.stub))
+                elif branch.stub:
                     self.metal2.append((net, branch.stub))
-                self.metal2.append((net, self._vertical(branch.x, branch.start, band)))
+                vertical = self._vertical(branch.x, branch.start, band)
+                if branch.stub and pin.layer == "met3":
+                    vertical = vertical.union(Rect(branch.x - BRANCH // 2, pin.rect.y1, branch.x + BRANCH // 2,
+                                                   pin.rect.y2))
+                self.metal2.append((net, vertical))
 
         trunks, shapes = self._trunks(channels, branches, risers, self._lengthening(branches))
         for net in self.nets:
@@ -327,7 +376,10 @@ class Router:
                     low, high = y - VIA2 // 2 - 60, branch.start + reach
                 shapes.append(Shape(net, "metal2", Rect(branch.x - BRANCH // 2, low, branch.x + BRANCH // 2, high)))
                 shapes.append(Shape(net, "via2", Rect.centred(branch.x, y, VIA2, VIA2)))
-                if branch.stub:
+                if branch.stub and branch.pin.layer == "met3":
+                    shapes += [Shape(net, "metal3", branch.stub),
+                               Shape(net, "via2", Rect.centred(branch.x, branch.start, VIA2, VIA2))]
+                elif branch.stub:
                     shapes.append(Shape(net, "metal2", branch.stub))
                 else:
                     via = Rect.centred(branch.x, branch.start, VIA1, VIA1)
@@ -361,9 +413,16 @@ class Router:
                 for index in (lower, upper):
                     xs.setdefault((net, index), []).append(x)
         extra = extra or {}
-        return {(net, index): (min(found) - TRUNK_END - extra.get(net, (0, 0))[0],
-                               max(found) + TRUNK_END + extra.get(net, (0, 0))[1])
-                for (net, index), found in xs.items()}
+        spans = {(net, index): (min(found) - TRUNK_END - extra.get(net, (0, 0))[0],
+                                max(found) + TRUNK_END + extra.get(net, (0, 0))[1])
+                 for (net, index), found in xs.items()}
+        box = self.floorplan.box
+        for net, side in self.edges.items():
+            key = (net, channels[net][0])
+            if key in spans:
+                left, right = spans[key]
+                spans[key] = (box.x1 if side in ("left", "both") else left, box.x2 if side in ("right", "both") else right)
+        return spans
 
     def _trunks(self, channels, branches, risers, extra=None):
         """One trunk a net and channel, bundles at the bottom of their channels and every other trunk
@@ -388,10 +447,14 @@ class Router:
             y = low + track * TRUNK_PITCH + TRUNK_PITCH // 2
             return Rect(left, y - TRUNK // 2, right, y + TRUNK // 2)
 
+        box = self.floorplan.box
         for bundle in self.bundles:
             index = bundle.channel
-            left = min(spans[(net, index)][0] for net in bundle.nets) - SHIELD_END
-            right = max(spans[(net, index)][1] for net in bundle.nets) + SHIELD_END
+            for net in (*bundle.nets, bundle.shield):
+                if self.wide.get(net, 1) > 1:
+                    raise RouteError(f"bundle in channel {index}: net {net} is wide, which a bundle cannot lay")
+            left = max(min(spans[(net, index)][0] for net in bundle.nets) - SHIELD_END, box.x1)
+            right = min(max(spans[(net, index)][1] for net in bundle.nets) + SHIELD_END, box.x2)
             own = spans[(bundle.shield, index)]
             guards = []
             for position, net in enumerate(bundle.nets):
@@ -410,8 +473,11 @@ class Router:
 
             def jumper(x):
                 return Rect(x - BRANCH // 2, ys[0] - VIA2 // 2 - 60, x + BRANCH // 2, ys[-1] + VIA2 // 2 + 60)
+            # Clear of the shield's own metal2 as well, whose vias (a riser's) would stand too near
+            def clear(rect):
+                return self._free(bundle.shield, rect) and all(_apart(rect, shape, SPACE) for _, shape in self.metal2)
             x = left + TRUNK_END
-            while not (self._free(bundle.shield, jumper(x)) and self._free(bundle.shield, jumper(left + right - x))):
+            while not (clear(jumper(x)) and clear(jumper(left + right - x))):
                 x += BRANCH_PITCH
                 if 2 * x >= left + right:
                     raise RouteError(f"bundle in channel {index}: no free place for the jumpers of {bundle.shield}")
@@ -433,16 +499,21 @@ class Router:
             if (partner, index) in spans and (partner, index) not in trunks and \
                     apart(spans[(net, index)], spans[(partner, index)]):
                 group.append(partner)
+            if partner is not None and self.wide.get(net, 1) != self.wide.get(partner, 1):
+                raise RouteError(f"pair {net}, {partner}: mirror images must take as many tracks")
+            count = self.wide.get(net, 1)
             low, high = bands[index]
             tracks = range((high - low) // TRUNK_PITCH)
-            for track in tracks:
-                taken = used.setdefault((index, track), [])
-                if all(apart(spans[(member, index)], other) for member in group for other in taken):
+            for track in tracks[:len(tracks) - count + 1]:
+                taken = [used.setdefault((index, track + step), []) for step in range(count)]
+                if all(apart(spans[(member, index)], other) for member in group for each in taken for other in each):
                     for member in group:
                         left, right = spans[(member, index)]
-                        taken.append((left, right))
+                        for each in taken:
+                            each.append((left, right))
                         y = low + track * TRUNK_PITCH + TRUNK_PITCH // 2
-                        trunks[(member, index)] = Rect(left, y - TRUNK // 2, right, y + TRUNK // 2)
+                        top = y + (count - 1) * TRUNK_PITCH
+                        trunks[(member, index)] = Rect(left, y - TRUNK // 2, right, top + TRUNK // 2)
                         shapes.append(Shape(member, "metal3", trunks[(member, index)]))
                     break
             else:
@@ -451,5 +522,6 @@ class Router:
         return trunks, shapes
 
 
-def route(floorplan, nets=None, channels=None, ports=(), sides=None, bundles=(), pairs=(), lengthen=None):
-    return Router(floorplan, nets, channels, ports, sides, bundles, pairs, lengthen).route()
+def route(floorplan, nets=None, channels=None, ports=(), sides=None, bundles=(), pairs=(), lengthen=None, edges=None,
+          wide=None):
+    return Router(floorplan, nets, channels, ports, sides, bundles, pairs, lengthen, edges, wide).route()
