@@ -1,5 +1,6 @@
 Lock-in filter cutoff
 .include $ROOT/benches/lockin_stimulus.inc
+Xdut inp inn lop lon outp outn vdd 0 lockin
 .param ac_in=1n lo_delay=1
 
 * Start the operating point as the reading does, with the outputs near the mixer's common mode and

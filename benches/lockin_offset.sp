@@ -1,5 +1,9 @@
-Lock-in output offset
+Lock-in output offset, on the merged extraction for the Monte Carlo samples
 .include $ROOT/benches/lockin_stimulus.inc
+
+* Place the cell that carries the block's merged extraction, whose kit multipliers give each merged
+* group of fingers its own mismatch
+Xdut inp inn lop lon outp outn vdd 0 lockin_mc
 .param periods=10 average=1
 .include $ROOT/benches/lockin_reading.inc
 .end

@@ -13,10 +13,12 @@
 Iprobea 0 xdut.outa dc 0 ac 1n
 Iprobeb 0 xdut.outb dc 0 ac 1n
 
-* Start the operating point with the outputs near the mixer's common mode, and allow direct Newton
-* iteration 2000 steps, because the division stacks at a few nA can need over 500 at reltol 1e-4
+* Start the operating point with the followers' inputs and outputs near the mixer's common mode, and
+* allow direct Newton iteration 2000 steps, because the division stacks at a few nA can need over 500
+* at reltol 1e-4. With the outputs alone set, three of 240 samples of the extracted block found the
+* false root by every method that the retries below try.
 .option itl1=2000
-.nodeset v(outp)=0.65 v(outn)=0.65
+.nodeset v(outp)=0.65 v(outn)=0.65 v(xdut.outa)=0.65 v(xdut.outb)=0.65
 
 .control
 let lo = 500e-9

@@ -1,5 +1,6 @@
 Lock-in output after five filter time constants, against the fast reading
 .include $ROOT/benches/lockin_stimulus.inc
+Xdut inp inn lop lon outp outn vdd 0 lockin
 .param periods=10 average=1
 .include $ROOT/benches/lockin_reading.inc
 

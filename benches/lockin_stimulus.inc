@@ -7,7 +7,8 @@
 
 * Supply, at VDD from the start unless a bench ramps it
 Vdd vdd 0 pwl(0 {vdd_start} {ramp} {vdd})
-Xdut inp inn lop lon outp outn vdd 0 lockin
+* Each bench places the block itself, as Xdut on these nets: lockin, whose RC extraction the nominal
+* benches simulate, or lockin_mc, whose merged extraction the Monte Carlo benches simulate
 
 * Front-end diodes, 99 nA each, with the modulation on INP
 XDP inp inp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2

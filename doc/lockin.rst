@@ -756,8 +756,8 @@ instance of the cell and copies its labels and pin shapes (``merged wrap``), and
 entry gives the merged netlist as ``extracted``. signoff matches that netlist against the wrapper's
 schematic and checks its capacitance. ``signoff/prims.toml`` does this for the 1:16 tail mirror,
 whose Monte Carlo row ``mirror_mismatch_merged`` runs on the merged netlist beside
-``mirror_mismatch`` on the RC netlist. The lock-in's offset and ``gain_spread`` rows stay on the
-schematic until the whole block is drawn, which will then get a wrapper ``lockin_mc``.
+``mirror_mismatch`` on the RC netlist. ``signoff/lockin.toml`` runs the lock-in's offset and
+``gain_spread`` rows on ``lockin_mc``, the wrapper of the whole block (Results after extraction).
 
 Every lock-in fault that patches the design file is rebuilt by ``make views``, CI's own build,
 which redraws the layouts and writes the merged netlists before it copies the views into
@@ -1009,7 +1009,8 @@ ring by a via from straight below or above. PG, VDD and VSS are labelled on thei
    * - Figure
      - Value
    * - size
-     - 127.9 x 59.3 um, 7608.5 um2
+     - 137.9 x 59.4 um, 8195.3 um2, with the ports' trunks run to both edges (127.9 x 59.3 um
+       and 7608.5 um2 before)
    * - DRC, Magic's full rules and the KLayout deck
      - no violation
    * - LVS
@@ -1168,7 +1169,8 @@ label that the whole block will route to.
    * - Figure
      - Value
    * - size
-     - 397.8 x 115.8 um, 46,070 um2
+     - 401.5 x 115.8 um, 46,497 um2, with the joined ports' trunks run to the right edge (397.8 x
+       115.8 um and 46,070 um2 before)
    * - DRC, Magic's full rules and the KLayout deck
      - no violation
    * - LVS
@@ -1384,7 +1386,8 @@ read from the drawing alone.
    * - Figure
      - Value
    * - size
-     - 799.0 x 130.5 um, 104,258 um2
+     - 800.0 x 130.5 um, 104,390 um2, with the joined ports' trunks run to the edges (799.0 x
+       130.5 um and 104,258 um2 before)
    * - DRC, Magic's full rules and the KLayout deck
      - no violation
    * - LVS
@@ -1483,6 +1486,242 @@ ports). The fault is still judged on the schematic's offset row, where it is not
 (``signoff/pending``). In that run one of its 240 samples (ff, 85 C, seed 31) gave no value: the
 reading's first two attempts found the follower's false root and the third, source stepping
 alone, did not converge.
+
+Whole block layout
+------------------
+
+The whole block, ``lockin``, is drawn by the same generator as its netlist and placed in two rows.
+The mixer stands at the centre on the block's vertical axis, with the followers to its left (XFP)
+and right (XFN). XFN is the same cell as XFP, mirrored left to right, so both followers and their
+wiring are mirror images. The bias (XB) stands under the mixer, centred on the axis. The floorplan's
+width is an even number of branch pitches, so that a track and its mirror image are both on the
+grid.
+
+.. figure:: lockin.png
+
+   The whole block, drawn from ``build/layout/lockin.gds`` by
+   ``python -m jacketcells.picture build/layout/lockin.gds doc/lockin.png``.
+
+The block joins five nets, all in the one channel between the rows. VDD and VSS run as straps
+three tracks wide (2.5 um of metal3), PG on one trunk between them, and OUTA and OUTB on one track
+as mirror images. Each sub-block runs the trunks of the nets that the block joins to its own
+edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Trunks run to the left edge
+     - Trunks run to the right edge
+   * - mixer
+     - OUTA, PG, VDD, VSS
+     - OUTB, PG, VDD, VSS
+   * - follower
+     -
+     - IN, PG, VDD, VSS (in XFN the left edge, which faces the mixer)
+   * - bias
+     - PG, VDD, VSS
+     - PG, VDD, VSS
+
+The block reaches each such trunk by a metal3 stub from the cell's edge to a metal2 branch in the
+gap beside the cell, and from there into the channel. A metal3 pin that does not reach an edge of
+its cell is refused, because a stub to it would cross the cell. The mixer's inputs and LO and the
+followers' outputs are not routed at this level. INP, INN, LOP and LON are labelled as ports on
+the mixer's own trunks at its centre, and OUTP and OUTN on the followers' output trunks, each over
+a copy of the trunk's metal3 in the top cell. OUTA and OUTB are labelled on their trunks in the top
+cell as well, without being ports, because the benches probe them and under a layout fault only
+top-cell labels reach the extracted netlist.
+
+PG reaches the bias, the mixer and both followers on one trunk, which runs under the mixer and
+nowhere near LOP and LON. The LO enters the mixer at its centre, in the channel over the quad,
+between tracks of VSS. The top-level wiring of PG, VDD and VSS is its own mirror image, and that of
+OUTB is OUTA's, except that the mixer's bundle holds OUTB one track pair (2 um) higher than OUTA,
+so OUTB's branch in the gap is 2 um longer. In signoff's RC netlist of the block
+(``python -m jacketcells.measure.netcap build/signoff/lockin/netlists/lockin.spice OUTA OUTB XM_QA
+XM_QB LOP LON``) OUTA carries 531.6 fF and OUTB 532.3 fF, QA 43.71 fF and QB 43.85 fF, and each
+of the four couples to LOP and to LON alike (0.734 and 0.715 fF from each output, 0.433 and
+0.426 fF from each tail node). The LO's coupling, which review finding R3.2 prices at 0.1 mV a
+femtofarad of difference between QA and QB, is therefore equal on both sides to the 0.001 fF that
+the command prints.
+
+The straps carry the whole block's 10.4 to 13.6 uA. End to end each strap is about 820 um of 2.5 um
+metal3, 15 ohm at the kit's 47 mohm a square, and a branch to a cell is at most 60 um of 0.4 um
+metal2, 19 ohm at 125 mohm a square. With the whole supply current along half a strap and a
+branch, the drop is under 0.4 mV, and it falls alike on both halves of the block, which are mirror
+images.
+
+Magic's runs write every cell that they place back to its ``.mag`` file. A device cell that the
+follower's run wrote came back 5 nm off in the whole block's run, and DRC found 2,532 poly contacts
+too near P-diffusion in the followers. The whole block therefore reads its three sub-blocks from
+the GDS that their own runs wrote (``gds readonly true``), and an XOR of each sub-block against
+the whole block's copy of it, with the klayout module, found no difference.
+
+The sub-blocks' sizes changed when their trunks were run to their edges. The tables under Bias
+layout, Follower layout and Mixer layout give the sizes that ``signoff run signoff/lockin.toml``
+reports now. Their other figures are from the runs that first signed each cell off.
+
+``signoff run signoff/lockin.toml`` gave these figures for the whole block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 1626.9 x 199.8 um, 325,030 um2, 32 times the area row's 10,000 um2
+   * - DRC, Magic's full rules and the KLayout deck
+     - no violation
+   * - LVS
+     - passed, with the eight ports
+   * - devices after extraction
+     - 364, the same as the flattened schematic
+   * - wiring in the RC netlist
+     - 27,110 resistors and 1,084 capacitors
+   * - merged netlist (``lockin_mc``)
+     - 123 instances
+
+Results after extraction
+------------------------
+
+Every row of the lock-in is judged after extraction. The nominal benches simulate signoff's RC
+netlist of ``lockin``, and the offset and gain spread rows the merged netlist that ``lockin_mc``
+carries. The figures below are from ``signoff run signoff/lockin.toml`` at the commit that drew the
+block, which ended in SIGNOFF OPEN only for the rows of the pending list that are not the block's
+own (the commands, the studies and the stretch rows). Each entry gives the figure after extraction
+and, in parentheses, the schematic's from Results on the schematic. The offset's spread at each
+point was printed from the same run folder by ``python -m jacketcells.studies.spread
+build/signoff/lockin``, which gave the same bounds as signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, -40 C
+     - tt, 85 C
+     - ss, -40 C
+     - ss, 85 C
+     - ff, -40 C
+     - ff, 85 C
+     - Limit
+   * - cutoff, Hz
+     - 1001 (1015)
+     - 929 (941)
+     - 812 (816)
+     - 770 (773)
+     - 1247 (1277)
+     - 1136 (1163)
+     - 700 to 1400
+   * - supply, uA
+     - 11.4 (11.5)
+     - 12.3 (12.4)
+     - 10.4 (10.4)
+     - 11.3 (11.3)
+     - 12.6 (12.7)
+     - 13.5 (13.6)
+     - 60
+   * - gain
+     - 4.87 (5.03)
+     - 4.19 (4.72)
+     - 5.02 (5.12)
+     - 4.40 (4.92)
+     - 4.55 (4.85)
+     - 3.87 (4.33)
+     - 0.5 V/V
+   * - tone, dB
+     - 52.1 (56.9)
+     - 48.9 (52.0)
+     - 54.6 (59.9)
+     - 51.4 (54.7)
+     - 49.5 (53.9)
+     - 46.5 (49.1)
+     - 40
+   * - offset, mean and 3 sigma, mV
+     - -1.23 to 1.37 (-1.25 to 1.28)
+     - -1.36 to 1.50 (-1.28 to 1.30)
+     - -1.22 to 1.36 (-1.24 to 1.27)
+     - -1.30 to 1.43 (-1.23 to 1.27)
+     - -1.28 to 1.43 (-1.29 to 1.31)
+     - -1.46 to 1.61 (-1.38 to 1.40)
+     - 2
+   * - offset sigma, mV
+     - 0.432 (0.423)
+     - 0.477 (0.430)
+     - 0.431 (0.418)
+     - 0.454 (0.417)
+     - 0.451 (0.434)
+     - 0.513 (0.463)
+     -
+   * - systematic offset, mV
+     - -0.0064
+     - -0.0065
+     - -0.0031
+     - -0.0016
+     - -0.0087
+     - -0.0091
+     - 0.1
+   * - start-up, 1 us ramp, uA
+     -
+     -
+     - 10.4 (10.4)
+     - 11.3 (11.3)
+     - 12.6 (12.7)
+     - 13.6 (13.6)
+     - at least 5
+   * - start-up, 1 ms ramp, uA
+     -
+     -
+     - 10.4 (10.4)
+     - 11.3 (11.3)
+     - 12.6 (12.7)
+     - 13.6 (13.6)
+     - at least 5
+
+The gain's spread over 40 seeds at tt and -40 C is 0.0588 of its mean (0.054 on the schematic)
+against 0.075. The bias's and the follower's own rows read as they did on their own extractions.
+
+The offset row holds at every point, the worst being 1.61 mV at ff and 85 C, which leaves 19%. Its
+sigma is 0.43 to 0.51 mV, 2 to 11% above the schematic's draw at each point. This is a fresh
+draw (review finding R3.3), because the merged netlist orders the devices differently, and the
+40-sample sigma itself spreads by about 11%. At ff and 85 C the 0.513 mV is above the 0.49 mV that
+the sizing aimed at, and agrees with the 0.507 mV that 260 schematic samples gave there at the
+sixth review, so the true sigma at that point is about 0.51 mV. With a mean of zero, 200,000 sets
+of 40 normal samples put the mean and 3 sigma past 2 mV in 1.25% of sets at 0.51 mV, against
+0.39% at 0.49 mV and 11.96% at 0.567 mV, so a fresh draw at that point still fails about one time
+in 80. These shares came from this draw (about a minute):
+
+.. code-block:: python
+
+   import random, statistics
+   rng = random.Random(1)
+   for sigma in (0.49, 0.51, 0.567):
+       fails = 0
+       for _ in range(200000):
+           x = [rng.gauss(0, sigma) for _ in range(40)]
+           fails += abs(statistics.fmean(x)) + 3 * statistics.stdev(x) > 2
+       print(sigma, f"{100 * fails / 200000:.2f}%") The mean is 0.07 mV at every point, against under 0.01 mV with mismatch
+off. The six points share their seeds, so this is one draw's mean, one standard error (0.07 mV)
+from zero.
+
+The systematic offset, with mismatch off on the RC netlist, is under 0.01 mV at every point, a
+tenth of its 0.1 mV. The layout's own asymmetry is therefore small against the mismatch, as the
+balanced capacitances of Whole block layout predict.
+
+The cutoff moves by 0.5 to 2.4% against the schematic, and keeps 10% to spare at the low end
+(770 Hz at ss and 85 C) and 10.9% at the high end. The gain falls by 2 to 11% after extraction,
+most at 85 C, and the tone rejection by 2.6 to 5.3 dB, 6.5 dB above its limit at worst. Neither
+cause was studied. The tail nodes QA and QB, which the quad charges at every LO edge, carry 44 fF
+each after extraction and are one candidate.
+
+Both faults were run on the extracted block in the same run, and the run ended in SIGNOFF PASS.
+The filter capacitor cut to half raised the cutoff to 1595 to 2594 Hz, and the follower's own row
+read 1598 to 2586 Hz, so both rows caught it. The half-width quad device, with mismatch off on the
+RC netlist, moved the offset to -0.49 to -0.71 mV, which ``offset_systematic`` caught at every
+point. On the merged netlist it moved the offset's mean to -0.51 to -0.75 mV at sigma 0.42 to
+0.45 mV, and the offset row caught it at ss and 85 C (-2.02 mV) and at ff and 85 C (-2.05 mV),
+1 and 3% past the limit. That first entry is a narrow catch on one fixed draw, and the second entry
+is the one that holds the fault by a wide margin. On the schematic the same fault read -0.16 to
+-0.40 mV with mismatch off and was not caught. The drawn half-width device thus moves the offset
+about twice as much as its schematic, which was not studied further.
 
 Offset attempts
 ---------------
@@ -1584,15 +1823,15 @@ pins. On the third sizing it moved the mean by -0.17 to -0.40 mV, left the sigma
 -2.15 mV against 2 mV. On the re-sized schematic (``signoff run signoff/lockin.toml``) it moves
 the mean by -0.15 to -0.39 mV and leaves the sigma at 0.42 to 0.47 mV, so it fails no point, the
 worst being -1.81 mV at ff and 85 C. This is the weak fault that the plan foresaw: a half-width
-switch moves only its crossover on a hard-switched quad. It stands as a listed miss in
-``signoff/pending`` with these figures, and the design was not weakened to catch it. When the quad
+switch moves only its crossover on a hard-switched quad. It stood as a listed miss in
+``signoff/pending`` while the rows were judged on the schematic, and the design was not weakened
+to catch it. After extraction both of its entries catch it (Results after extraction). When the quad
 was written as four bare devices, the faulted netlist also drew every sample's mismatch afresh,
 which widened the sigma to 0.65 to 0.73 mV and failed the row at all six points (-2.42 to
 -2.85 mV), so that catch came mostly from the redraw and not from the fault. With mismatch off
 (``signoff sim signoff/lockin.toml offset --schematic --samples 0``) the fault reads -0.16 to
--0.40 mV at the input and the clean schematic under 0.01 mV, so the planned ``offset_systematic``
-row, 0.1 mV with mismatch off after extraction, would see it at every point.
+-0.40 mV at the input and the clean schematic under 0.01 mV.
 
 The fault ``tests/faults/filter_cap_half.patch`` halves each follower's capacitor to 8 units. In
-``signoff run signoff/lockin.toml`` the cutoff row failed under it, as it must, at 1631 to
-2726 Hz.
+``signoff run signoff/lockin.toml`` on the schematic the cutoff row failed under it, as it must,
+at 1631 to 2726 Hz, and after extraction at 1595 to 2594 Hz.

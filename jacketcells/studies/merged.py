@@ -71,6 +71,7 @@ CASES = {
     "mixer": Case("signoff/lockin.toml", ("lockin_mixer",), BLOCK, Figure("offset", "offset_mv", "offset")),
     "cells": Case("signoff/lockin.toml", ("lockin_bias", "lockin_filter", "lockin_mixer"), BLOCK,
                   Figure("offset", "offset_mv", "offset")),
+    "block": Case("signoff/lockin.toml", ("lockin",), BLOCK, Figure("offset", "offset_mv", "offset")),
 }
 
 

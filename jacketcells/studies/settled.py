@@ -14,12 +14,13 @@ from ..measure import lockin
 TOLERANCE_MV = 0.05
 
 BENCH = "benches/lockin_settled.sp"
-KEPT = re.compile(r"^\s*(?:\.param\s+periods|\.include\s+\$ROOT/benches/lockin_(?:stimulus|reading)\.inc|\.end\s*$)")
+KEPT = re.compile(r"^\s*(?:\.param\s+periods|\.include\s+\$ROOT/benches/lockin_(?:stimulus|reading)\.inc|"
+                  r"Xdut\s|\.end\s*$)", re.IGNORECASE)
 
 
 def extra(bench_text):
-    """The settled bench's own lines, without its title, the shared includes, the reading's
-    parameters or .end."""
+    """The settled bench's own lines, without its title, the shared includes, the block's instance
+    (which the sample's deck holds), the reading's parameters or .end."""
     lines = [line for line in bench_text.splitlines()[1:] if not KEPT.match(line)]
     if not any(line.startswith(".param settle=") for line in lines):
         raise KitError(f"{BENCH}: no .param settle line")

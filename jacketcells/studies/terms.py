@@ -99,9 +99,11 @@ def scratch(root, folder, term, design):
     return folder
 
 
-def offsets(folder, bench="offset", figure="offset_mv"):
-    """Every sample's figure from a signoff sim run folder, in sample order, refusing a sample without one."""
-    samples = sorted((folder / "spec" / bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+def offsets(folder, bench="offset", figure="offset_mv", prefix="*"):
+    """Every sample's figure from a signoff sim run folder, in sample order, refusing a sample without one;
+    prefix picks one point's samples, such as tt_temp_-40."""
+    samples = sorted((folder / "spec" / bench).glob(f"{prefix}_sample_*"),
+                     key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not samples:
         raise KitError(f"{folder}: no {bench} samples")
     values = []

@@ -20,9 +20,8 @@ mirror = jacketcells.mirror(dev="pfet_01v8", ratio="1:16", l=4, ring="n")
 array = jacketcells.caparray(dev="cap_mim_m3_1", bits=8, unit="4x4", centroid=True)
 ```
 
-The lock-in block exists as a schematic, and of its layout the bias cell, the follower and the
-mixer are drawn so far. The whole block, and the commands `jc size`, `jc build` and
-`jc datasheet`, are not built yet. Its three stretch rows (output noise, I/Q phase error and total
+The lock-in block is drawn whole (`lockin`, with its bias, follower and mixer cells) and signed off
+after extraction. The commands `jc size`, `jc build` and `jc datasheet` are not built yet. Its three stretch rows (output noise, I/Q phase error and total
 area) are not measured yet, and the next release (the SAR comparator and logic around the DAC, the
 pnp_05v5-based bias and the 2x2 pixel tile) is not started. `signoff/pending` lists everything
 that is still open.
@@ -142,13 +141,14 @@ nothing (`doc/pair.rst` gives its results):
 ## Guard ring check
 
 `make check-rings` reads the GDS of every cell signed off in `signoff/prims.toml` and of every
-drawn lock-in block (`BLOCKS` in the Makefile, today `lockin_bias`, `lockin_filter` and `lockin_mixer`) with the klayout module. In each
+drawn lock-in block (`BLOCKS` in the Makefile, today `lockin_bias`, `lockin_filter`, `lockin_mixer`
+and `lockin`, and the wrapper `lockin_mc` in `BLOCK_WRAPPERS`) with the klayout module. In each
 file it checks every cell that draws a ring: the ring's tap and its metal1 must each form one
 closed loop around all of that cell's gates and resistor bodies, and around at least one. Every
 gate and resistor body of the file must then lie inside a closed ring. It prints each ring cell,
 the layer and the place of every gap, and each cell that holds devices outside every closed ring.
 It fails on an open ring, a ring around nothing, a device in no closed ring, a file with no ring,
-a missing or unreadable GDS, and a built `build/layout/lockin*.gds` that `BLOCKS` leaves out. DRC,
+a missing or unreadable GDS, and a built `build/layout/lockin*.gds` that the two lists leave out. DRC,
 LVS and RC extraction all pass on a ring with a side deleted, because the rest of the ring still
 connects the bulk, so only this check catches it. You can run it on any GDS file:
 
@@ -179,9 +179,8 @@ weights. `doc/capdac.rst` gives its plan and figures.
 
 `designs/lockin.toml` holds every size, unit count and current of the block. The generator writes
 its netlists, one cell a file, with the primitives it places, and the Magic script and pin view of
-each sub-block that is drawn (so far the bias, `lockin_bias`, the follower, `lockin_filter`, and the
-mixer, `lockin_mixer`). With
-`--layout` it also runs Magic on them:
+the bias (`lockin_bias`), the follower (`lockin_filter`), the mixer (`lockin_mixer`) and the whole
+block (`lockin`). With `--layout` it also runs Magic on them:
 
     .venv/bin/python -m jacketcells.blocks.lockin designs/lockin.toml --out cells --layout build/layout
 
@@ -190,9 +189,13 @@ A drawn sub-block is placed from a floorplan of rows and routed on a track grid 
 to the pins that its cells' pin views give. A net that no track reaches is refused with a message
 that names it. A supply may have a trunk in several channels, joined by risers at both sides of
 the block, a net may be laid between tracks of a shield net (the mixer's LOP and LON, and its
-outputs, between tracks of VSS), and mirror-image nets take one track. `python -m
+outputs, between tracks of VSS), and mirror-image nets take one track. A sub-block runs the
+trunks of the ports that the level above joins to its left or right edge, and the whole block
+reaches each by a metal3 stub from that edge. The other ports (the mixer's inputs and LO, the
+followers' outputs) are labelled in the top cell on the sub-block's own trunk. The whole block
+reads its sub-blocks from the GDS that their own Magic runs wrote. `python -m
 jacketcells.picture GDS PNG` draws a layout from its GDS with the klayout module, as for
-`doc/lockin_bias.png`, `doc/lockin_filter.png` and `doc/lockin_mixer.png`.
+`doc/lockin.png` and the three sub-blocks' pictures beside it.
 
 `python -m jacketcells.measure.netcap NETLIST NET [NET ...]` sums the capacitance on each listed
 net of an extracted netlist, the pieces that RC extraction splits it into included, and prints the
@@ -203,11 +206,12 @@ not in the netlist and on a line it cannot read:
 
 `.venv/bin/python -m jacketcells.blocks.sizing designs/lockin.toml` prints the hand sizing and
 the offset budget, both computed from the kit's own model files (add `--gain 5.06` to refer the
-budget through the simulated gain). `signoff/lockin.toml` judges the offset, gain, cutoff, tone,
-supply and start-up rows on the schematic until the layout exists, the drawn bias after
-extraction by its own unit-current and start-up rows, and the drawn follower after extraction by
-its own offset and cutoff rows (`benches/lockin_follower.sp`), and `doc/lockin.rst` describes
-the circuit and its figures. Two studies run outside CI, each through `signoff sim`:
+budget through the simulated gain). `signoff/lockin.toml` judges the gain, cutoff, tone, supply,
+start-up and systematic offset rows on signoff's RC extraction of `lockin`, the offset and gain
+spread rows on the merged extraction carried by `lockin_mc`, the bias by its own unit-current
+and start-up rows and the follower by its own offset and cutoff rows
+(`benches/lockin_follower.sp`), each after extraction, and `doc/lockin.rst` describes the
+circuit and its figures. Two studies run outside CI, each through `signoff sim`:
 
     .venv/bin/python -m jacketcells.studies.terms --corner tt --temp -40 --out build/terms
     .venv/bin/python -m jacketcells.studies.settled build/dr5/spec/offset/ss_temp_-40.0_sample_35
@@ -242,8 +246,16 @@ netlist in which any instance's `mult` differs from its `M`, or in which `M` is 
 signoff takes such a netlist through a cell's `extracted` key. A cell keeps a single netlist, so
 the merged one goes to a wrapper cell, `NAME_mc`, that places one instance of the cell with a copy
 of its labels (`merged wrap`). `signoff/prims.toml` runs the 1:16 mirror's Monte Carlo row on
-both. A study outside CI compares the two netlists of one cell at tt, with mismatch off and over
+both, and `signoff/lockin.toml` runs the lock-in's offset and gain spread rows on `lockin_mc`. A study outside CI compares the two netlists of one cell at tt, with mismatch off and over
 130 samples at -40 C, and prints the cost of a run on each (`doc/lockin.rst`, Netlists for Monte
 Carlo, gives its results):
 
-    .venv/bin/python -m jacketcells.studies.merged mixer
+    .venv/bin/python -m jacketcells.studies.merged block
+
+Two more commands read a signoff run folder. `jacketcells.studies.spread` prints the mean and
+sigma of a Monte Carlo row at each point, and `jacketcells.studies.benchcost` times one run of
+each named bench alone, to be run under `taskset` on one core:
+
+    .venv/bin/python -m jacketcells.studies.spread build/signoff/lockin
+    taskset -c 3 .venv/bin/python -m jacketcells.studies.benchcost build/signoff/lockin ac supply \
+        startup gain tone systematic offset gain_mc --at startup=ss_temp_-40
