@@ -1585,9 +1585,8 @@ Results after extraction
 
 Every row of the lock-in is judged after extraction. The nominal benches simulate signoff's RC
 netlist of ``lockin``, and the offset and gain spread rows the merged netlist that ``lockin_mc``
-carries. The figures below are from ``signoff run signoff/lockin.toml`` at the commit that drew the
-block, which ended in SIGNOFF OPEN only for the rows of the pending list that are not the block's
-own (the commands, the studies and the stretch rows). Each entry gives the figure after extraction
+carries. The figures below are from ``signoff run signoff/lockin.toml`` on commit 892a958, which
+ended in SIGNOFF PASS in 575 s on eight cores. Each entry gives the figure after extraction
 and, in parentheses, the schematic's from Results on the schematic. The offset's spread at each
 point was printed from the same run folder by ``python -m jacketcells.studies.spread
 build/signoff/lockin``, which gave the same bounds as signoff.

@@ -268,8 +268,12 @@ def test_wrapper_extracts_to_the_mirror_merged(tmp_path, magic_tool, mirror_view
     # Wrap the mirror
     netlist, layout = merged.wrap(gds, name, schematic, tmp_path / "cells", tmp_path / "layouts")
     print(netlist.read_text())
-    assert netlist.read_text().splitlines()[1:] == [
-        f".subckt {name}_mc IN OUT S B", f"X1 IN OUT S B {name}", f".ends {name}_mc"]
+    lines = netlist.read_text().splitlines()
+    own = schematic.read_text().splitlines()
+    start = next(index for index, line in enumerate(own) if line.startswith(f".subckt {name} "))
+    end = next(index for index, line in enumerate(own) if line.startswith(f".ends {name}"))
+    assert lines[1] == f".subckt {name}_mc IN OUT S B" and lines[-1] == f".ends {name}_mc"
+    assert lines[2:-1] == own[start + 1:end] and lines[2:-1]
 
     # Check its one instance and its labels
     wrapper = db.Layout()
@@ -302,6 +306,18 @@ def test_wrap_refuses_a_gds_without_the_cell(tmp_path, magic_tool, mirror_views)
         merged.wrap(gds, "absent", schematic, tmp_path / "cells", tmp_path / "layouts")
     assert_one_line(error)
     assert not (tmp_path / "cells").exists() and not (tmp_path / "layouts").exists()
+
+
+@pytest.mark.parametrize("text, message", [(".subckt mirror A B\nX1 A B r\n", "has no .ends"),
+                                           (".subckt other A B\n.ends other\n", "no .subckt mirror")])
+def test_wrap_refuses_a_schematic_without_the_cell_s_body(tmp_path, mirror_views, text, message):
+    _, gds, _ = mirror_views
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(text)
+    with pytest.raises(MergeError, match=message) as error:
+        merged.wrap(gds, "mirror", schematic, tmp_path / "cells", tmp_path / "layouts")
+    assert_one_line(error)
+    assert not (tmp_path / "cells").exists()
 
 
 # Run the command line

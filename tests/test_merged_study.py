@@ -137,3 +137,24 @@ def test_every_case_names_its_cells_and_figures():
     for name, case in study.CASES.items():
         assert case.cells and case.nominal and case.spread.bench, name
         assert all(figure.kind in ("offset", "relative") for figure in case.nominal), name
+
+
+def test_an_alias_is_the_cell_renamed_and_only_placed_cells_are_spliced(tmp_path):
+    netlist = ".subckt lockin A B\nR1 A B 1k\n.ends lockin\n"
+    alias = study.renamed(netlist, "lockin", "lockin_mc", "case")
+    print(alias)
+    assert alias == ".subckt lockin_mc A B\nR1 A B 1k\n.ends lockin_mc\n"
+    assert study.defined(CELLS + alias) >= {"lockin_mc", "lockin_mixer"}
+    with pytest.raises(KitError, match="0 definitions of .subckt absent"):
+        study.renamed(netlist, "absent", "absent_mc", "case")
+
+
+def test_a_bench_that_places_no_compared_cell_is_refused(tmp_path):
+    base = tmp_path / "spec" / "offset" / "tt_temp_27"
+    base.mkdir(parents=True)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("")
+    (base / "run.sp").write_text("* deck\n.end\n")
+    (base / "cells.spice").write_text(CELLS)
+    with pytest.raises(KitError, match="places none of lockin, lockin_mc"):
+        study.simulate(tmp_path, base, tmp_path / "out", {"lockin": "", "lockin_mc": ""}, "")

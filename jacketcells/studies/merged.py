@@ -46,10 +46,14 @@ class Figure:
 
 @dataclasses.dataclass(frozen=True)
 class Case:
+    """Cells to compare, and aliases (alias, cell) whose netlists are the cell's renamed: a wrapper that
+    carries a cell's merged netlist has the same layout and the same schematic under another name."""
+
     config: str
     cells: tuple
     nominal: tuple
     spread: Figure
+    aliases: tuple = ()
 
 
 MIRROR = "mirror_pfet_01v8_r1x16_w3_l4_d2_rn"
@@ -71,7 +75,8 @@ CASES = {
     "mixer": Case("signoff/lockin.toml", ("lockin_mixer",), BLOCK, Figure("offset", "offset_mv", "offset")),
     "cells": Case("signoff/lockin.toml", ("lockin_bias", "lockin_filter", "lockin_mixer"), BLOCK,
                   Figure("offset", "offset_mv", "offset")),
-    "block": Case("signoff/lockin.toml", ("lockin",), BLOCK, Figure("offset", "offset_mv", "offset")),
+    "block": Case("signoff/lockin.toml", ("lockin",), BLOCK, Figure("offset", "offset_mv", "offset"),
+                  (("lockin_mc", "lockin"),)),
 }
 
 
@@ -132,6 +137,21 @@ def spliced(cells, cell, netlist, where):
     return "\n".join(lines[:start] + replacement + lines[end + 1:]) + "\n"
 
 
+def renamed(netlist, cell, alias, where):
+    """netlist with cell's .subckt and .ends renamed to alias."""
+    start, end = subcircuit(netlist, cell, where)
+    lines = netlist.splitlines()
+    head, tail = lines[start].split(), lines[end].split()
+    head[1] = alias
+    lines[start] = " ".join(head)
+    lines[end] = f".ends {alias}" if len(tail) > 1 else ".ends"
+    return "\n".join(lines) + "\n"
+
+
+def defined(cells):
+    return {SUBCKT.match(line).group(1) for line in cells.splitlines() if SUBCKT.match(line)}
+
+
 def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
@@ -143,9 +163,13 @@ def simulate(root, base, folder, netlists, post):
         if not source.is_file():
             raise KitError(f"{source}: no such file")
         files[name] = source.read_text()
+    # Splice each compared cell that the bench places, and refuse a bench that places none
     cells = (base / "cells.spice").read_text()
-    for cell, netlist in netlists.items():
-        cells = spliced(cells, cell, netlist, str(base))
+    placed = [cell for cell in netlists if cell in defined(cells)]
+    if not placed:
+        raise KitError(f"{base}: the bench places none of {', '.join(netlists)}")
+    for cell in placed:
+        cells = spliced(cells, cell, netlists[cell], str(base))
     files["cells.spice"] = cells
 
     # Run one ngspice thread, refusing a run whose log names an error, then the bench's own post-processing
@@ -198,6 +222,9 @@ def netlists(root, case, merged_folder):
         if not merged.is_file():
             raise KitError(f"{merged}: no such file; run make build first")
         found["rc"][cell], found["merged"][cell] = rc.read_text(), merged.read_text()
+    for alias, cell in case.aliases:
+        for side in found:
+            found[side][alias] = renamed(found[side][cell], cell, alias, f"{side} netlist of {cell}")
     return found
 
 
