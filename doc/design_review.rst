@@ -253,8 +253,9 @@ architecture's order of work that brings it.
        (``tests/test_mirror.py``). On the re-sized schematic only the bias
        units are drawn wide (two 30/5 fingers a unit), and the ``ac`` bench
        at all six points gives 773 to 1277 Hz (``signoff run
-       signoff/lockin.toml``). The same bench after extraction belongs to
-       the layout, and stays open.
+       signoff/lockin.toml``). On the whole block's RC extraction it gives
+       770 to 1247 Hz (the lock-in design document, Results after
+       extraction).
    * - R3.2
      - The mixer's mirror rule was not a symmetry of the circuit.
      - XQA holds QA to OUTA under LOP and QA to OUTB under LON. Swapping all
@@ -264,9 +265,11 @@ architecture's order of work that brings it.
      - high
      - INP and INN, QA and QB, OUTA and OUTB are drawn as mirror images,
        while LOP and LON are each symmetric about the axis.
-     - Step 5, the mixer layout: ``offset_systematic`` at every point after
-       extraction, and the extracted QA and QB, OUTA and OUTB capacitances
-       compared in the mixer's design document. Not built yet.
+     - Step 5. ``offset_systematic`` reads -0.0016 to -0.0091 mV at the six
+       points on the whole block's RC extraction, and the extracted QA and
+       QB (43.71 and 43.85 fF) and OUTA and OUTB (531.6 and 532.3 fF) couple
+       equally to LOP and to LON (the lock-in design document, Whole block
+       layout).
    * - R3.3
      - Every netlist change draws a fresh set of 40 offset samples.
      - The kit draws mismatch in device order. At ff and -40 C (0.567 mV
@@ -278,8 +281,12 @@ architecture's order of work that brings it.
      - Step 5. On the re-sized schematic the offset row gives a sigma of
        0.42 to 0.46 mV at the six points, and a worst mean and 3 sigma of
        1.40 mV at ff and 85 C (``signoff run signoff/lockin.toml``). The
-       draw is a fresh one, since the netlist's devices changed. The
-       300-sample study resampled in sets of 40 is not made yet.
+       draw is a fresh one, since the netlist's devices changed. On the
+       merged extraction of the whole block the sigma is 0.43 to 0.51 mV
+       and the worst bound 1.61 mV at ff and 85 C, compared point by point
+       with the schematic's in the lock-in design document (Results after
+       extraction). The 300-sample study resampled in sets of 40 is not
+       made yet.
    * - R3.4
      - The named levers did not reach a 6 s sample.
      - One reading phase at tt and -40 C took 3.5 s grouped, 36.4 s one

@@ -770,8 +770,11 @@ runs ``signoff sim ... --schematic`` for each bench, replaces the case's cells i
 with signoff's RC netlist (``signoff extract``) and with the merged netlist, and reruns both. The
 primitives and the bias and follower run their own benches, and the mixer (case ``mixer``) and all
 three cells (case ``cells``) run the block's offset, gain and ac benches with the other cells left
-as the schematic. The figures below are from one run of each case at commit f381105, 130 samples
-and six workers.
+as the schematic. The whole block (case ``block``) runs the same benches with signoff's RC netlist
+of ``lockin`` and the merged netlist in place of the whole block and of its wrapper
+``lockin_mc``, whose netlists are those of ``lockin`` renamed. The figures below are from one run
+of each case at commit f381105, 130 samples and six workers, and for the whole block at commit
+6376927 with eight workers (1070 s).
 
 .. list-table:: tt, 27 C, mismatch off
    :header-rows: 1
@@ -848,6 +851,24 @@ and six workers.
      - 954.87 Hz
      - +0.17%
      - 1%
+   * - whole block
+     - offset
+     - -0.0065 mV
+     - +0.0014 mV
+     - +0.0079 mV
+     - 0.02 mV
+   * - whole block
+     - gain
+     - 4.4357
+     - 4.4488
+     - +0.29%
+     - 1%
+   * - whole block
+     - cutoff
+     - 952.57 Hz
+     - 954.59 Hz
+     - +0.21%
+     - 1%
 
 The mirror misses the 0.02 mV by 0.0076 mV. Its 8 uA output runs through the source rail's wiring
 resistance, which the merged netlist leaves out: with every wiring resistor of the RC netlist set
@@ -892,13 +913,25 @@ both sides of the mixer, so this moves no offset, and the block's offset agrees 
      - 0.489 mV
      - 0.492 mV
      - +0.7%, 128 seeds
+   * - whole block
+     - offset
+     - 0.547 mV
+     - 0.472 mV
+     - -13.7%
 
-Every sigma agrees within the 30% allowed. Three samples gave no offset, because the reading
+Every sigma agrees within the 30% allowed. For the whole block the two draws differ by 13.7%, about
+1.6 standard deviations of the ratio of two independent 130-sample sigmas, because the netlists
+order their devices differently and so draw different mismatch. Taken together the two put the
+block's sigma at tt and -40 C at about 0.51 mV, above the 0.432 mV of signoff's 40 seeds there and
+the 0.49 mV that the sizing aimed at, which is the same finding as at ff and 85 C (Results after
+extraction). Three samples gave no offset, because the reading
 found no operating point with both followers at their inputs after its three attempts: seed 81
 with the merged mixer, and seeds 88 and 130 with the RC netlists of the three cells. The same
-failure of the reading was seen once on the schematic under the quad fault. It is a weakness of
-the reading on the extracted cells that the whole block's offset row, 40 seeds at six points,
-can meet. DR5's settled comparison is run on the merged netlist once the whole block is drawn.
+failure of the reading was seen once on the schematic under the quad fault. The whole block's
+offset row met it too, in 3 of 240 samples, and the quad fault in 6. Setting the operating point's
+first guess at the followers' inputs (OUTA and OUTB) as well as at their outputs solved all nine
+at the first attempt, and the reading now does so. DR5's settled comparison has not been run on
+the merged netlist of the whole block yet.
 
 The cost of one run alone is the median of three, on one core of an otherwise idle machine
 (``taskset -c 3``), on the decks that the study wrote.
@@ -1686,7 +1719,10 @@ the sizing aimed at, and agrees with the 0.507 mV that 260 schematic samples gav
 sixth review, so the true sigma at that point is about 0.51 mV. With a mean of zero, 200,000 sets
 of 40 normal samples put the mean and 3 sigma past 2 mV in 1.25% of sets at 0.51 mV, against
 0.39% at 0.49 mV and 11.96% at 0.567 mV, so a fresh draw at that point still fails about one time
-in 80. These shares came from this draw (about a minute):
+in 80. The comparison of the two netlists over 130 seeds at tt and -40 C (Netlists for Monte Carlo)
+also puts the true sigma there at about 0.51 mV, so the block as drawn is about 4% above the
+sizing's target at every point, not only at ff and 85 C. The next sizing is to take the 0.49 mV
+from the extracted block. These shares came from this draw (about a minute):
 
 .. code-block:: python
 
