@@ -306,7 +306,9 @@ architecture's order of work that brings it.
        signed-off mirror's RC netlist costs 2.3 times its unrolled
        schematic. From these the lock-in design document estimates lockin
        after extraction at about 27 to 43 minutes on two cores, against
-       the plan's 30. The time itself belongs to the layout.
+       the plan's 30. On the whole drawn block, CI on two cores took 34.6
+       minutes and lockin 26.1 (the lock-in design document, Cost of the
+       whole block).
    * - R3.5
      - The quad fault rebuilt a different layout.
      - With unequal widths the mixer wrote four bare devices and no pair
@@ -355,8 +357,9 @@ architecture's order of work that brings it.
      - Step 5. One offset sample with the three drawn cells' merged netlists
        in place costs 1.37 s against 25.8 s with their RC netlists (the
        lock-in design document, Netlists for Monte Carlo), which estimates
-       lockin at 21 to 26 minutes on two cores. The time itself belongs to
-       the whole block.
+       lockin at 21 to 26 minutes on two cores. On the whole block a merged
+       sample costs 1.60 s, and lockin took 26.1 minutes on two cores in CI
+       (the lock-in design document, Cost of the whole block).
    * - R4.2
      - The quad fault would be judged on the clean merged netlist.
      - The fault's build wrote netlists and views only, so a merged netlist

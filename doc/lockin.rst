@@ -752,7 +752,9 @@ substrate node ``VSUBS`` to ground, as the RC netlist ties its own. The merged n
 on their group, which is held at zero bias by the dummy itself.
 
 A cell has one netlist in signoff, so a wrapper cell carries the merged one: ``NAME_mc`` places one
-instance of the cell and copies its labels and pin shapes (``merged wrap``), and its configuration
+instance of the cell and copies its labels and pin shapes (``merged wrap``). Its schematic is the
+cell's own under the wrapper's name, so that a testbench probes the same nets (``xdut.outa``) on
+the schematic as on the merged netlist, where they lie at the wrapper's top level. Its configuration
 entry gives the merged netlist as ``extracted``. signoff matches that netlist against the wrapper's
 schematic and checks its capacitance. ``signoff/prims.toml`` does this for the 1:16 tail mirror,
 whose Monte Carlo row ``mirror_mismatch_merged`` runs on the merged netlist beside
@@ -980,7 +982,8 @@ its rebuild. The CI run of commit f381105 on two cores (``taskset -c 0,1 bash .c
 clone) took 1034 s in all and 669 s for lockin, of which DRC, LVS and extraction of the three
 cells took 63 s and the three faults 398 s. Allowing three times those 63 s for the whole block and
 its wrapper, lockin would take about 21 to 26 minutes on two cores against the plan's 30, and CI
-about 27 to 32 minutes. The whole block's wiring between the cells is not in these figures.
+about 27 to 32 minutes. The whole block's wiring between the cells is not in these figures. The
+whole block as drawn took 26.1 and 34.6 minutes (Cost of the whole block).
 
 Bias layout
 -----------
@@ -1709,7 +1712,8 @@ build/signoff/lockin``, which gave the same bounds as signoff.
      - at least 5
 
 The gain's spread over 40 seeds at tt and -40 C is 0.0588 of its mean (0.054 on the schematic)
-against 0.075. The bias's and the follower's own rows read as they did on their own extractions.
+against 0.075. The bias's and the follower's own rows, which simulate those cells' own
+extractions, hold at every point.
 
 The offset row holds at every point, the worst being 1.61 mV at ff and 85 C, which leaves 19%. Its
 sigma is 0.43 to 0.51 mV, 2 to 11% above the schematic's draw at each point. This is a fresh
@@ -1719,10 +1723,7 @@ the sizing aimed at, and agrees with the 0.507 mV that 260 schematic samples gav
 sixth review, so the true sigma at that point is about 0.51 mV. With a mean of zero, 200,000 sets
 of 40 normal samples put the mean and 3 sigma past 2 mV in 1.25% of sets at 0.51 mV, against
 0.39% at 0.49 mV and 11.96% at 0.567 mV, so a fresh draw at that point still fails about one time
-in 80. The comparison of the two netlists over 130 seeds at tt and -40 C (Netlists for Monte Carlo)
-also puts the true sigma there at about 0.51 mV, so the block as drawn is about 4% above the
-sizing's target at every point, not only at ff and 85 C. The next sizing is to take the 0.49 mV
-from the extracted block. These shares came from this draw (about a minute):
+in 80. These shares came from this draw (about a minute):
 
 .. code-block:: python
 
@@ -1733,15 +1734,19 @@ from the extracted block. These shares came from this draw (about a minute):
        for _ in range(200000):
            x = [rng.gauss(0, sigma) for _ in range(40)]
            fails += abs(statistics.fmean(x)) + 3 * statistics.stdev(x) > 2
-       print(sigma, f"{100 * fails / 200000:.2f}%") The mean is 0.07 mV at every point, against under 0.01 mV with mismatch
-off. The six points share their seeds, so this is one draw's mean, one standard error (0.07 mV)
-from zero.
+       print(sigma, f"{100 * fails / 200000:.2f}%")
+
+The comparison of the two netlists over 130 seeds at tt and -40 C (Netlists for Monte Carlo) also
+puts the true sigma there at about 0.51 mV, so the block as drawn is about 4% above the sizing's
+target at every point, not only at ff and 85 C. The next sizing is to take the 0.49 mV from the
+extracted block. The mean is 0.07 mV at every point, against under 0.01 mV with mismatch off. The
+six points share their seeds, so this is one draw's mean, one standard error (0.07 mV) from zero.
 
 The systematic offset, with mismatch off on the RC netlist, is under 0.01 mV at every point, a
 tenth of its 0.1 mV. The layout's own asymmetry is therefore small against the mismatch, as the
 balanced capacitances of Whole block layout predict.
 
-The cutoff moves by 0.5 to 2.4% against the schematic, and keeps 10% to spare at the low end
+The cutoff falls by 0.4 to 2.3% against the schematic, and keeps 10% to spare at the low end
 (770 Hz at ss and 85 C) and 10.9% at the high end. The gain falls by 2 to 11% after extraction,
 most at 85 C, and the tone rejection by 2.6 to 5.3 dB, 6.5 dB above its limit at worst. Neither
 cause was studied. The tail nodes QA and QB, which the quad charges at every LO edge, carry 44 fF
@@ -1757,6 +1762,106 @@ point. On the merged netlist it moved the offset's mean to -0.51 to -0.75 mV at 
 is the one that holds the fault by a wide margin. On the schematic the same fault read -0.16 to
 -0.40 mV with mismatch off and was not caught. The drawn half-width device thus moves the offset
 about twice as much as its schematic, which was not studied further.
+
+Cost of the whole block
+-----------------------
+
+Each bench was timed on the whole block's extraction by ``python -m jacketcells.studies.benchcost``,
+one run alone on one core (``taskset -c 7``) of an otherwise idle machine, from the run folder of
+``signoff run signoff/lockin.toml`` on commit 892a958. The nominal benches simulate signoff's RC
+netlist (27,110 resistors, 1,084 capacitors, 364 devices), and the Monte Carlo benches the merged
+netlist (123 instances).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Point timed
+     - Netlist
+     - One run
+     - Runs in the main run
+     - Core-seconds
+   * - tone
+     - tt, -40 C
+     - RC
+     - 81.2 s
+     - 6
+     - 487
+   * - offset
+     - tt, -40 C, seed 1
+     - merged
+     - 1.60 s
+     - 240
+     - 384
+   * - systematic
+     - tt, -40 C
+     - RC
+     - 46.6 s
+     - 6
+     - 280
+   * - gain
+     - tt, -40 C
+     - RC
+     - 42.8 s
+     - 6
+     - 257
+   * - startup
+     - ss, -40 C
+     - RC
+     - 35.4 s
+     - 4
+     - 142
+   * - supply
+     - tt, -40 C
+     - RC
+     - 18.3 s
+     - 6
+     - 110
+   * - gain_mc
+     - tt, -40 C, seed 1
+     - merged
+     - 1.68 s
+     - 40
+     - 67
+   * - ac
+     - tt, -40 C
+     - RC
+     - 5.51 s
+     - 6
+     - 33
+   * - bias and follower benches
+     - 
+     - RC of their cells
+     - 0.3 to 3.3 s
+     - 16
+     - 21
+   * - all
+     -
+     -
+     -
+     -
+     - 1780
+
+A merged sample costs 1.6 s, under the 2.5 s that review finding R4.1 allows, and the same reading
+costs 46.6 s on the RC netlist, 29 times as much. The start-up and supply benches were redesigned
+on the first run of the whole block, where they cost 207 and 55 s a run and 1160 of the main run's
+2720 core-seconds. The start-up bench held a 5 ns step over 51 us with the LO held, and now takes
+50 ns. The supply bench averaged ten LO periods after 5 us and now averages two after 2 us. Each
+gave the same figure within 2 ppm at the point timed (10.40873 against 10.40871 uA, and 11.41853
+against 11.41851 uA), and the least and greatest figures over all points agree with the first
+run's to four digits.
+
+The tone bench is now the dearest, at 27% of the main run. Its cost is the 14 us transient at a
+10 ns step that it runs after the reading, and it was not changed.
+
+CI was run on two cores with ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 962dec8
+beside the shared folder, with an empty HOME, on an otherwise idle machine. It passed in 2073 s
+(34.6 minutes against 60): pytest's 799 tests took 98 s, prims 251 s, capdac 109 s and lockin
+1568 s, and the installation, the build and the ring check the remaining 47 s. lockin's 26.1
+minutes are under the plan's 30 and the issue's 35. Of them, DRC, LVS and extraction of the five
+cells took 96, 99 and 114 s, the main run's benches 1036 s, and the four faults 531 s after it.
+The main run's benches took 16% more than half their 1780 core-seconds measured alone, because
+two runs share the machine's memory.
 
 Offset attempts
 ---------------

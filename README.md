@@ -245,7 +245,7 @@ netlist in which any instance's `mult` differs from its `M`, or in which `M` is 
 
 signoff takes such a netlist through a cell's `extracted` key. A cell keeps a single netlist, so
 the merged one goes to a wrapper cell, `NAME_mc`, that places one instance of the cell with a copy
-of its labels (`merged wrap`). `signoff/prims.toml` runs the 1:16 mirror's Monte Carlo row on
+of its labels and takes the cell's own schematic under its name (`merged wrap`). `signoff/prims.toml` runs the 1:16 mirror's Monte Carlo row on
 both, and `signoff/lockin.toml` runs the lock-in's offset and gain spread rows on `lockin_mc`. A study outside CI compares the two netlists of one cell at tt, with mismatch off and over
 130 samples at -40 C, and prints the cost of a run on each (`doc/lockin.rst`, Netlists for Monte
 Carlo, gives its results):
