@@ -199,21 +199,17 @@ def extract(gds, cell, schematic, out, timeout=600):
 
 def body(schematic, cell):
     """The lines of cell's .subckt in the schematic file, between its .subckt and .ends lines."""
-    path = Path(schematic)
-    if not path.is_file():
-        raise MergeError(f"{path}: no such schematic")
-    lines = path.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1:2] == [cell]]
-    if not starts:
-        raise MergeError(f"{path}: no .subckt {cell}")
-    for index in range(starts[0] + 1, len(lines)):
+    ports(schematic, cell)
+    lines = Path(schematic).read_text().splitlines()
+    start = next(index for index, line in enumerate(lines)
+                 if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == cell)
+    for index in range(start + 1, len(lines)):
         words = lines[index].split()
         if words and words[0].lower() == ".subckt":
             break
         if words and words[0].lower() == ".ends":
-            return lines[starts[0] + 1:index]
-    raise MergeError(f"{path}: .subckt {cell} has no .ends")
+            return lines[start + 1:index]
+    raise MergeError(f"{schematic}: .subckt {cell} has no .ends")
 
 
 def wrapper_netlist(cell, order, lines):
@@ -236,8 +232,7 @@ def wrap(gds, cell, schematic, cells, layouts):
     gds = Path(gds)
     if not gds.is_file():
         raise MergeError(f"{gds}: no such GDS")
-    order = ports(schematic, cell)
-    lines = body(schematic, cell)
+    order, lines = ports(schematic, cell), body(schematic, cell)
     layout = db.Layout()
     try:
         layout.read(str(gds))

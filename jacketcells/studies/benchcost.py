@@ -8,15 +8,7 @@ import sys
 from pathlib import Path
 
 from ..kit import KitError
-from .cost import timed
-
-ERROR = re.compile(r"^\s*(?:error\b|\w+_error\s*=)", re.M | re.I)
-
-
-def refuse_errors(log, source):
-    if ERROR.search(log):
-        raise KitError(f"ngspice reported an error; see {source}")
-    return log
+from .cost import refuse_errors, run_files, timed
 
 
 def pick(spec, bench, point):
@@ -31,14 +23,7 @@ def pick(spec, bench, point):
 def cost(run, bench, point, out, repeats):
     """(median seconds of one run alone, runs of the bench in the signoff run, netlist) for one bench."""
     spec = Path(run) / "spec"
-    folder = pick(spec, bench, point)
-    spiceinit = Path(run) / "spice" / ".spiceinit"
-    files = {}
-    for name, source in (("run.sp", folder / "run.sp"), ("cells.spice", folder / "cells.spice"),
-                         (".spiceinit", spiceinit)):
-        if not source.is_file():
-            raise KitError(f"{source}: no such file")
-        files[name] = source.read_text()
+    files = run_files(pick(spec, bench, point))
     netlist = "merged" if re.search(r"^x\S*\s.*\blockin_mc\s*$", files["run.sp"], re.M | re.I) else "RC"
     seconds = [timed(Path(out) / bench / str(repeat), files, refuse_errors)[0] for repeat in range(repeats)]
     runs = len([path for path in (spec / bench).iterdir() if path.is_dir()])

@@ -26,6 +26,7 @@ AVERAGE = re.compile(r"^\s*iout_avg\s*=\s*(\S+)", re.M)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
 MULTIPLIER = re.compile(r"\s(?:m|mult)=\S+", re.I)
+ERROR = re.compile(r"^\s*(?:error\b|\w+_error\s*=)", re.M | re.I)
 
 # Read the kit's models as signoff does, on one thread
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -116,6 +117,25 @@ def timed(folder, files, check):
     if done.returncode:
         raise KitError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
     return seconds, check(log, str(folder / "run.log"))
+
+
+def run_files(folder):
+    """run.sp, cells.spice and the run's .spiceinit of one run folder of signoff (spec/BENCH/RUN), as text."""
+    folder = Path(folder)
+    files = {}
+    for name, source in (("run.sp", folder / "run.sp"), ("cells.spice", folder / "cells.spice"),
+                         (".spiceinit", folder.parents[2] / "spice" / ".spiceinit")):
+        if not source.is_file():
+            raise KitError(f"{source}: no such file")
+        files[name] = source.read_text()
+    return files
+
+
+def refuse_errors(log, source):
+    """The log, unless it names an ngspice error or a bench's own error figure."""
+    if ERROR.search(log):
+        raise KitError(f"ngspice reported an error; see {source}")
+    return log
 
 
 def alternate(part, copies, repeats, out, check):

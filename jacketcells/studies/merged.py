@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..kit import KitError
-from .cost import timed
+from .cost import refuse_errors, run_files, timed
 
 # Tolerances of the comparison: the offset at the input in mV, other nominal figures relative, and
 # the sigma over the samples relative, where 30% is three standard deviations of the ratio of two
@@ -158,13 +158,10 @@ def figures(text):
 
 def simulate(root, base, folder, netlists, post):
     """Rerun one sample folder of signoff with each cell's netlist replaced; (figures, wall time)."""
-    files = {}
-    for name, source in (("run.sp", base / "run.sp"), (".spiceinit", base.parents[2] / "spice/.spiceinit")):
-        if not source.is_file():
-            raise KitError(f"{source}: no such file")
-        files[name] = source.read_text()
+    files = run_files(base)
+
     # Splice each compared cell that the bench places, and refuse a bench that places none
-    cells = (base / "cells.spice").read_text()
+    cells = files["cells.spice"]
     placed = [cell for cell in netlists if cell in defined(cells)]
     if not placed:
         raise KitError(f"{base}: the bench places none of {', '.join(netlists)}")
@@ -174,9 +171,7 @@ def simulate(root, base, folder, netlists, post):
 
     # Run one ngspice thread, refusing a run whose log names an error, then the bench's own post-processing
     def read(log, source):
-        if re.search(r"^\s*(?:error\b|\w+_error\s*=)", log, re.M | re.I):
-            raise KitError(f"ngspice failed; see {source}")
-        return figures(log)
+        return figures(refuse_errors(log, source))
 
     seconds, found = timed(folder, files, read)
     if post:
