@@ -11,7 +11,8 @@ Findings
 Rows R2.1 to R2.3 come from a second review of the plan, which found its
 cases by reading only. Their results are from the runs described below. Rows
 R3.1 to R3.7 come from a third review, of the layout plan and the CI budget,
-and R4.1 to R4.3 from a fourth, of the merged netlist for the Monte Carlo rows.
+R4.1 to R4.3 from a fourth, of the merged netlist for the Monte Carlo rows,
+and R5.1 from a reading of the lock-in's pin tables against its use.
 Where a covering test belongs to later work, the table names the step of the
 architecture's order of work that brings it.
 
@@ -384,6 +385,13 @@ architecture's order of work that brings it.
      - ``tests/test_merged.py`` plants a missing and a doubled ``mult`` on a
        transistor and on a MiM unit. ``python -m jacketcells.studies.merged``
        compares 130 samples on each netlist (the lock-in design document).
+   * - R5.1
+     - No output load or supply range given.
+     - 1 pF per output (ss, 85 C) or 1.98 V (ff, -40 C) moves the cutoff out
+       of its window.
+     - medium
+     - Pin tables state both.
+     - Lock-in design document, Supply range and output load.
 
 The first review also found that a half-width quad device
 moves the output by only about 0.1 mV against a hard-switched quad. The plan

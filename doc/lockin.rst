@@ -20,13 +20,18 @@ and the mixer and the whole block follow.
      - front-end diode voltages (INN from the matched reference diode)
    * - LOP, LON
      - in
-     - complementary square LO, 0 to 1.8 V, 2 MHz
+     - complementary square LO, 0 to VDD, 2 MHz
    * - OUTP, OUTN
      - out
-     - filtered differential output
+     - filtered differential output. The figures are for unloaded outputs. A load capacitance
+       adds to the follower's own capacitor (16 MiM units) and lowers the cutoff in inverse
+       proportion to the total, and 1 pF on each output takes it below 700 Hz at ss and 85 C
+       (Supply range and output load).
    * - VDD, VSS
      - supply
-     - 1.8 V and ground
+     - 1.62 to 1.8 V and ground. Above 1.8 V at -40 C the start-up node X leaves ground and the
+       kick device begins to pull on PG, and at 1.98 V with fast transistors the cutoff rises
+       above its window (Supply range and output load).
 
 Cells
 -----
@@ -76,7 +81,8 @@ moves by 10% against the poly's 15%.
 
 The start-up path is a weak PMOS pull-up (three 1/8 devices in series) on node X, a wide NMOS that
 pulls X low once the core's NMOS gate rises, and a small NMOS on X that pulls the PMOS gate down
-while X is high. Once the core runs, X sits within 50 mV of ground and the kick device is off.
+while X is high. At 1.8 V and the specification's corners, once the core runs, X sits within 50 mV
+of ground and the kick device is off.
 
 Hand sizing
 -----------
@@ -298,7 +304,7 @@ first state between them.
        10 Hz
    * - ``supply``
      - ``benches/lockin_supply.sp``
-     - average VDD current from 5 to 10 us, ten whole LO periods
+     - average VDD current from 2 to 3 us, two whole LO periods
    * - ``startup``
      - ``benches/lockin_startup.sp``
      - supply ramped from zero in 1 us and in 1 ms from a dead circuit (``uic``), then the average
@@ -1762,6 +1768,42 @@ point. On the merged netlist it moved the offset's mean to -0.51 to -0.75 mV at 
 is the one that holds the fault by a wide margin. On the schematic the same fault read -0.16 to
 -0.40 mV with mismatch off and was not caught. The drawn half-width device thus moves the offset
 about twice as much as its schematic, which was not studied further.
+
+Supply range and output load
+----------------------------
+
+The rows above are at 1.8 V with both outputs unloaded. The runs below were made once, outside CI,
+on the layout of commit a3f82e4, each bench on the netlist that it simulates in CI.
+
+At 1.62 V every bench of the lock-in was run by ``signoff sim signoff/lockin.toml BENCH --corner
+tt,ss,ff --at temp=-40,85 --at vdd=1.62``, with ``--samples 40`` for ``offset``, and ``gain_mc``
+at tt and -40 C only. The LO swung from 0 to VDD, as in every bench. Every row of the
+specification held: the cutoff read 741 to 1183 Hz, the gain at least 3.69, the tone rejection at
+least 46.4 dB, the offset's mean and 3 sigma at most 1.67 mV (ff, 85 C) and the supply current at
+most 12.7 uA. Of the block's own rows, the current after either supply ramp read at least
+9.42 uA, the gain's spread 0.0657 of its mean and the systematic offset at most 0.009 mV. The
+bias's unit-current rows, each read at its own temperature, its start-up rows and the follower's
+cutoff row held. The follower's own offset rows, whose limits lie 0.05 mV either side of its
+offset at 1.8 V, did not hold: one follower's offset read -0.81 to -0.73 mV at -40 C and 1.52 to
+1.68 mV at 85 C, against 0.89 to 1.12 and 2.98 to 3.31 mV. Both followers share that shift, so it
+cancels in the differential output, as the systematic offset at 1.62 V shows.
+
+For the load and for supplies above 1.8 V, a copy of ``benches/lockin_ac.sp`` in a scratch
+configuration outside the repository added a capacitor of a parameter's value from each output to
+ground and printed the bias's nodes X, PG and N2 at the operating point. With no load it gives
+the ``ac`` bench's cutoff to the printed digit. At ss, 85 C and 1.8 V the cutoff read 770.0 Hz
+unloaded, 762.3 Hz with 100 fF and 699.2 Hz with 1 pF. The 1 pF figure puts 9.88 pF at each
+output if the cutoff falls in inverse proportion to the total, and that capacitance with 100 fF
+added gives 762.3 Hz, as simulated. At 1.62 V the same point read 741.2 Hz unloaded and
+673.3 Hz with 1 pF, and ss at -40 C read 696.6 Hz with 1 pF.
+
+At 1.8 V, X read 43 to 47 mV at -40 C, 30 to 31 mV at 27 C and 28 mV at 85 C, at tt, ss and ff.
+At -40 C it read 80 to 94 mV at 1.85 V, 0.26 to 0.30 V at 1.9 V and 0.55 to 0.58 V at 1.98 V, at
+all three process corners. The pull-up stack's current grows with the supply while the wide
+NMOS's gate stays on N2 (0.59 to 0.62 V at -40 C at every supply run), so X rises, and the kick
+device begins to pull PG down, which raises the units' current. At 1.98 V and -40 C the cutoff
+rose by 15 to 16% against 1.8 V, to 1450 Hz at ff, 1163 Hz at tt and 934 Hz at ss; at ff it read
+1332 Hz at 1.94 V. At 85 C, X stayed under 50 mV up to 1.98 V, and the cutoff rose by at most 3.7%.
 
 Cost of the whole block
 -----------------------

@@ -224,9 +224,12 @@ eight cores). The second takes one sample folder of an offset run, such as one m
 | Pin | Direction | Use |
 |---|---|---|
 | INP, INN | in | front-end diode voltages |
-| LOP, LON | in | complementary square LO, 0 to 1.8 V, 2 MHz |
-| OUTP, OUTN | out | filtered differential output |
-| VDD, VSS | supply | 1.8 V and ground |
+| LOP, LON | in | complementary square LO, 0 to VDD, 2 MHz |
+| OUTP, OUTN | out | filtered differential output. The figures are for unloaded outputs. A load capacitance adds to the follower's own capacitor (16 MiM units) and lowers the cutoff in inverse proportion to the total, and 1 pF on each output takes it below 700 Hz at ss and 85 C. |
+| VDD, VSS | supply | 1.62 to 1.8 V and ground. Above 1.8 V at -40 C the start-up node X leaves ground and the kick device begins to pull on PG, and at 1.98 V with fast transistors the cutoff rises above its window. |
+
+The runs behind the last two rows are in the lock-in design document, section Supply range and
+output load.
 
 ### Netlists for Monte Carlo
 
