@@ -1799,11 +1799,13 @@ added gives 762.3 Hz, as simulated. At 1.62 V the same point read 741.2 Hz unloa
 
 At 1.8 V, X read 43 to 47 mV at -40 C, 30 to 31 mV at 27 C and 28 mV at 85 C, at tt, ss and ff.
 At -40 C it read 80 to 94 mV at 1.85 V, 0.26 to 0.30 V at 1.9 V and 0.55 to 0.58 V at 1.98 V, at
-all three process corners. The pull-up stack's current grows with the supply while the wide
-NMOS's gate stays on N2 (0.59 to 0.62 V at -40 C at every supply run), so X rises, and the kick
-device begins to pull PG down, which raises the units' current. At 1.98 V and -40 C the cutoff
-rose by 15 to 16% against 1.8 V, to 1450 Hz at ff, 1163 Hz at tt and 934 Hz at ss; at ff it read
-1332 Hz at 1.94 V. At 85 C, X stayed under 50 mV up to 1.98 V, and the cutoff rose by at most 3.7%.
+all three process corners, while N2, the wide NMOS's gate, stayed at 0.59 to 0.62 V at every
+supply run. The stack's current was not printed; the reading is that it grows with the supply
+while the wide NMOS's drive does not. The kick device then pulls PG down: at ff, VDD less PG grew
+from 0.436 V at 1.8 V to 0.447 V at 1.98 V, which raises the units' current. At 1.98 V and
+-40 C the cutoff rose by 15 to 16% against 1.8 V, to 1450 Hz at ff, 1163 Hz at tt and 934 Hz at
+ss; at ff it read 1332 Hz at 1.94 V. At 85 C, X stayed under 50 mV up to 1.98 V, and the cutoff
+rose by at most 3.7%.
 
 Cost of the whole block
 -----------------------
